@@ -1,0 +1,7 @@
+# ----------------------------------------------------------------------------
+# __init__.py   retrack-cells matched SKY130 layout
+# ----------------------------------------------------------------------------
+from . import blocks, place, tech
+from .primitives import current_mirror, diff_pair
+
+__all__ = ["blocks", "current_mirror", "diff_pair", "place", "tech"]

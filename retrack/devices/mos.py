@@ -1,0 +1,198 @@
+# ----------------------------------------------------------------------------
+# mos.py   multi-finger MOS arrays with shared diffusion
+# ----------------------------------------------------------------------------
+from dataclasses import dataclass, field
+
+from ..place import DUMMY, Placed
+from .contacts import cut_line
+from .draw import snap_down, snap_up
+
+# wiring of the array
+BUS_WIDTH  = 0.30
+BUS_PITCH  = 0.50
+RAIL_WIDTH = 0.40
+RAIL_PITCH = 0.80
+STRIP_M1   = 0.26
+GATE_LI    = (0.35, 0.21)
+GATE_RISE  = 0.30
+TRACK_GAP  = 0.45
+RAIL_GAP   = 0.60
+
+
+@dataclass
+class Finger:
+    group: str
+    gate:  str
+    left:  str
+    right: str
+
+
+@dataclass
+class RowPlan:
+    fingers: list
+    breaks:  list = field(default_factory=list)
+
+
+def plan_row(slots, nets, dummies, tie):
+    """Fingers of one row with the net of every diffusion strip.
+
+    A slot starts on its source unless its drain can continue the strip
+    before it. Where two strips cannot share a net the row gets a break.
+    """
+    fingers, breaks = [], []
+    previous = None
+    for letter, count in slots:
+        drain, gate, source = nets[letter]
+        start = source
+        if previous is not None and previous != source and previous == drain:
+            start = drain
+        other = drain if start == source else source
+        if previous is not None and previous != start:
+            breaks.append(len(fingers))
+        left = start
+        for _ in range(count):
+            right = other if left == start else start
+            fingers.append(Finger(letter, gate, left, right))
+            left = right
+        previous = left
+
+    # Dummies are shorted onto the strip that they share, so they add no device.
+    first, last = fingers[0].left, fingers[-1].right
+    head = [Finger(DUMMY, tie, first, first) for _ in range(dummies)]
+    tail = [Finger(DUMMY, tie, last, last) for _ in range(dummies)]
+    return RowPlan(head + fingers + tail, [index + dummies for index in breaks])
+
+
+class MosArray:
+    def __init__(self, canvas, dev, w, l):
+        self.canvas = canvas
+        self.tech = tech = canvas.tech
+        self.info = tech.device(dev, w=w, l=l)
+        self.w, self.l = w, l
+        licon = tech["licon.size"]
+        self.head = max(l, licon + 2 * tech["licon.poly_enc"])
+        pitch = max(l + licon + 2 * tech["licon.space_gate"],
+                    GATE_LI[0] + tech["li.space"],
+                    self.head + tech["poly.space"],
+                    STRIP_M1 + tech["m1.space"])
+        self.pitch = snap_up(tech, pitch)
+        self.end = licon / 2 + tech["licon.diff_enc_end"]
+        self.gate_y = snap_up(tech, w + GATE_RISE)
+        self.placed = []
+        self.rows = []
+        self.wires = []
+        self.dummy_gates = []
+
+    # ------------------------------------------------------------ geometry ---
+
+    def row_width(self, plan):
+        count = len(plan.fingers)
+        gap = 2 * self.end + self.tech["diff.space"]
+        return count * self.pitch + 2 * self.end + len(plan.breaks) * gap
+
+    def draw_row(self, plan, index, x0, y0, flip):
+        tech = self.tech
+        sign = -1 if flip else 1
+        canvas = _Rows(self.canvas, y0, sign)
+        licon = tech["licon.size"]
+        l, w = self.l, self.w
+
+        # strip and gate positions
+        strips, gates, islands = [], [], []
+        x = round(x0 + self.end, 6)
+        start = x0
+        for position, finger in enumerate(plan.fingers):
+            if position in plan.breaks:
+                islands.append((start, x + self.end))
+                x = round(x + 2 * self.end + tech["diff.space"], 6)
+                start = x - self.end
+            if position == 0 or position in plan.breaks:
+                strips.append((x, finger.left))
+            gates.append((round(x + self.pitch / 2, 6), finger))
+            x = round(x + self.pitch, 6)
+            strips.append((x, finger.right))
+        islands.append((start, round(x + self.end, 6)))
+
+        # diffusion, implants and threshold adjust
+        implant = "nsdm" if self.info["type"] == "n" else "psdm"
+        for left, right in islands:
+            canvas.box("diff", left, 0, right, w)
+            enc = tech["implant.enc_diff"]
+            canvas.box(implant, left - enc, -enc, right + enc, w + enc)
+        if self.info["vt"] == "lvtn":
+            enc = tech["lvtn.enc_gate"]
+            canvas.box("lvtn", islands[0][0] - enc, -enc, islands[-1][1] + enc, w + enc)
+        elif self.info["vt"] == "native":
+            enc = tech["lvid.enc_gate"]
+            canvas.box("lvid", islands[0][0] - enc, -enc, islands[-1][1] + enc, w + enc)
+            enc = tech["lvtn.enc_gate"]
+            canvas.box("lvtn", islands[0][0] - enc, -enc, islands[-1][1] + enc, w + enc)
+            enc = tech["hvi.enc_diff"]
+            canvas.box("hvi", islands[0][0] - enc, -enc, islands[-1][1] + enc,
+                       self.gate_y + licon + enc)
+
+        # gates with their contact heads
+        endcap = tech["poly.endcap"]
+        enc_end = tech["licon.poly_enc_end"]
+        for gate_x, finger in gates:
+            canvas.box("poly", gate_x - l / 2, -endcap, gate_x + l / 2, self.gate_y)
+            canvas.box("poly", gate_x - self.head / 2, self.gate_y - enc_end,
+                       gate_x + self.head / 2, self.gate_y + licon + enc_end)
+            canvas.box("licon", gate_x - licon / 2, self.gate_y, gate_x + licon / 2,
+                       self.gate_y + licon)
+            rise = (GATE_LI[1] - licon) / 2
+            canvas.box("li", gate_x - GATE_LI[0] / 2, self.gate_y - rise,
+                       gate_x + GATE_LI[0] / 2, self.gate_y + licon + rise)
+            self.placed.append(Placed(finger.group, gate_x, round(y0 + sign * w / 2, 6), index))
+            if finger.group == DUMMY:
+                canvas.box("marker.dummy", gate_x - l / 2, 0, gate_x + l / 2, w)
+                self.dummy_gates.append((gate_x, canvas.y(self.gate_y + licon / 2), finger.gate))
+                continue
+            mcon = tech["mcon.size"]
+            canvas.box("mcon", gate_x - mcon / 2, self.gate_y, gate_x + mcon / 2,
+                       self.gate_y + mcon)
+            reach = canvas.y(self.gate_y + licon / 2)
+            edge = canvas.y(self.gate_y - tech["m1.enc_mcon_end"])
+            self.wires.append({"x": gate_x, "net": finger.gate, "kind": "gate", "row": index,
+                               "from": edge, "pad": reach, "toward": sign})
+        npc = tech["npc.enc_licon"]
+        canvas.box("npc", gates[0][0] - licon / 2 - npc, self.gate_y - npc,
+                   gates[-1][0] + licon / 2 + npc, self.gate_y + licon + npc)
+
+        # source and drain strips
+        for strip_x, net in strips:
+            cuts = cut_line(canvas, "licon", strip_x, 0, w, margin=tech["licon.diff_enc_end"])
+            low = min(cut[0] for cut in cuts) - tech["li.enc_end"] - 0.005
+            high = max(cut[1] for cut in cuts) + tech["li.enc_end"] + 0.005
+            canvas.box("li", strip_x - licon / 2, low, strip_x + licon / 2, high)
+            mcons = cut_line(canvas, "mcon", strip_x, low, high)
+            top = max(cut[1] for cut in mcons) + tech["m1.enc_mcon_end"]
+            self.wires.append({"x": strip_x, "net": net, "kind": "strip", "row": index,
+                               "from": canvas.y(top), "pad": canvas.y(w / 2), "toward": -sign})
+
+        self.rows.append({"index": index, "y0": y0, "flip": flip,
+                          "left": islands[0][0], "right": islands[-1][1],
+                          "gate_top": canvas.y(self.gate_y + licon + enc_end),
+                          "bottom": canvas.y(-endcap), "gates": gates, "strips": strips})
+
+    # ------------------------------------------------------------- wiring ---
+
+    def tracks_for(self, nets):
+        """Track offsets for a list of nets, nearest first."""
+        return {net: index for index, net in enumerate(nets)}
+
+
+class _Rows:
+    """Canvas proxy that maps a row's local y to cell y."""
+
+    def __init__(self, canvas, y0, sign):
+        self.canvas = canvas
+        self.tech = canvas.tech
+        self.y0 = y0
+        self.sign = sign
+
+    def y(self, value):
+        return round(self.y0 + self.sign * value, 6)
+
+    def box(self, layer, x0, y0, x1, y1):
+        return self.canvas.box(layer, x0, self.y(y0), x1, self.y(y1))
