@@ -1,0 +1,61 @@
+# ----------------------------------------------------------------------------
+# Makefile   layouts, netlists, tests and sign-off
+# ----------------------------------------------------------------------------
+PYTHON  ?= python3
+BUILD   ?= build
+CELL    ?=
+CELLS   := $(shell $(PYTHON) -c "from retrack.blocks import CELLS; print(' '.join(sorted(CELLS)))" 2>/dev/null)
+CONFIGS := signoff/tracking_frontend.toml
+CONFIG   = $(firstword $(foreach config,$(CONFIGS),$(if $(shell grep -l '"$(CELL)"' $(config)),$(config))))
+
+empty   :=
+space   := $(empty) $(empty)
+comma   := ,
+CHECKS  := $(subst $(space),$(comma),$(filter drc lvs pex,$(MAKECMDGOALS)))
+
+.PHONY: all gds test unit signoff pending drc lvs pex checks deps clean
+
+# ---------------------------------------------------------------- layouts ---
+
+all: deps
+	$(PYTHON) -m retrack.build --out $(BUILD)
+
+gds: deps
+	@test -n "$(CELL)" || { echo "usage: make gds CELL=name (cells: $(CELLS))"; exit 2; }
+	$(PYTHON) -m retrack.build --out $(BUILD) $(CELL)
+
+# ------------------------------------------------------------------ tests ---
+
+test: unit all signoff pending
+
+unit: deps
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/tracking_frontend.toml
+
+pending:
+	@echo "---- signoff/pending: open items ----"
+	@grep -v '^#' signoff/pending | grep -v '^ *$$'
+
+# --------------------------------------------------------- single checks ---
+
+drc lvs pex: checks
+	@:
+
+checks: all
+	@test -n "$(CELL)" || { echo "usage: make drc lvs pex CELL=name"; exit 2; }
+	@test -n "$(CONFIG)" || { echo "no signoff configuration lists $(CELL)"; exit 2; }
+	signoff run $(CONFIG) --only $(CHECKS)
+
+# ----------------------------------------------------------------- set-up ---
+
+deps: $(BUILD)/.deps
+
+$(BUILD)/.deps: requirements.txt
+	@mkdir -p $(BUILD)
+	$(PYTHON) -c "import klayout.db, pytest" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
+	@touch $@
+
+clean:
+	rm -rf $(BUILD)
