@@ -36,16 +36,35 @@ class RowPlan:
 def plan_row(slots, nets, dummies, tie):
     """Fingers of one row with the net of every diffusion strip.
 
-    A slot starts on its source unless its drain can continue the strip
-    before it. Where two strips cannot share a net the row gets a break.
+    Each slot continues the strip before it where its source or drain can.
+    Both starting orientations are tried and the one with fewer diffusion
+    breaks is kept, so ABBA with one finger a letter needs no break.
     """
+    best = None
+    for first in ("source", "drain"):
+        plan = _orient(slots, nets, first)
+        if best is None or len(plan.breaks) < len(best.breaks):
+            best = plan
+
+    # Dummies are shorted onto the strip that they share, so they add no device.
+    fingers = best.fingers
+    first, last = fingers[0].left, fingers[-1].right
+    head = [Finger(DUMMY, tie, first, first) for _ in range(dummies)]
+    tail = [Finger(DUMMY, tie, last, last) for _ in range(dummies)]
+    return RowPlan(head + fingers + tail, [index + dummies for index in best.breaks])
+
+
+def _orient(slots, nets, first):
     fingers, breaks = [], []
     previous = None
     for letter, count in slots:
         drain, gate, source = nets[letter]
-        start = source
-        if previous is not None and previous != source and previous == drain:
-            start = drain
+        if previous is None:
+            start = source if first == "source" else drain
+        elif previous in (source, drain):
+            start = previous
+        else:
+            start = source
         other = drain if start == source else source
         if previous is not None and previous != start:
             breaks.append(len(fingers))
@@ -55,12 +74,7 @@ def plan_row(slots, nets, dummies, tie):
             fingers.append(Finger(letter, gate, left, right))
             left = right
         previous = left
-
-    # Dummies are shorted onto the strip that they share, so they add no device.
-    first, last = fingers[0].left, fingers[-1].right
-    head = [Finger(DUMMY, tie, first, first) for _ in range(dummies)]
-    tail = [Finger(DUMMY, tie, last, last) for _ in range(dummies)]
-    return RowPlan(head + fingers + tail, [index + dummies for index in breaks])
+    return RowPlan(fingers, breaks)
 
 
 class MosArray:
