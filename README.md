@@ -1,0 +1,61 @@
+# retrack-cells
+
+## 1. Design
+
+retrack-cells is a Python library (`import retrack as rc`) that draws matched SKY130 layout with klayout.db. Each primitive is written first as a netlist of devices, nets and ports. The SPICE subcircuit is written from that netlist with the kit's device names, and the layout is placed common-centroid and wired from the same netlist, so LVS holds the generators to the intended circuit. Every primitive returns a `cell` (klayout.db), its `spice` text and a placement `report` with the centroid error of each matched group.
+
+The library builds the fully differential analog core of the tracking converter in the letter "Low-distortion switched-capacitor event-driven analogue-to-digital converter" (section "Circuit implementation"), on a 1.2 V supply. The cells built so far are the matched pairs of the OTA, listed in the table below.
+
+| Cell | Device | W per finger | L | Fingers per side | Pattern | Dummies | Ring |
+|---|---|---|---|---|---|---|---|
+| fe_input_pair | nfet_01v8_lvt | 2.0 um | 0.5 um | 8 | ABBA/BAAB | 1 each side of each row | ptap |
+| fe_load_pair | pfet_01v8_lvt | 2.0 um | 1.0 um | 8 | ABBA/BAAB | 1 each side of each row | ntap |
+
+A pair has the ports `da`, `db`, `ga`, `gb`, `s` and `b`. Drains and gates of A sit on met3 rails on the left, those of B on the right, and the common source on both sides. The body `b` is the guard ring, labelled on met1.
+
+## 2. Setting up
+
+The project needs the machine's `signoff` command, which runs the kit's DRC and LVS, extracts parasitics and judges every figure against the locked specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`. The other tools are Python 3.10 or newer with the `klayout` module, GNU make, and the sky130A kit under `$PDK_ROOT`.
+
+On a fresh machine, the first command below builds a layout, its netlist and its placement report, and the second passes the tests.
+
+```
+make gds CELL=fe_input_pair
+make test
+```
+
+`make gds` writes `build/gds/CELL.gds`, `build/spice/CELL.spice` and `build/reports/CELL.placement.json`. `make all` builds every cell. `make test` runs the unit tests, builds every cell from source, runs `signoff run signoff/tracking_frontend.toml` whole, fails when it fails, and prints the open items of `signoff/pending`. `make drc lvs pex CELL=name` runs those checks of `signoff run` on the configuration that lists the cell, which covers every cell in it. Both make commands install the Python packages of `requirements.txt` when they are missing.
+
+## 3. Primitives
+
+The calls below draw a pair and a mirror.
+
+```python
+import retrack as rc
+
+pair = rc.diff_pair(dev="nfet_01v8_lvt", w=2.0, l=0.5, fingers=8, pattern="ABBA/BAAB",
+                    dummies=1, ring="ptap")
+mirror = rc.current_mirror(dev="nfet_01v8_lvt", w=1.0, l=0.5, fingers=4, pattern="ABBA",
+                           dummies=1, ring="ptap")
+pair.write(gds="pair.gds", spice="pair.spice", report="pair.json")
+```
+
+The devices that the generators accept are given below with the L range of their models. A size outside these ranges fails with an error before anything is drawn.
+
+| Device | Model | L | W per finger |
+|---|---|---|---|
+| nfet_01v8_lvt | sky130_fd_pr__nfet_01v8_lvt | 0.15 to 8 um | 0.42 to 100 um |
+| pfet_01v8_lvt | sky130_fd_pr__pfet_01v8_lvt | 0.35 to 8 um | 0.42 to 100 um |
+| nfet_03v3_nvt | sky130_fd_pr__nfet_03v3_nvt | 0.5 to 0.9 um | 0.42 to 100 um |
+
+A pattern has one row per `/` and one letter per slot, and `D` is a dummy. `fingers` is the number of gate fingers of each device and `w` the width of one finger. Each letter places an equal share of its device's fingers, so ABBA/BAAB with 8 fingers places 2 fingers per letter. Odd rows are mirrored so that the gates of two rows face each other across their gate buses. Dummies share the end strip of their row and are shorted onto it, with their gates tied to the ring, and they appear in the netlist as such.
+
+## 4. Placement report
+
+The report is computed from the drawn gate positions. For every group it gives the centroid, the common centroid of all matched fingers and the error, for the whole array and for each row. The error of a group is the distance between its centroid and the centroid of all other matched fingers, which is the separation that a linear gradient turns into mismatch. A single ABAB row therefore has an error of one letter pitch for A and for B.
+
+The placement is rejected when centroid matching was asked for and any error exceeds half the 5 nm grid step, in the array or in any row, and whenever the drawn pattern differs from the pattern asked for. ABAB/BABA has a zero error over the array but one pitch in each row, so it is rejected.
+
+## 5. Layers and rules
+
+Layer numbers and the design rules used by the generators live in `retrack/tech/sky130.py`. Each rule value is the one stated in the kit's KLayout deck (`libs.tech/klayout/drc/sky130A_mr.drc`) or Magic technology file (`libs.tech/magic/sky130A.tech`), and a unit test reads both decks to confirm every value. Guard rings, dummies and shields carry markers on GDS layer 240 (datatype 1 for rings, 2 for dummies, 3 for shields), which the kit's layer map leaves unused. An unknown kit name fails with a clear error.
