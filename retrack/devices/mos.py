@@ -46,12 +46,22 @@ def plan_row(slots, nets, dummies, tie):
         if best is None or len(plan.breaks) < len(best.breaks):
             best = plan
 
-    # Dummies are shorted onto the strip that they share, so they add no device.
+    # A dummy shares the end strip only where that strip is common to every
+    # group, so that no single drain carries the dummies' diffusion. Elsewhere
+    # it stands on its own diffusion with every terminal on the tie net.
     fingers = best.fingers
+    common = set.intersection(*({drain, source} for drain, _, source in nets.values()))
+    breaks = [index + dummies for index in best.breaks]
     first, last = fingers[0].left, fingers[-1].right
-    head = [Finger(DUMMY, tie, first, first) for _ in range(dummies)]
-    tail = [Finger(DUMMY, tie, last, last) for _ in range(dummies)]
-    return RowPlan(head + fingers + tail, [index + dummies for index in best.breaks])
+    head_net = first if first in common else tie
+    tail_net = last if last in common else tie
+    head = [Finger(DUMMY, tie, head_net, head_net) for _ in range(dummies)]
+    tail = [Finger(DUMMY, tie, tail_net, tail_net) for _ in range(dummies)]
+    if dummies and head_net != first:
+        breaks.insert(0, dummies)
+    if dummies and tail_net != last:
+        breaks.append(dummies + len(fingers))
+    return RowPlan(head + fingers + tail, breaks)
 
 
 def _orient(slots, nets, first):
@@ -131,8 +141,8 @@ class MosArray:
         implant = "nsdm" if self.info["type"] == "n" else "psdm"
         for left, right in islands:
             canvas.box("diff", left, 0, right, w)
-            enc = tech["implant.enc_diff"]
-            canvas.box(implant, left - enc, -enc, right + enc, w + enc)
+        enc = tech["implant.enc_diff"]
+        canvas.box(implant, islands[0][0] - enc, -enc, islands[-1][1] + enc, w + enc)
         if self.info["vt"] == "lvtn":
             enc = tech["lvtn.enc_gate"]
             canvas.box("lvtn", islands[0][0] - enc, -enc, islands[-1][1] + enc, w + enc)

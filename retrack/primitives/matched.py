@@ -180,6 +180,18 @@ def matched_array(netlist, dev, w, l, fingers, pattern, dummies, ring, sides,
         for gate_x, y, net in array.dummy_gates:
             target = inner[0] - 0.2 if gate_x < 0 else inner[2] + 0.2
             canvas.box("li", gate_x, y - 0.105, target, y + 0.105)
+
+        # dummies on their own diffusion reach the ring through their bus
+        middle = ((outer[0] + inner[0]) / 2, (inner[2] + outer[2]) / 2)
+        for (index, kind, net), track_y in tracks.items():
+            if net != tie or track_y not in stops:
+                continue
+            canvas.box("m2", middle[0] - VIA_REACH, track_y - BUS_WIDTH / 2,
+                       middle[1] + VIA_REACH, track_y + BUS_WIDTH / 2)
+            for x in middle:
+                canvas.box("via", x - via / 2, track_y - via / 2, x + via / 2, track_y + via / 2)
+    elif any(net == tie for (_, _, net) in tracks):
+        raise ValueError("dummies on their own diffusion need a ring to tie them to")
     if info["type"] == "p" and ring != "ntap":
         raise ValueError("a pfet array needs an ntap ring to bias its well")
 

@@ -58,9 +58,10 @@ LAYERS = {
 }
 
 # ----------------------------------------------------------------- rules ---
-# Each value is the one stated in the deck named beside it, on the line that
-# carries the tag or within a few lines after it (Magic's output layers grow
-# by the enclosure). The Magic deck states lengths in nm and areas in nm2.
+# Each value is the one stated in the deck named beside it. A Magic rule
+# states its value in the statement that ends in the tagged message, and an
+# output layer states it as a grow within a few lines of the tag. The Magic
+# deck gives lengths in nm and areas in nm2.
 
 KLAYOUT_DECK = "libs.tech/klayout/drc/sky130A_mr.drc"
 MAGIC_DECK = "libs.tech/magic/sky130A.tech"
