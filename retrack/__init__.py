@@ -2,6 +2,6 @@
 # __init__.py   retrack-cells matched SKY130 layout
 # ----------------------------------------------------------------------------
 from . import blocks, place, tech
-from .primitives import current_mirror, diff_pair
+from .primitives import cap_array, current_mirror, diff_pair
 
-__all__ = ["blocks", "current_mirror", "diff_pair", "place", "tech"]
+__all__ = ["blocks", "cap_array", "current_mirror", "diff_pair", "place", "tech"]

@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # frontend.py   front-end cells built from the primitives
 # ----------------------------------------------------------------------------
-from ..primitives import diff_pair
+from ..primitives import cap_array, diff_pair
 
 
 def fe_input_pair():
@@ -14,7 +14,15 @@ def fe_load_pair():
                      dummies=1, ring="ntap", name="fe_load_pair")
 
 
+def fe_caps():
+    # C2a and C2b of both sides take the cross-coupled quad at the centre
+    return cap_array("cap_mim_m3_1", units={"C2a": 1, "C2b": 1, "Cf": 1, "C1": 32},
+                     centroid=True, shield="m2", unit_um=5.0, sides=("p", "n"),
+                     shield_net="vss", name="fe_caps")
+
+
 CELLS = {
+    "fe_caps":       fe_caps,
     "fe_input_pair": fe_input_pair,
     "fe_load_pair":  fe_load_pair,
 }

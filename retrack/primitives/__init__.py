@@ -1,7 +1,8 @@
 # ----------------------------------------------------------------------------
 # __init__.py   layout primitives
 # ----------------------------------------------------------------------------
+from .caps import CapArrayError, cap_array
 from .matched import Built, matched_array
 from .pairs import current_mirror, diff_pair
 
-__all__ = ["Built", "current_mirror", "diff_pair", "matched_array"]
+__all__ = ["Built", "CapArrayError", "cap_array", "current_mirror", "diff_pair", "matched_array"]
