@@ -29,10 +29,12 @@ class Cell:
 
     def __init__(self, layout, top):
         self.dbu = layout.dbu
-        self.shapes = {name: db.Region(top.begin_shapes_rec(layout.layer(*LAYERS[name]))).merged()
-                       for name in ("diff", "tap", "poly", "licon", "li", "mcon", "m1", "m2",
-                                    "m3", "capm", "marker.ring", "marker.dummy",
-                                    "marker.shield")}
+        self.shapes = {}
+        for name in ("diff", "tap", "poly", "licon", "li", "mcon", "m1", "m2", "m3", "capm",
+                     "marker.ring", "marker.dummy", "marker.shield"):
+            index = layout.layer(*LAYERS[name])
+            self.shapes[name] = db.Region(top.begin_shapes_rec(index)).merged()
+
         l2n = self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
         layers = {}
         for name in ("poly", "diff", "tap", "licon", "li", "mcon", "m1", "via", "m2", "via2",
@@ -115,11 +117,12 @@ def check_ring(cell, marker):
     # contacts on every side
     if marker.holes() == 1:
         hole = list(marker.each_point_hole(0))
+        cuts = {name: shapes[name].inside(area) for name in ("licon", "mcon")}
         for edge in marker.each_edge(0):
             depth = min(edge.distance_abs(point) for point in hole)
             side = db.Edges([edge]).extended_in(depth) & area
-            for cut in ("licon", "mcon"):
-                if shapes[cut].inside(area).interacting(side).is_empty():
+            for cut in cuts:
+                if cuts[cut].interacting(side).is_empty():
                     failures.append((cell.place(side), f"no {cut} on this side of the ring"))
     return failures
 
@@ -181,8 +184,10 @@ def check_markers(path):
 
 
 def _check(path):
-    if not path.is_file():
+    if not path.exists():
         return ["cannot read the file: no such file"]
+    if not path.is_file():
+        return ["cannot read the file: not a file"]
     layout = db.Layout()
     try:
         layout.read(str(path))
@@ -207,5 +212,6 @@ def _check(path):
     failures = []
     for kind, check in CHECKS.items():
         for marker in cell.shapes[f"marker.{kind}"].each():
-            failures += [f"{kind} marker at {where}: {text}" for where, text in check(cell, marker)]
+            for where, text in check(cell, marker):
+                failures.append(f"{kind} marker at {where}: {text}")
     return failures

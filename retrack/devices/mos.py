@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 
 from ..place import DUMMY, Placed
 from .contacts import cut_line
-from .draw import snap_down, snap_up
+from .draw import snap_up
 
 # wiring of the array
 BUS_WIDTH  = 0.30
@@ -198,12 +198,6 @@ class MosArray:
                           "left": islands[0][0], "right": islands[-1][1],
                           "gate_top": canvas.y(self.gate_y + licon + enc_end),
                           "bottom": canvas.y(-endcap), "gates": gates, "strips": strips})
-
-    # ------------------------------------------------------------- wiring ---
-
-    def tracks_for(self, nets):
-        """Track offsets for a list of nets, nearest first."""
-        return {net: index for index, net in enumerate(nets)}
 
 
 class _Rows:

@@ -6,7 +6,7 @@ import string
 
 from ..devices import Canvas
 from ..devices.mim import STUB, mim_unit
-from ..netlist import Netlist, NetlistError
+from ..netlist import Netlist
 from ..place import Placed, centroid_report, parse_pattern
 from ..tech import load
 from .matched import Built
@@ -278,12 +278,7 @@ def cap_array(device="cap_mim_m3_1", units=None, centroid=True, shield="m2", uni
 def _cap_report(base, placed, legend, units, sides, centroid, grid):
     from ..place.report import _group_errors, _point, _round
     tolerance = grid / 2
-    by_letter = {letter: group for group, letter in legend.items()}
     devices = [unit for unit in placed if unit.group != "D"]
-
-    def members(group):
-        return {legend[name] for name in legend if name.rstrip("".join(sides or ())) == group
-                or name == group} if sides else {legend[group]}
 
     judged = {}
     for group, count in units.items():
