@@ -13,7 +13,7 @@ space   := $(empty) $(empty)
 comma   := ,
 CHECKS  := $(subst $(space),$(comma),$(filter drc lvs pex,$(MAKECMDGOALS)))
 
-.PHONY: all gds test unit signoff pending drc lvs pex checks deps clean
+.PHONY: all gds test unit markers placement signoff pending drc lvs pex only deps clean
 
 # ---------------------------------------------------------------- layouts ---
 
@@ -26,10 +26,16 @@ gds: deps
 
 # ------------------------------------------------------------------ tests ---
 
-test: unit all signoff pending
+test: unit all markers placement signoff pending
 
 unit: deps
 	$(PYTHON) -m pytest -q tests
+
+markers: all
+	$(PYTHON) -m retrack.check markers $(BUILD)/gds/*.gds
+
+placement: all
+	$(PYTHON) -m retrack.check placement $(BUILD)/reports/*.placement.json
 
 signoff: all
 	signoff run signoff/tracking_frontend.toml
@@ -40,10 +46,10 @@ pending:
 
 # --------------------------------------------------------- single checks ---
 
-drc lvs pex: checks
+drc lvs pex: only
 	@:
 
-checks: all
+only: all
 	@test -n "$(CELL)" || { echo "usage: make drc lvs pex CELL=name"; exit 2; }
 	@test -n "$(CONFIG)" || { echo "no signoff configuration lists $(CELL)"; exit 2; }
 	signoff run $(CONFIG) --only $(CHECKS)

@@ -66,18 +66,31 @@ class Cell:
         l2n.extract_netlist()
         self.layers = layers
 
+        # Rails are the nets of ring taps and shields, and the names they carry,
+        # because a cell may leave two labelled pieces for the level above to join.
+        self.rails, self.rail_names = set(), set()
+        for kind, layer in (("ring", "tap"), ("shield", "m2")):
+            under = self.shapes[layer] & self.shapes[f"marker.{kind}"]
+            for part in under.each():
+                net = l2n.probe_net(layers[layer], inside(part))
+                if net is not None:
+                    self.rails.add(net.cluster_id)
+                    if net.name:
+                        self.rail_names.add(net.name)
+
     def place(self, shape):
         centre = shape.bbox().center()
         return f"({centre.x * self.dbu:.3f}, {centre.y * self.dbu:.3f})"
 
-    def tied(self, layer, polygon):
+    def named(self, layer, polygon):
+        net = self.l2n.probe_net(self.layers[layer], inside(polygon))
+        return net is not None and bool(net.name)
+
+    def on_rail(self, layer, polygon):
         net = self.l2n.probe_net(self.layers[layer], inside(polygon))
         if net is None:
             return False
-        if net.name:
-            return True
-        taps = self.l2n.shapes_of_net(net, self.layers["tap"], True)
-        return not (taps & self.shapes["marker.ring"]).is_empty()
+        return net.cluster_id in self.rails or (bool(net.name) and net.name in self.rail_names)
 
 
 def inside(polygon):
@@ -139,16 +152,16 @@ def check_dummy(cell, marker):
 
     failures = []
     for gate in pieces(gates):
-        if not cell.tied("poly", gate):
+        if not cell.on_rail("poly", gate):
             failures.append((cell.place(gate), "dummy gate is floating (not tied to a rail)"))
     for plate in pieces(plates):
-        if not cell.tied("capm", plate):
+        if not cell.on_rail("capm", plate):
             failures.append((cell.place(plate), "dummy capm is floating (not tied to a rail)"))
         bottom = pieces(db.Region(plate) & shapes["m3"])
         if not bottom:
             failures.append((cell.place(plate), "no m3 bottom plate under the dummy capm"))
         for part in bottom:
-            if not cell.tied("m3", part):
+            if not cell.on_rail("m3", part):
                 failures.append((cell.place(part),
                                  "dummy bottom plate is floating (not tied to a rail)"))
     return failures
@@ -165,7 +178,7 @@ def check_shield(cell, marker):
     failures = [(cell.place(hole), "m2 missing under the marker")
                 for hole in pieces(area - cell.shapes["m2"])]
     for part in under:
-        if not cell.tied("m2", part):
+        if not cell.named("m2", part):
             failures.append((cell.place(part), "shield m2 is not tied to a rail"))
     return failures
 
