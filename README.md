@@ -11,6 +11,8 @@ The library builds the fully differential analog core of the tracking converter 
 | fe_input_pair | nfet_01v8_lvt | 2.0 um | 0.5 um | 8 | ABBA/BAAB | 1 each side of each row | ptap |
 | fe_load_pair | pfet_01v8_lvt | 2.0 um | 1.0 um | 8 | ABBA/BAAB | 1 each side of each row | ntap |
 
+The capacitor array `fe_caps` holds, on each side (p and n), C1 of 32 units and Cf, C2a and C2b of one unit each, all `cap_mim_m3_1` units of 5 um by 5 um. It is described in section 4.
+
 A pair has the ports `da`, `db`, `ga`, `gb`, `s` and `b`. Drains and gates of A sit on met3 rails on the left, those of B on the right, and the common source on both sides. The body `b` is the guard ring, labelled on met1.
 
 ## 2. Setting up
@@ -24,7 +26,7 @@ make gds CELL=fe_input_pair
 make test
 ```
 
-`make gds` writes `build/gds/CELL.gds`, `build/spice/CELL.spice` and `build/reports/CELL.placement.json`. `make all` builds every cell. `make test` runs the unit tests, builds every cell from source, runs `signoff run signoff/tracking_frontend.toml` whole, fails when it fails, and prints the open items of `signoff/pending`. `make drc lvs pex CELL=name` runs those checks of `signoff run` on the configuration that lists the cell, which covers every cell in it. Both make commands install the Python packages of `requirements.txt` when they are missing.
+`make gds` writes `build/gds/CELL.gds`, `build/spice/CELL.spice` and `build/reports/CELL.placement.json`. `make all` builds every cell. `make test` runs the unit tests, builds every cell from source, runs the marker and placement checks of section 6 on every cell, runs `signoff run signoff/tracking_frontend.toml` whole, fails when it fails, and prints the open items of `signoff/pending`. `make drc lvs pex CELL=name` runs those checks of `signoff run` on the configuration that lists the cell, which covers every cell in it. Both make commands install the Python packages of `requirements.txt` when they are missing.
 
 ## 3. Primitives
 
@@ -50,12 +52,33 @@ The devices that the generators accept are given below with the L range of their
 
 A pattern has one row per `/` and one letter per slot, and `D` is a dummy. `fingers` is the number of gate fingers of each device and `w` the width of one finger. Each letter places an equal share of its device's fingers, so ABBA/BAAB with 8 fingers places 2 fingers per letter. Odd rows are mirrored so that the gates of two rows face each other across their gate buses. Dummies share the end strip of their row and are shorted onto it, with their gates tied to the ring, and they appear in the netlist as such.
 
-## 4. Placement report
+## 4. Capacitor arrays
+
+`rc.cap_array("cap_mim_m3_1", units={...}, centroid=True, shield="m2")` places the units of every group point-symmetric about the array centre. With `sides=("p", "n")` each group is drawn once per side. A group of one unit per side is paired across the centre with its twin of the other side, and a larger group must have an even count per side, so that each side is common-centroid on its own. Other counts fail with an error. The first groups listed take the cells nearest the centre, so in `fe_caps` the units of C2a and C2b of both sides form a cross-coupled quad there.
+
+A ring of dummy units surrounds the array, and spare cells are dummies too. Every dummy has both plates shorted and tied through via2 to a met2 shield under the whole array, which carries the net `shield_net` (vss in `fe_caps`). Each group has the ports `GROUP_top` (capm, the top plate) and `GROUP_bot` (the met3 bottom plate). Rows pair up around a shared routing channel, where met4 stubs drop from every unit onto met3 tracks that run to met4 rails at the sides, p side on the left and n side on the right. The channels are sized by the nets they carry and mirrored about the centre, so the unit centres stay symmetric.
+
+The MIM rules set the unit spacing. A top plate must stay 1.34 um from unrelated met3 and a bottom plate 1.2 um from other met3, so units are 1.5 um apart and each track keeps 1.25 um from the plates. The generator accepts units of 4 um or more.
+
+## 5. Placement report
 
 The report is computed from the drawn gate positions. For every group it gives the centroid, the common centroid of all matched fingers and the error, for the whole array and for each row. The error of a group is the distance between its centroid and the centroid of all other matched fingers, which is the separation that a linear gradient turns into mismatch. A single ABAB row therefore has an error of one letter pitch for A and for B.
 
 The placement is rejected when centroid matching was asked for and any error exceeds half the 5 nm grid step, in the array or in any row, and whenever the drawn pattern differs from the pattern asked for. ABAB/BABA has a zero error over the array but one pitch in each row, so it is rejected.
 
-## 5. Layers and rules
+For a capacitor array the report judges each capacitor with both sides together, and each side of a group that has more than one unit per side. Rows are not judged there, because the point symmetry of the array is two-dimensional. The single units of each side are listed with the place of their twin.
+
+## 6. Marker and placement checks
+
+An extraction with R and C cannot show a missing guard ring or a floating dummy, so the layout carries markers on GDS layer 240 and two checks read them. The commands are given below.
+
+```
+python -m retrack.check markers build/gds/fe_caps.gds
+python -m retrack.check placement build/reports/fe_caps.placement.json
+```
+
+The marker check proves that every ring marker is a closed loop covered by tap, li and met1 with contacts on every side, that every dummy marker holds a gate, or an MIM unit with both plates, on the net of a ring or a shield, and that every shield marker is covered by met2 on a labelled net. The placement check fails on a rejected report, and also on a report whose drawn pattern or errors contradict its own verdict. Both print each failure with its place in um and exit with 1, and a missing or unreadable input is a failure. `make test` runs both on every built cell.
+
+## 7. Layers and rules
 
 Layer numbers and the design rules used by the generators live in `retrack/tech/sky130.py`. Each rule value is the one stated in the kit's KLayout deck (`libs.tech/klayout/drc/sky130A_mr.drc`) or Magic technology file (`libs.tech/magic/sky130A.tech`), and a unit test reads both decks to confirm every value. Guard rings, dummies and shields carry markers on GDS layer 240 (datatype 1 for rings, 2 for dummies, 3 for shields), which the kit's layer map leaves unused. An unknown kit name fails with a clear error.
