@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 from collections import Counter
 from dataclasses import dataclass
+from pathlib import Path
 
 from ..netlist import Device
 from ..devices import Canvas, MosArray, guard_ring, plan_row
@@ -29,6 +30,9 @@ class Built:
 
     def write(self, gds=None, spice=None, report=None):
         from ..place import write_report
+        for path in (gds, spice):
+            if path:
+                Path(path).parent.mkdir(parents=True, exist_ok=True)
         if gds:
             self.layout.write(str(gds))
         if spice:
