@@ -13,7 +13,7 @@ space   := $(empty) $(empty)
 comma   := ,
 CHECKS  := $(subst $(space),$(comma),$(filter drc lvs pex,$(MAKECMDGOALS)))
 
-.PHONY: all gds test unit markers placement signoff pending drc lvs pex only deps clean
+.PHONY: all gds test unit markers placement signoff pending sizing drc lvs pex only deps clean
 
 # ---------------------------------------------------------------- layouts ---
 
@@ -44,6 +44,12 @@ pending:
 	@echo "---- signoff/pending: open items ----"
 	@grep -v '^#' signoff/pending | grep -v '^ *$$'
 
+# ----------------------------------------------------------------- sizing ---
+
+sizing: deps
+	$(PYTHON) -m retrack.sizing.frontend
+	cp $(BUILD)/sizing/fe_1v2.report.txt doc/fe_1v2_sizing.txt
+
 # --------------------------------------------------------- single checks ---
 
 drc lvs pex: only
@@ -60,7 +66,7 @@ deps: $(BUILD)/.deps
 
 $(BUILD)/.deps: requirements.txt
 	@mkdir -p $(BUILD)
-	$(PYTHON) -c "import klayout.db, pytest" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
+	$(PYTHON) -c "import klayout.db, pytest, numpy" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
 	@touch $@
 
 clean:

@@ -30,12 +30,12 @@ The findings of the first review are listed in the table below.
      - The OTA offset adds the same charge to every event, so 1 mV of offset against a 100 mV reference gives about 41 dB of SFDR, and no corner bench sees it.
      - high
      - Input offset storage in the OTA, refreshed during ``rst``, and the binding row step_asymmetry.
-     - The loop model's SFDR against offset. fe_ota and the step_error bench are not built yet.
+     - The loop model (``python3 -m retrack.model --offset-mv 1 --delay-ns 180``) gives 46.7 dB at 1 mV and 60.6 dB at none, and ``tests/test_loop.py`` holds the trend. fe_ota and the step_error bench are not built yet.
    * - 3
      - Halving the OTA input pair W cannot fail the gain row, because the pair runs in weak inversion.
      - medium
      - None. The fault stays in the list, the sizing report predicts its effect, and its miss will be listed in ``signoff/pending``. The OTA is never sized toward 40 dB to catch it.
-     - Not built yet (fe_ota and its fault).
+     - The sizing report (``make sizing``) predicts -0.27 to -0.49 dB of gm across the corners. fe_ota and its fault are not built yet.
    * - 4
      - ABAB/BABA has a zero centroid error over the array, so a rule on the whole array accepts it.
      - high
@@ -45,12 +45,12 @@ The findings of the first review are listed in the table below.
      - PMOS pseudo-resistors fall to about 80 MOhm at ff_hot, so start-up takes far longer than 20 us and the SFDR falls to about 45 dB.
      - high
      - NMOS lvt pairs with the body at ``vss``, stacked where needed, with at least 10 GOhm at every corner. Sizes without a valid model are refused by the generators.
-     - ``tests/test_tech.py`` refuses the model gaps. The pseudo-resistance line of the sizing report is not built yet.
+     - ``tests/test_tech.py`` refuses the model gaps. The sizing report gives 2351, 4581 and 317 GOhm for one NMOS lvt pair of 0.42/1 at tt, ss_cold and ff_hot, and ``tests/test_sizing.py`` checks the ff_hot figure with a second run.
    * - 6
      - PMOS leakage at ff_hot uses up the static current margin.
      - high
      - Every logic, driver and power-down PMOS is drawn at L of 1 um or more, and drivers are shared per phase.
-     - Not built yet (the leakage line of the sizing report and the static row).
+     - The leakage line of the sizing report (0.066 uA at ff_hot for 13 um of each type) and ``tests/test_sizing.py``. The static row is not built yet.
    * - 7
      - Forced up steps walk the output out of the window, so finite gain reads as C2 mismatch.
      - medium
@@ -65,7 +65,7 @@ The findings of the first review are listed in the table below.
 3. Second review
 ================
 
-The cases of the second review were worked by hand against the plan. None of the parts they concern is built yet, so each stands as a rule for its part and as a note on its pending row.
+The cases of the second review were worked by hand against the plan and run where a model exists. None of the parts they concern is built yet, so each stands as a rule for its part and as a note on its pending row. The loop-model runs are made by ``PYTHONPATH=. python3 doc/runs/second_review.py``.
 
 .. list-table::
    :header-rows: 1
@@ -80,17 +80,17 @@ The cases of the second review were worked by hand against the plan. None of the
      - The comparator window equals one step. With INC at +40 mV and DEC at -40 mV, a still input left at +41 mV makes the loop toggle for ever, and about half of all parts have a window narrower than one step.
      - high
      - The thresholds must lie apart by more than one output step plus both allowed offsets and the step error. A closed-loop run with worst offsets and a still input near a threshold must show no events.
-     - Not built yet (fe_comparator, row ``unbuilt:cell:fe_comparator``).
+     - Confirmed on the loop model: a slow swing that stops above the INC threshold gives 739 events in 2 ms with the trip points at +40 and -40 mV, against 1 event at +50 and -50 mV. fe_comparator is not built yet (row ``unbuilt:cell:fe_comparator``).
    * - 2
      - A leak of 250 us across Cf makes slow signals invisible. A full-scale 2 Hz tone has a peak slope of 5.0 V/s, and the OTA output then peaks at 40 mV, below the 50 mV threshold.
      - high
      - The lowest signal frequency must be stated, and both time constants (across Cf and at the comparator coupling nodes) derived from it for an error well below 1 LSB. A slow full-scale ramp or tone must be run at ff_hot.
-     - Not built yet (the sizing report, row ``unbuilt:study:hand_sizing``).
+     - Confirmed on the loop model with the plan's 10 GOhm: a 5 V/s ramp held for 20 ms gives 27 of its 32 events. The sized pair (317 GOhm at ff_hot) gives all 32, but no lowest frequency is stated yet, so the case stays open (row ``unbuilt:study:hand_sizing``).
    * - 3
      - The offset storage capacitors leave the OTA gates without a DC path during tracking, so they drift with leakage and the offset residue grows with the tracking time.
      - high
      - The OTA gates need a defined DC path, or the stored offset must be refreshed during tracking without losing the count. Offset and common mode must be checked at ff_hot over the longest tracking run.
-     - Not built yet (fe_ota, row ``unbuilt:cell:fe_ota``).
+     - Confirmed by the sizing report: the storage switch leaks 10.7 fA at ff_hot, so 1 pF droops 1.07 mV in 100 ms and 10.7 pF would be needed. fe_ota is not built yet (row ``unbuilt:cell:fe_ota``).
    * - 4
      - A step of 3 LSB leaves INC asserted after one packet, so a phase generator that acts only on edges stalls with the count wrong.
      - medium

@@ -26,7 +26,7 @@ make gds CELL=fe_input_pair
 make test
 ```
 
-`make gds` writes `build/gds/CELL.gds`, `build/spice/CELL.spice` and `build/reports/CELL.placement.json`. `make all` builds every cell. `make test` runs the unit tests, builds every cell from source, runs the marker and placement checks of section 6 on every cell, runs `signoff run signoff/tracking_frontend.toml` whole, fails when it fails, and prints the open items of `signoff/pending`. `make drc lvs pex CELL=name` runs those checks of `signoff run` on the configuration that lists the cell, which covers every cell in it. Both make commands install the Python packages of `requirements.txt` when they are missing.
+`make gds` writes `build/gds/CELL.gds`, `build/spice/CELL.spice` and `build/reports/CELL.placement.json`. `make all` builds every cell. `make test` runs the unit tests, builds every cell from source, runs the marker and placement checks of section 6 on every cell, runs `signoff run signoff/tracking_frontend.toml` whole, fails when it fails, and prints the open items of `signoff/pending`. `make drc lvs pex CELL=name` runs those checks of `signoff run` on the configuration that lists the cell, which covers every cell in it. Both make commands install the Python packages of `requirements.txt` (klayout, pytest and numpy) when they are missing.
 
 ## 3. Primitives
 
@@ -79,6 +79,12 @@ python -m retrack.check placement build/reports/fe_caps.placement.json
 
 The marker check proves that every ring marker is a closed loop covered by tap, li and met1 with contacts on every side, that every dummy marker holds a gate, or an MIM unit with both plates, on the net of a ring or a shield, and that every shield marker is covered by met2 on a labelled net. The placement check fails on a rejected report, and also on a report whose drawn pattern or errors contradict its own verdict. Both print each failure with its place in um and exit with 1, and a missing or unreadable input is a failure. `make test` runs both on every built cell.
 
-## 7. Layers and rules
+## 7. Sizing and the loop model
+
+The sizing comes from the kit's models. `retrack.sizing.gmid` sweeps nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt at the three corners of the locked limits and caches gm/ID, ID/W, gm/gds, VGS and fT under `build/sizing/`, one ngspice thread and one folder per run. `make sizing` reads the design inputs in `specs/fe_1v2.toml` and writes the sizing report, a copy of which is kept in `doc/fe_1v2_sizing.txt`. The report gives the reference at the bottom plates, the capacitors at each corner, the input pair with the feedback factor and the settling time constant, the loop delay, the headroom of the telescopic stack, the static current with a leakage line per corner, the pseudo-resistance, the droop of the offset storage at 85 C and the gain change of the half-width fault. It lists every bound that it misses, with the reason. The report checks the sizes of the design inputs and does not derive them yet.
+
+`python -m retrack.model` runs the behavioural tracking loop and prints its SFDR and SQNR (to 15.625 kHz, counter sampled at 250 kHz) for a given loop delay, OTA gain, threshold error, C2 mismatch, offset residue and pseudo-resistance. The spectrum code that it uses, in `retrack/model/spectrum.py`, holds the Gray decoding, the unwrapping of the 8-bit count and the SFDR and SQNR arithmetic, and the sfdr bench will use it too. The design review, with the model runs of its cases, is kept in `doc/design_review.rst`.
+
+## 8. Layers and rules
 
 Layer numbers and the design rules used by the generators live in `retrack/tech/sky130.py`. Each rule value is the one stated in the kit's KLayout deck (`libs.tech/klayout/drc/sky130A_mr.drc`) or Magic technology file (`libs.tech/magic/sky130A.tech`), and a unit test reads both decks to confirm every value. Guard rings, dummies and shields carry markers on GDS layer 240 (datatype 1 for rings, 2 for dummies, 3 for shields), which the kit's layer map leaves unused. An unknown kit name fails with a clear error.
