@@ -30,7 +30,7 @@ def pair_point(tt):
 
 # ------------------------------------------------------------- gm and VGS ---
 
-def test_gm_and_vgs_against_op(tmp_path, tt, pair_point):
+def test_gm_vgs_and_vdsat_against_op(tmp_path, tt, pair_point):
     model = "sky130_fd_pr__nfet_01v8_lvt"
     inner = f"@m.x1.m{model}"
     values = run(tmp_path, "pair", frontend.header(tt, "input pair") + [
@@ -43,15 +43,7 @@ def test_gm_and_vgs_against_op(tmp_path, tt, pair_point):
     # the inner model reports the whole device, m included
     assert values[f"{inner}[gm]"] == pytest.approx(pair_point["gm"], rel=0.10)
 
-
-def test_vdsat_within_a_factor_of_two(tmp_path, tt, pair_point):
-    model = "sky130_fd_pr__nfet_01v8_lvt"
-    inner = f"@m.x1.m{model}"
-    values = run(tmp_path, "vdsat", frontend.header(tt, "input pair") + [
-        "VD d 0 0.6",
-        f"VG g 0 {pair_point['vgs']:.6f}",
-        f"X1 d g 0 0 {model} W={PAIR['w']:g} L={PAIR['l']:g} m={PAIR['fingers']}",
-    ], [f"{inner}[vdsat]"])
+    # headroom uses 2/(gm/ID) for the saturation voltage
     ratio = pair_point["vdsat"] / values[f"{inner}[vdsat]"]
     assert 0.5 < ratio < 2.0
 
