@@ -5,7 +5,7 @@ Design review
 1. Scope
 ========
 
-The plan of the tracking front end was reviewed before any design work, and a second review of the plan and the specification followed. Each finding that held is kept below with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names the rule that the part must meet, and its pending row carries the same rule.
+The design review of the plan and a second set of cases, found by reading the plan and the specification, are kept below. Each finding that held is given with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names the rule that the part must meet, and its pending row carries the same rule.
 
 2. First review
 ===============
@@ -65,7 +65,7 @@ The findings of the first review are listed in the table below.
 3. Second review
 ================
 
-The cases of the second review were worked by hand against the plan and run where a model exists. None of the parts they concern is built yet, so each stands as a rule for its part and as a note on its pending row. The loop-model runs are made by ``PYTHONPATH=. python3 doc/runs/second_review.py``.
+The cases of the second review were found by reading the plan, and each was then run on the loop model or the sizing report where one exists. None of the parts they concern is built yet, so each stands as a rule for its part and as a note on its pending row. The loop-model runs are made by ``PYTHONPATH=. python3 doc/runs/second_review.py``.
 
 .. list-table::
    :header-rows: 1
