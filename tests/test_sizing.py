@@ -25,7 +25,7 @@ def tt():
 
 @pytest.fixture(scope="module")
 def pair_point(tt):
-    return frontend.point(PAIR, "tt", None, BRANCH)
+    return frontend.point(PAIR, "tt", BRANCH)
 
 
 # ------------------------------------------------------------- gm and VGS ---
@@ -156,7 +156,7 @@ def test_garbled_spec_fails(tmp_path):
 
 def test_current_outside_table_fails(tt):
     with pytest.raises(frontend.SizingError):
-        frontend.point(PAIR, "tt", None, 1.0)
+        frontend.point(PAIR, "tt", 1.0)
 
 
 def test_mim_terms_by_hand():

@@ -68,9 +68,9 @@ def at_current(table, l, id_w):
     return table.at(l, vgs=(low + high) / 2)
 
 
-def point(device, corner, width, current):
+def point(device, corner, current):
     entry = sweep(device["device"], corner)
-    total = device["w"] * device["fingers"] if width is None else width
+    total = device["w"] * device["fingers"]
     result = at_current(entry, device["l"], current * 1e6 / total)
     result["gm"] = result["gm_id"] * current
     result["vdsat"] = 2 / result["gm_id"]
@@ -203,7 +203,7 @@ def size(spec):
     branch = bias["ota_tail_a"] / 2
     settle = {}
     for corner, unit in table:
-        pair = point(devices["input_pair"], corner.name, None, branch)
+        pair = point(devices["input_pair"], corner.name, branch)
         c1, cf, c2 = unit * caps["c1_units"], unit * caps["cf_units"], unit * caps["c2_units"]
         beta = cf / (cf + c1 + c2 + pair["cgg"])
         load = caps["output_load_f"] + (1 - beta) * cf
@@ -229,11 +229,11 @@ def size(spec):
     section("5. Headroom of the telescopic stack (VDS - 2/(gm/ID))")
     for corner in corners().values():
         vdd = corner.vdd
-        pair = point(devices["input_pair"], corner.name, None, branch)
-        ncas = point(devices["input_cascode"], corner.name, None, branch)
-        pcas = point(devices["load_cascode"], corner.name, None, branch)
-        load = point(devices["load_pair"], corner.name, None, branch)
-        tail = point(devices["tail"], corner.name, None, bias["ota_tail_a"])
+        pair = point(devices["input_pair"], corner.name, branch)
+        ncas = point(devices["input_cascode"], corner.name, branch)
+        pcas = point(devices["load_cascode"], corner.name, branch)
+        load = point(devices["load_pair"], corner.name, branch)
+        tail = point(devices["tail"], corner.name, bias["ota_tail_a"])
         source = levels["vcm_v"] - pair["vgs"]
         inner = (levels["ota_cm_v"] - source) / 2
         upper = (vdd - levels["ota_cm_v"]) / 2
@@ -294,9 +294,9 @@ def size(spec):
     # half-width fault
     section("9. Input pair at half width (planted fault)")
     for corner in corners().values():
-        full = point(devices["input_pair"], corner.name, None, branch)
+        full = point(devices["input_pair"], corner.name, branch)
         half_device = dict(devices["input_pair"], fingers=devices["input_pair"]["fingers"] / 2)
-        half = point(half_device, corner.name, None, branch)
+        half = point(half_device, corner.name, branch)
         change = 20 * math.log10(half["gm"] / full["gm"])
         lines.append(f"{corner.name:<8} gm {full['gm'] * 1e6:6.2f} -> {half['gm'] * 1e6:6.2f} uS"
                      f"   {change:+.2f} dB")
