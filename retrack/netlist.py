@@ -1,11 +1,23 @@
 # ----------------------------------------------------------------------------
 # netlist.py   devices, nets and ports of a cell
 # ----------------------------------------------------------------------------
+import math
 from dataclasses import dataclass, field
 
 
 class NetlistError(ValueError):
     pass
+
+
+@dataclass
+class Diffusion:
+    drain_area:       float
+    source_area:      float
+    drain_perimeter:  float
+    source_perimeter: float
+
+    def values(self):
+        return (self.drain_area, self.source_area, self.drain_perimeter, self.source_perimeter)
 
 
 @dataclass
@@ -21,9 +33,13 @@ class Device:
     m: int = 1
     role: str = "active"
     group: str = ""
+    diffusion: list = field(default_factory=list)
 
     def terminals(self):
         return {"d": self.d, "g": self.g, "s": self.s, "b": self.b}
+
+    def finger_names(self):
+        return [f"{self.name}_{number}" for number in range(1, self.m + 1)]
 
 
 @dataclass
@@ -62,18 +78,47 @@ class Netlist:
         if unused:
             raise NetlistError(f"{self.name}: ports {unused} reach no device")
         for device in self.devices:
-            if device.m < 1 or device.w <= 0 or device.l <= 0:
-                raise NetlistError(f"{self.name}: {device.name} has a size of zero or less")
+            if not _count(device.m) or not _size(device.w) or not _size(device.l):
+                raise NetlistError(f"{self.name}: {device.name} needs a positive W and L and "
+                                   f"a whole number of fingers, not W={device.w!r} "
+                                   f"L={device.l!r} m={device.m!r}")
+
+    def check_diffusion(self):
+        for device in self.devices:
+            if len(device.diffusion) != device.m:
+                raise NetlistError(f"{self.name}: {device.name} has drawn diffusion for "
+                                   f"{len(device.diffusion)} of its {device.m} fingers")
+            for finger in device.diffusion:
+                if not all(_size(value, zero=True) for value in finger.values()):
+                    raise NetlistError(f"{self.name}: {device.name} has a garbled diffusion "
+                                       f"{finger}")
 
     def spice(self):
         self.check()
+        self.check_diffusion()
         lines = [f".subckt {self.name} {' '.join(self.ports)}"]
         for device in self.devices:
             pins = " ".join((device.d, device.g, device.s, device.b))
-            lines.append(f"X{device.name} {pins} {device.model} "
-                         f"W={_number(device.w)} L={_number(device.l)} m={device.m}")
+            size = f"W={_number(device.w)} L={_number(device.l)}"
+            for name, finger in zip(device.finger_names(), device.diffusion):
+                areas = (f"ad={_number(finger.drain_area)} as={_number(finger.source_area)} "
+                         f"pd={_number(finger.drain_perimeter)} "
+                         f"ps={_number(finger.source_perimeter)}")
+                lines.append(f"X{name} {pins} {device.model} {size} {areas}")
         lines.append(f".ends {self.name}")
         return "\n".join(lines) + "\n"
+
+
+def _count(value):
+    return isinstance(value, int) and not isinstance(value, bool) and value >= 1
+
+
+def _size(value, zero=False):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        return False
+    if not math.isfinite(value):
+        return False
+    return value >= 0 if zero else value > 0
 
 
 def _number(value):

@@ -142,8 +142,10 @@ def test_current_mirror():
                               dummies=1, ring="ptap")
     devices = {line.split()[0]: line.split()[1:] for line in built.spice.splitlines()
                if line.startswith("X")}
-    assert devices["XMA"][:4] == ["ref", "ref", "s", "b"]
-    assert devices["XMB"][:4] == ["out", "ref", "s", "b"]
+    for number in range(1, 5):
+        assert devices[f"XMA_{number}"][:4] == ["ref", "ref", "s", "b"]
+        assert devices[f"XMB_{number}"][:4] == ["out", "ref", "s", "b"]
+    assert "XMA_5" not in devices
     assert not built.report["rejected"], built.report["reasons"]
 
 
@@ -159,7 +161,9 @@ def test_one_finger_per_letter():
 def test_dummies_off_a_drain_stand_alone():
     # the one-finger ABBA row ends on a drain, so its dummies get their own diffusion
     built = rc.diff_pair(fingers=2, pattern="ABBA", **PAIR)
-    assert "XMD1 b b b b sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 m=2" in built.spice
+    for name in ("XMD1_1", "XMD1_2"):
+        assert (f"{name} b b b b sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 "
+                "ad=0.57 as=0.57 pd=4.57 ps=4.57") in built.spice
     islands = region(built, DIFF).merged()
     assert islands.count() == 3
 

@@ -197,7 +197,36 @@ class MosArray:
         self.rows.append({"index": index, "y0": y0, "flip": flip,
                           "left": islands[0][0], "right": islands[-1][1],
                           "gate_top": canvas.y(self.gate_y + licon + enc_end),
-                          "bottom": canvas.y(-endcap), "gates": gates, "strips": strips})
+                          "bottom": canvas.y(-endcap), "gates": gates, "strips": strips,
+                          "islands": islands})
+
+    # ----------------------------------------------------------- diffusion ---
+
+    def diffusion(self):
+        """(row, finger, left, right) for every drawn gate, sides as (um2, um).
+
+        A strip between two gates is split evenly between them and an end strip
+        goes whole to its gate. Perimeters run round the whole strip with the
+        gate edges, as Magic extracts them for the kit's models.
+        """
+        l, w = self.l, self.w
+        for row in self.rows:
+            for gate_x, finger in row["gates"]:
+                low, high = next(island for island in row["islands"]
+                                 if island[0] < gate_x < island[1])
+                island = [x for x, _ in row["gates"] if low < x < high]
+                order = island.index(gate_x)
+                first, last = order == 0, order == len(island) - 1
+                left_edge = low if first else island[order - 1] + l / 2
+                right_edge = high if last else island[order + 1] - l / 2
+                left = _strip(gate_x - l / 2 - left_edge, w, shared=not first)
+                right = _strip(right_edge - gate_x - l / 2, w, shared=not last)
+                yield row["index"], finger, left, right
+
+
+def _strip(width, w, shared):
+    share = 0.5 if shared else 1.0
+    return round(share * width * w, 6), round(share * 2 * (width + w), 6)
 
 
 class _Rows:

@@ -5,7 +5,7 @@ from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..netlist import Device
+from ..netlist import Device, Diffusion
 from ..devices import Canvas, MosArray, guard_ring, plan_row
 from ..devices.mos import BUS_PITCH, BUS_WIDTH, RAIL_GAP, RAIL_PITCH, RAIL_WIDTH, TRACK_GAP
 from ..place import centroid_report, parse_pattern
@@ -68,9 +68,11 @@ def matched_array(netlist, dev, w, l, fingers, pattern, dummies, ring, sides,
     shorted = Counter(finger.left for plan in plans for finger in plan.fingers
                       if finger.group == "D")
     body = netlist.devices[0].b
+    dummy_devices = {}
     for number, net in enumerate(sorted(shorted), start=1):
-        netlist.add(Device(f"MD{number}", info["model"], net, tie, net, body, w, l,
-                           shorted[net], role="dummy", group="D"))
+        dummy_devices[net] = netlist.add(Device(f"MD{number}", info["model"], net, tie, net,
+                                                body, w, l, shorted[net], role="dummy",
+                                                group="D"))
 
     # tracks of each row, nearest first
     layouts = []
@@ -110,6 +112,20 @@ def matched_array(netlist, dev, w, l, fingers, pattern, dummies, ring, sides,
     for index, plan in enumerate(plans):
         y0, flip = origins[index]
         array.draw_row(plan, index, x0, y0, flip)
+
+    # drawn diffusion of every finger, in drawn order
+    for device in netlist.devices:
+        device.diffusion = []
+    for _, finger, left, right in array.diffusion():
+        if finger.group == "D":
+            device = dummy_devices[finger.left]
+        else:
+            device = netlist.group(finger.group)
+        if finger.left == device.d:
+            drain, source = left, right
+        else:
+            drain, source = right, left
+        device.diffusion.append(Diffusion(drain[0], source[0], drain[1], source[1]))
 
     # track centres in cell coordinates
     tracks = {}
