@@ -120,6 +120,67 @@ def _is_on_bin(frequency: float, resolution: float) -> bool:
     return abs(position - round(position)) < 1e-6
 
 
+def fit_line_and_tone(samples, fs: float, f_in: float) -> dict:
+    record = np.asarray(samples, dtype=float)
+    length = record.size
+    if record.ndim != 1 or length < MIN_SAMPLES:
+        raise SpectrumError(f"a record needs at least {MIN_SAMPLES} samples in one row")
+    if not np.all(np.isfinite(record)):
+        raise SpectrumError("the record holds a value that is not finite")
+    if not fs > 0:
+        raise SpectrumError(f"sample rate {fs} is not positive")
+    if not 0 < f_in < fs / 2:
+        raise SpectrumError(f"tone frequency {f_in} Hz is outside 0..fs/2")
+
+    # least squares of offset, slope and the tone's quadratures
+    index = np.arange(length) - (length - 1) / 2
+    phase = 2 * np.pi * f_in / fs * np.arange(length)
+    basis = np.column_stack([np.ones(length), index, np.sin(phase), np.cos(phase)])
+    (offset, slope, sine, cosine), *_ = np.linalg.lstsq(basis, record, rcond=None)
+
+    return {
+        "line":      offset + slope * index,
+        "drift":     slope * length,
+        "amplitude": math.hypot(sine, cosine),
+        "phase":     math.atan2(cosine, sine),
+    }
+
+
+def _spur_and_noise(record, weights, lobe, fundamental, top):
+    length = record.size
+    last = length // 2
+
+    # one-sided power
+    power = np.abs(np.fft.rfft((record - record.mean()) * weights)) ** 2
+    power[1:] *= 2
+    if length % 2 == 0:
+        power[last] /= 2
+
+    free = np.ones(last + 1, dtype=bool)
+    free[:lobe + 1] = False
+
+    tone = slice(fundamental - lobe, min(fundamental + lobe, last) + 1)
+    tone_power = power[tone].sum()
+    if tone_power <= 0:
+        raise SpectrumError("the record holds no tone")
+    free[tone] = False
+    if not free.any():
+        raise SpectrumError("the record leaves no bin outside the tone")
+
+    # worst spur
+    candidates = np.flatnonzero(free)
+    spur = int(candidates[np.argmax(power[candidates])])
+    around = slice(max(spur - lobe, 0), min(spur + lobe, last) + 1)
+    spur_power = power[around][free[around]].sum()
+
+    noise_power = power[:top + 1][free[:top + 1]].sum()
+    return tone_power, spur, spur_power, noise_power
+
+
+def _ratio(signal, rest):
+    return math.inf if rest <= 0 else 10 * math.log10(signal / rest)
+
+
 def sfdr_sqnr(samples, fs: float = 250e3, f_in: float | None = None,
               band: float = 15.625e3, window: str = "auto") -> dict:
     record = np.asarray(samples, dtype=float)
@@ -150,51 +211,38 @@ def sfdr_sqnr(samples, fs: float = 250e3, f_in: float | None = None,
     else:
         raise SpectrumError(f"unknown window {window!r}")
 
-    # one-sided power
-    power = np.abs(np.fft.rfft((record - record.mean()) * weights)) ** 2
-    power[1:] *= 2
-    if length % 2 == 0:
-        power[last] /= 2
-
-    free = np.ones(last + 1, dtype=bool)
-    free[:lobe + 1] = False
-
-    # fundamental
+    # The fundamental is searched for with a plain line removed, so that a steep drift is
+    # not taken for a tone in the first bins.
     if f_in is None:
+        index = np.arange(length)
+        level = np.polyval(np.polyfit(index, record, 1), index)
+        power = np.abs(np.fft.rfft((record - level) * weights)) ** 2
         fundamental = lobe + 1 + int(np.argmax(power[lobe + 1:]))
     else:
         fundamental = int(round(f_in / resolution))
     if fundamental - lobe <= lobe or fundamental > last:
         raise SpectrumError(f"the tone at bin {fundamental} is too close to DC or fs/2 "
                             f"for the {window} window")
-    tone = slice(fundamental - lobe, min(fundamental + lobe, last) + 1)
-    tone_power = power[tone].sum()
-    if tone_power <= 0:
-        raise SpectrumError("the record holds no tone")
-    free[tone] = False
-    if not free.any():
-        raise SpectrumError("the record leaves no bin outside the tone")
-
-    # worst spur
-    candidates = np.flatnonzero(free)
-    spur = int(candidates[np.argmax(power[candidates])])
-    around = slice(max(spur - lobe, 0), min(spur + lobe, last) + 1)
-    spur_power = power[around][free[around]].sum()
-
-    # in-band noise
     top = min(int(math.floor(band / resolution + 1e-9)), last)
     if fundamental > top:
         raise SpectrumError(f"the tone at {fundamental * resolution:.1f} Hz lies above "
                             f"the band of {band:.1f} Hz")
-    noise_power = power[:top + 1][free[:top + 1]].sum()
 
-    def ratio(signal, rest):
-        return math.inf if rest <= 0 else 10 * math.log10(signal / rest)
+    # The drift of the count is fitted as a straight line together with the tone and removed
+    # before the figures, because a ramp leaks into every bin of an unwindowed record.
+    fit = fit_line_and_tone(record, fs, fundamental * resolution if f_in is None else f_in)
+    tone_power, spur, spur_power, noise_power = _spur_and_noise(
+        record - fit["line"], weights, lobe, fundamental, top)
+    raw_tone, raw_spur, raw_spur_power, _ = _spur_and_noise(
+        record, weights, lobe, fundamental, top)
 
     return {
-        "sfdr_db":        ratio(tone_power, spur_power),
-        "sqnr_db":        ratio(tone_power, noise_power),
+        "sfdr_db":        _ratio(tone_power, spur_power),
+        "sqnr_db":        _ratio(tone_power, noise_power),
+        "sfdr_raw_db":    _ratio(raw_tone, raw_spur_power),
+        "drift_lsb":      float(fit["drift"]),
         "fundamental_hz": fundamental * resolution,
         "spur_hz":        spur * resolution,
+        "raw_spur_hz":    raw_spur * resolution,
         "window":         window,
     }
