@@ -32,10 +32,10 @@ def operating_point(folder, device, corner_name, vgs):
     inner  = f"@m.x1.m{model}"
     size   = f"W=2 L={LENGTH:g} nf=1"
     if device.startswith("pfet"):
-        bench = [f"VDD s 0 {corner.vdd}", f"VSG s g {vgs}", f"VSD s d {corner.vdd / 2}",
+        bench = [f"VDD s 0 {corner.vdd}", f"VSG s g {vgs}", f"VSD s d {gmid.DRAIN}",
                  f"X1 d g s s {model} {size}"]
     else:
-        bench = [f"VDS d 0 {corner.vdd / 2}", f"VGS g 0 {vgs}",
+        bench = [f"VDS d 0 {gmid.DRAIN}", f"VGS g 0 {vgs}",
                  f"X1 d g 0 0 {model} {size}"]
     deck = [f"* operating point of {model} at {corner_name}",
             f".lib {gmid.library()} {corner.process}",
@@ -79,7 +79,8 @@ def test_table_matches_operating_point(tmp_path, device, corner):
 
 def test_table_shape():
     swept = table("nfet_01v8_lvt", "tt")
-    assert swept.lengths == (0.35, 0.5, 1.0, 2.0)
+    assert swept.lengths == (0.35, 0.5, 1.0, 2.0, 4.0)
+    assert swept.bodies == (0.0, 0.2, 0.4, 0.6)
     low, high = swept.gm_id_range(LENGTH)
     assert low < 10 and high > 20
 
@@ -194,3 +195,44 @@ def test_cache_follows_deck(tmp_path, monkeypatch):
 
     cache.write_text(stored[:len(stored) // 2])
     assert gmid._plan("nfet_01v8_lvt", "tt", force=False)[4] is None
+
+
+# ------------------------------------------------------------ body effect ---
+
+def test_body_bias_raises_vgs_and_blends_between_curves():
+    swept = table("nfet_01v8_lvt", "tt")
+    flat = swept.at(LENGTH, gm_id=TARGET, body=0.0)
+    lifted = swept.at(LENGTH, gm_id=TARGET, body=0.4)
+    halfway = swept.at(LENGTH, gm_id=TARGET, body=0.3)
+    assert lifted["vgs"] > flat["vgs"] + 0.02
+    between = sorted((swept.at(LENGTH, gm_id=TARGET, body=0.2)["vgs"], lifted["vgs"]))
+    assert between[0] <= halfway["vgs"] <= between[1]
+
+
+@pytest.mark.parametrize("body", [-0.1, 0.7])
+def test_body_bias_outside_sweep(body):
+    with pytest.raises(GmidError, match="body bias"):
+        table("nfet_01v8_lvt", "tt").at(LENGTH, gm_id=TARGET, body=body)
+
+
+def test_cold_decks_lower_gmin():
+    assert ".option gmin=1e-20" in gmid.deck("nfet_01v8_lvt", 0.5, gmid.find_corner("ss_cold"))
+    assert ".option gmin=1e-15" in gmid.deck("nfet_01v8_lvt", 0.5, gmid.find_corner("tt"))
+
+
+def test_decks_give_drawn_diffusion():
+    text = gmid.deck("pfet_01v8_lvt", 1.0, gmid.find_corner("ff_hot"), bodies=(0.2,))
+    assert "ad=0.57 as=0.57 pd=4.57 ps=4.57" in text
+    assert "alter vbs dc = 0.2" in text
+
+
+def test_every_body_bias_in_one_run(tmp_path):
+    corner = gmid.find_corner("tt")
+    bodies = gmid.DEVICES["nfet_01v8_lvt"].bodies
+    found = gmid.run_deck(tmp_path / "run", gmid.deck("nfet_01v8_lvt", LENGTH, corner),
+                          end=corner.vdd, bodies=bodies)
+    assert sorted(found) == sorted(bodies)
+    single = gmid.run_deck(tmp_path / "one", gmid.deck("nfet_01v8_lvt", LENGTH, corner,
+                                                       bodies=(0.4,)), bodies=(0.4,))
+    assert single[0.4]["id"] == found[0.4]["id"]
+    assert found[0.4]["id"][60] < found[0.0]["id"][60]

@@ -19,9 +19,9 @@ BUILD  = ROOT / "build" / "sizing"
 
 PREFIX  = "sky130_fd_pr__"
 STEP    = 0.01
+DRAIN   = 0.25      # V, about the VDS of one device in the telescopic stack
 WORKERS = 4
 COLUMNS = ("gm", "id", "gds", "cgg")
-OUTPUT  = "sweep.txt"
 
 
 class GmidError(ValueError):
@@ -33,18 +33,22 @@ class Device:
     polarity: str
     width: float
     lengths: tuple
+    bodies: tuple = (0.0, 0.2, 0.4, 0.6)
 
 
 # ---------------------------------------------------------------- devices ---
 
 # The pfet keeps W = 2 um because W = 0.55 um with L >= 1 um falls in a model
 # bin whose Pclm is negative at ff, and ngspice then stops the run. The kit has
-# nfet_03v3_nvt models for L = 0.5 um to 0.9 um only.
+# nfet_03v3_nvt models for L = 0.5 um to 0.9 um only. Bodies are source-to-body
+# reverse biases in V, so that stacked devices see their body effect.
 DEVICES = {
-    "nfet_01v8_lvt": Device("n", 2.0, (0.35, 0.5, 1.0, 2.0)),
-    "pfet_01v8_lvt": Device("p", 2.0, (0.35, 0.5, 1.0, 2.0)),
+    "nfet_01v8_lvt": Device("n", 2.0, (0.35, 0.5, 1.0, 2.0, 4.0)),
+    "pfet_01v8_lvt": Device("p", 2.0, (0.35, 0.5, 1.0, 2.0, 4.0)),
     "nfet_03v3_nvt": Device("n", 2.0, (0.5, 0.6, 0.7, 0.8, 0.9)),
 }
+
+COLD = -40.0
 
 
 @dataclass(frozen=True)
@@ -101,39 +105,64 @@ def check_length(device, length):
 
 # ------------------------------------------------------------------- deck ---
 
+def gmin(corner):
+    # At -40 C the junction leakage lies below 1e-15 S times a volt, so gmin must
+    # drop with it or the leakage figures read gmin.
+    return 1e-20 if corner.temp <= COLD else 1e-15
+
+
 def library():
     pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     return pdk_root / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 
 
-def deck(device, length, corner):
+def output_name(body):
+    return f"sweep_{body:g}.txt"
+
+
+def deck(device, length, corner, bodies=None):
+    """One run that sweeps VGS at every body bias of the device, one file each."""
     info  = DEVICES[device]
     model = PREFIX + device
     inner = f"@m.x1.m{model}"
     vdd   = corner.vdd
+    from .spice import diffusion
+    drawn = diffusion({"device": device, "w": info.width, "l": length, "fingers": 1})
+    size  = "W={:g} L={} nf=1 ad={:g} as={:g} pd={:g} ps={:g}".format(
+        info.width, length_text(length), *drawn)
     if info.polarity == "n":
         source = "VGS"
-        bench  = [f"VDS d 0 {vdd / 2:g}",
+        bias   = "vsb"
+        bench  = [f"VDS d 0 {DRAIN:g}",
                   "VGS g 0 0",
-                  f"X1 d g 0 0 {model} W={info.width:g} L={length_text(length)} nf=1"]
+                  "VSB 0 b 0",
+                  f"X1 d g 0 b {model} {size}"]
     else:
         # pfet tables hold VSG, |ID| and |VDS| in place of VGS, ID and VDS
         source = "VSG"
         bench  = [f"VDD s 0 {vdd:g}",
                   "VSG s g 0",
-                  f"VSD s d {vdd / 2:g}",
-                  f"X1 d g s s {model} W={info.width:g} L={length_text(length)} nf=1"]
+                  f"VSD s d {DRAIN:g}",
+                  "VBS w s 0",
+                  f"X1 d g s w {model} {size}"]
+        bias   = "vbs"
+    bodies = info.bodies if bodies is None else bodies
+    sweeps = []
+    for body in bodies:
+        sweeps += [f"alter {bias} dc = {body:g}",
+                   f"dc {source} 0 {vdd:g} {STEP:g}",
+                   *(f"let {column} = {inner}[{column}]" for column in COLUMNS),
+                   f"wrdata {output_name(body)} {' '.join(COLUMNS)}"]
     lines = [f"* gm/ID sweep of {model}, L = {length_text(length)} um, corner {corner.name}",
              f".lib {library()} {corner.process}",
              f".temp {corner.temp:g}",
+             f".option gmin={gmin(corner):g}",
              *bench,
              ".control",
              "set wr_singlescale",
              "set wr_vecnames",
              "save " + " ".join(f"{inner}[{column}]" for column in COLUMNS),
-             f"dc {source} 0 {vdd:g} {STEP:g}",
-             *(f"let {column} = {inner}[{column}]" for column in COLUMNS),
-             f"wrdata {OUTPUT} {' '.join(COLUMNS)}",
+             *sweeps,
              ".endc",
              ".end"]
     return "\n".join(lines) + "\n"
@@ -141,36 +170,51 @@ def deck(device, length, corner):
 
 # -------------------------------------------------------------------- run ---
 
-FAILURE = re.compile(r"^\s*(fatal|error)\b|simulation\(s\) aborted", re.IGNORECASE)
+FAILURE = re.compile(r"^\s*(fatal|error)\b|\berror:|simulation\(s\) aborted|not available",
+                     re.IGNORECASE)
 
 
-def run_deck(folder, text, end=None):
+def run_ngspice(folder, text, error=GmidError, program="ngspice"):
+    """One ngspice run of text in folder, on one thread; returns its log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    output = folder / OUTPUT
-    output.unlink(missing_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     (folder / "deck.spice").write_text(text)
 
     try:
-        done = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder,
+        done = subprocess.run([program, "-b", "deck.spice"], cwd=folder,
                               capture_output=True, text=True)
-    except FileNotFoundError:
-        raise GmidError(f"{folder}: ngspice is not on the PATH") from None
+    except OSError as reason:
+        raise error(f"{folder}: cannot start {program} ({reason})") from None
     log = done.stdout + done.stderr
     (folder / "ngspice.log").write_text(log)
 
     failures = [line.strip() for line in log.splitlines() if FAILURE.search(line)]
     if done.returncode != 0 or failures:
         first = failures[0] if failures else "no message"
-        raise GmidError(f"{folder}: ngspice exited with {done.returncode} ({first})")
-    if not output.exists():
-        raise GmidError(f"{folder}: ngspice wrote no {OUTPUT}")
-    columns = read_sweep(output)
-    if end is not None and abs(columns["vgs"][-1] - end) > STEP / 2:
-        raise GmidError(f"{folder}: the sweep stops at {columns['vgs'][-1]:g} V, "
-                        f"short of {end:g} V")
-    return columns
+        raise error(f"{folder}: ngspice exited with {done.returncode} ({first}), "
+                    "see ngspice.log")
+    return log
+
+
+def run_deck(folder, text, end=None, bodies=(0.0,)):
+    """Columns of each body bias's sweep, after one run of the deck."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for old in folder.glob("sweep*.txt"):
+        old.unlink()
+    run_ngspice(folder, text)
+    found = {}
+    for body in bodies:
+        output = folder / output_name(body)
+        if not output.exists():
+            raise GmidError(f"{folder}: ngspice wrote no {output.name}")
+        columns = read_sweep(output)
+        if end is not None and abs(columns["vgs"][-1] - end) > STEP / 2:
+            raise GmidError(f"{folder}: the sweep stops at {columns['vgs'][-1]:g} V, "
+                            f"short of {end:g} V")
+        found[body] = columns
+    return found
 
 
 def read_sweep(path):
@@ -284,21 +328,45 @@ class Table:
 
     @property
     def lengths(self):
-        return tuple(sorted(self.curves))
+        return tuple(sorted({length for length, _ in self.curves}))
 
-    def curve(self, l):
-        return self.curves[check_length(self.device, l)]
+    @property
+    def bodies(self):
+        return tuple(sorted({body for _, body in self.curves}))
 
-    def gm_id_range(self, l):
-        return self.curve(l).gm_id_range()
+    def curve(self, l, body=0.0):
+        length = check_length(self.device, l)
+        for (swept, bias), curve in self.curves.items():
+            if swept == length and math.isclose(bias, body, abs_tol=1e-9):
+                return curve
+        raise GmidError(f"no curve of {self.device} at L = {l} um and body bias {body:g} V")
 
-    def at(self, l, gm_id=None, vgs=None):
-        curve = self.curve(l)
+    def gm_id_range(self, l, body=0.0):
+        return self.curve(l, body).gm_id_range()
+
+    def at(self, l, gm_id=None, vgs=None, body=0.0):
         if (gm_id is None) == (vgs is None):
             raise GmidError("give exactly one of gm_id and vgs")
-        if gm_id is not None:
-            return curve.at_gm_id(gm_id)
-        return curve.at_vgs(vgs)
+        bodies = self.bodies
+        if not bodies[0] - 1e-9 <= body <= bodies[-1] + 1e-9:
+            raise GmidError(f"body bias {body:g} V is outside the sweep "
+                            f"({bodies[0]:g} V to {bodies[-1]:g} V)")
+
+        # blend the two swept body biases around the one asked for
+        index = max(0, min(bisect.bisect_right(bodies, body) - 1, len(bodies) - 2))
+        low, high = bodies[index], bodies[index + 1]
+        fraction = min(max((body - low) / (high - low), 0.0), 1.0)
+
+        def look(bias):
+            curve = self.curve(l, bias)
+            return curve.at_gm_id(gm_id) if gm_id is not None else curve.at_vgs(vgs)
+
+        if fraction < 1e-9:
+            return look(low)
+        if fraction > 1 - 1e-9:
+            return look(high)
+        below, above = look(low), look(high)
+        return {key: below[key] + fraction * (above[key] - below[key]) for key in below}
 
 
 # ------------------------------------------------------------------ sweep ---
@@ -311,12 +379,15 @@ def cache_path(device, corner_name):
     return BUILD / "gmid" / f"{device}_{corner_name}.json"
 
 
+def _key(length, body):
+    return f"{length_text(length)}/{body:g}"
+
+
 def _plan(device, corner_name, force):
     device = device_name(device)
     where  = find_corner(corner_name)
     decks  = {length: deck(device, length, where) for length in DEVICES[device].lengths}
-    digest = hashlib.sha256("".join(decks[length] for length in sorted(decks))
-                            .encode()).hexdigest()
+    digest = hashlib.sha256("".join(decks[key] for key in sorted(decks)).encode()).hexdigest()
     cache  = cache_path(device, corner_name)
     table  = None
     if not force and cache.exists():
@@ -324,8 +395,13 @@ def _plan(device, corner_name, force):
         try:
             stored = json.loads(cache.read_text())
             if stored["deck_hash"] == digest:
-                columns = {float(key): value for key, value in stored["runs"].items()}
-                if sorted(columns) == sorted(decks):
+                columns = {}
+                for key, value in stored["runs"].items():
+                    length, body = key.split("/")
+                    columns[(float(length), float(body))] = value
+                expected = [(length, body) for length in sorted(decks)
+                            for body in DEVICES[device].bodies]
+                if sorted(columns) == expected:
                     table = _table(device, where, columns)
         except (OSError, ValueError, KeyError, TypeError, AttributeError):
             table = None
@@ -334,9 +410,9 @@ def _plan(device, corner_name, force):
 
 def _table(device, where, columns):
     width = DEVICES[device].width
-    curves = {length: Curve.from_columns(columns[length], width,
-                                         run_folder(device, length, where.name))
-              for length in sorted(columns)}
+    curves = {key: Curve.from_columns(columns[key], width,
+                                      run_folder(device, key[0], where.name))
+              for key in sorted(columns)}
     return Table(device, where, width, curves)
 
 
@@ -346,7 +422,7 @@ def _store(device, where, digest, columns):
     data = {"device": PREFIX + device, "corner": where.name, "process": where.process,
             "vdd": where.vdd, "temp": where.temp, "width": DEVICES[device].width,
             "deck_hash": digest,
-            "runs": {length_text(length): columns[length] for length in sorted(columns)}}
+            "runs": {_key(*key): columns[key] for key in sorted(columns)}}
     partial = cache.with_name(f"{cache.name}.{os.getpid()}.tmp")
     partial.write_text(json.dumps(data, indent=1) + "\n")
     os.replace(partial, cache)
@@ -365,23 +441,33 @@ def sweep_many(pairs, force=False):
         folders = [run_folder(device, length, where.name) for device, where, length, _ in jobs]
         texts   = [text for *_, text in jobs]
         ends    = [where.vdd for _, where, _, _ in jobs]
+        bodies  = [DEVICES[device].bodies for device, *_ in jobs]
         with concurrent.futures.ProcessPoolExecutor(min(WORKERS, len(jobs))) as pool:
-            for job, columns in zip(jobs, pool.map(run_deck, folders, texts, ends)):
+            for job, found in zip(jobs, pool.map(run_deck, folders, texts, ends, bodies)):
                 device, where, length, _ = job
-                results[(device, where.name, length)] = columns
+                for body, columns in found.items():
+                    results[(device, where.name, (length, body))] = columns
 
     tables = []
     for device, where, decks, digest, table in plans:
         if table is None:
-            columns = {length: results[(device, where.name, length)] for length in decks}
+            columns = {(length, body): results[(device, where.name, (length, body))]
+                       for length in decks for body in DEVICES[device].bodies}
             table = _table(device, where, columns)
             _store(device, where, digest, columns)
         tables.append(table)
     return tables
 
 
+_LOADED = {}
+
+
 def sweep(device, corner, force=False):
-    return sweep_many([(device, corner)], force)[0]
+    # tables already read in this process are kept, since the sizing looks them up often
+    key = (device_name(device), corner)
+    if force or key not in _LOADED:
+        _LOADED[key] = sweep_many([(device, corner)], force)[0]
+    return _LOADED[key]
 
 
 def sweep_all(force=False):

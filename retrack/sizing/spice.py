@@ -1,0 +1,641 @@
+# ----------------------------------------------------------------------------
+# spice.py   transistor-level ngspice runs for the sizing report
+# ----------------------------------------------------------------------------
+import concurrent.futures
+import functools
+import hashlib
+import math
+import random
+import re
+import statistics
+from dataclasses import dataclass
+from pathlib import Path
+from types import SimpleNamespace
+
+from ..devices.mos import MosArray
+from ..tech import TechError, load
+from .gmid import ROOT, Corner, GmidError, find_corner, gmin, library, run_ngspice
+
+RUNS    = ROOT / "build" / "sizing" / "runs"
+PREFIX  = "sky130_fd_pr__"
+NGSPICE = "ngspice"
+WORKERS = 4
+NULLING = 1e3          # gain of the ideal loops that null an offset
+SERVO   = 1e3          # gain of the ideal common-mode servo
+FINE    = 1e-24        # abstol of decks that resolve junction currents
+BREAK   = 1e9          # henry and farad of the loop breaker
+STEPS   = 200          # steps of a cascode bias sweep
+
+KEYS        = ("device", "w", "l", "fingers")
+OTA_DEVICES = ("input_pair", "aux_pair", "n_cascode", "p_cascode", "p_load", "tail", "aux_tail")
+OTA_VALUES  = ("main_tail_a", "aux_tail_a", "vcm_v")
+OTA_PARAMS  = ("vds", "vdsat", "gm", "gmbs", "gds", "id")
+
+
+class SpiceError(GmidError):
+    pass
+
+
+@dataclass(frozen=True)
+class Spread:
+    values: tuple
+    mean: float
+    sigma: float
+
+    @classmethod
+    def of(cls, values):
+        values = tuple(values)
+        sigma = statistics.stdev(values) if len(values) > 1 else 0.0
+        return cls(values, statistics.fmean(values), sigma)
+
+
+@dataclass(frozen=True)
+class PairOffset(Spread):
+    gm_pair: float
+    gm_load: float
+
+
+# ---------------------------------------------------------------- devices ---
+
+@functools.lru_cache(maxsize=None)
+def _tech():
+    try:
+        return load("sky130")
+    except TechError as error:
+        raise SpiceError(str(error)) from None
+
+
+def check(device):
+    """The kit's entry for a device dict, after checking its keys and size."""
+    if not isinstance(device, dict):
+        raise SpiceError(f"a device is a dict with the keys {', '.join(KEYS)}, not {device!r}")
+    missing = [key for key in KEYS if key not in device]
+    if missing:
+        raise SpiceError(f"device {device} has no {', '.join(missing)}")
+    fingers = device["fingers"]
+    if isinstance(fingers, bool) or not isinstance(fingers, (int, float)) \
+            or fingers != int(fingers) or fingers < 1:
+        raise SpiceError(f"device {device}: fingers must be a whole number of at least 1")
+    try:
+        return _tech().device(device["device"], w=device["w"], l=device["l"])
+    except TechError as error:
+        raise SpiceError(f"device {device}: {error}") from None
+
+
+def model(device):
+    return PREFIX + device["device"].removeprefix(PREFIX)
+
+
+def diffusion(device):
+    """ad, as, pd and ps (um2, um) of one device drawn as a single MosArray row.
+
+    Strips alternate source and drain from the left end, so with an even count
+    of fingers both end strips are source. Every perimeter runs round its whole
+    strip, gate edges included, as Magic extracts it.
+    """
+    check(device)
+    w, l, fingers = device["w"], device["l"], int(device["fingers"])
+
+    # MosArray reads only the canvas's tech while it sets its pitch, so a
+    # stand-in canvas gives the drawn pitch without drawing anything.
+    array  = MosArray(SimpleNamespace(tech=_tech()), device["device"], w, l)
+    shared = array.pitch - l
+    end    = array.end + shared / 2
+    strips = [end] + [shared] * (fingers - 1) + [end]
+    source, drain = strips[0::2], strips[1::2]
+
+    def area(group):
+        return round(w * sum(group), 6)
+
+    def perimeter(group):
+        return round(sum(2 * (width + w) for width in group), 6)
+
+    return area(drain), area(source), perimeter(drain), perimeter(source)
+
+
+def instance(name, drain, gate, source, body, device):
+    """Device line with the total W over nf fingers and its drawn diffusion."""
+    ad, as_, pd, ps = diffusion(device)
+    fingers = int(device["fingers"])
+    total = round(device["w"] * fingers, 6)
+    return (f"X{name} {drain} {gate} {source} {body} {model(device)} W={total:g} "
+            f"L={device['l']:g} nf={fingers} ad={ad:g} as={as_:g} pd={pd:g} ps={ps:g}")
+
+
+def inner(name, device, parameter):
+    return f"@m.x{name}.m{model(device)}[{parameter}]"
+
+
+def tag(device):
+    return (f"{device['device'].removeprefix(PREFIX)}_{device['w']:g}x{device['l']:g}"
+            f"x{int(device['fingers'])}")
+
+
+# ------------------------------------------------------------------ decks ---
+
+def corner_of(corner):
+    return corner if isinstance(corner, Corner) else find_corner(corner)
+
+
+def deck(corner, title, circuit, control, mismatch=False, seed=None, options=()):
+    option = " ".join([f".option gmin={gmin(corner):g}", *options,
+                       *([] if seed is None else [f"seed={seed}"])])
+    lines = [f"* {title} at {corner.name}",
+             f".lib {library()} {corner.process}",
+             # the library section sets the switch to 0, so it is set after .lib
+             f".param mc_mm_switch={1 if mismatch else 0}",
+             f".temp {corner.temp:g}",
+             option,
+             *circuit,
+             ".control", *control, ".endc",
+             ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(folder, corner, title, circuit, control, names, mismatch=False, seed=None,
+             options=()):
+    """Run one deck in its own folder; returns the printed values of names."""
+    folder = Path(folder)
+    if folder.exists():
+        for table in folder.glob("*.txt"):
+            table.unlink()
+    text = deck(corner, title, circuit, control, mismatch, seed, options)
+    log = run_ngspice(folder, text, SpiceError, NGSPICE)
+    return read_values(folder, log, names)
+
+
+def read_values(folder, log, names):
+    values = {}
+    for name in names:
+        match = re.search(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", log, re.MULTILINE | re.I)
+        if not match:
+            raise SpiceError(f"{folder}: ngspice printed no value for {name}, see ngspice.log")
+        try:
+            value = float(match.group(1))
+        except ValueError:
+            raise SpiceError(f"{folder}: ngspice printed '{match.group(1)}' for {name}, "
+                             "which is not a number") from None
+        if not math.isfinite(value):
+            raise SpiceError(f"{folder}: ngspice printed {value} for {name}")
+        values[name] = value
+    return values
+
+
+def read_table(folder, name, column):
+    """Scale and one column of a table written by wrdata with vector names."""
+    path = Path(folder) / name
+    try:
+        rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    except OSError:
+        raise SpiceError(f"{folder}: ngspice wrote no {name}") from None
+    if len(rows) < 3 or rows[0][1:] != [column]:
+        raise SpiceError(f"{folder}: {name} does not hold the one column {column}")
+    try:
+        data = [[float(field) for field in row] for row in rows[1:]]
+    except ValueError:
+        raise SpiceError(f"{folder}: {name} holds a value that is not a number") from None
+    if any(len(row) != 2 or not all(map(math.isfinite, row)) for row in data):
+        raise SpiceError(f"{folder}: {name} has a short or non-finite row")
+    return [row[0] for row in data], [row[1] for row in data]
+
+
+def _simulate(job):
+    return simulate(*job[:6], **job[6])
+
+
+def simulate_many(jobs):
+    """Runs of (folder, corner, title, circuit, control, names, options) on
+    at most WORKERS processes, in the order given."""
+    with concurrent.futures.ProcessPoolExecutor(min(WORKERS, len(jobs))) as pool:
+        return list(pool.map(_simulate, jobs))
+
+
+def sample_seeds(seed, samples):
+    # Seeds drawn from one generator keep the samples of a short run a prefix
+    # of a long one, and stay clear of the seeds of a call with another seed.
+    if isinstance(samples, bool) or not isinstance(samples, int) or samples < 2:
+        raise SpiceError(f"a Monte Carlo run needs a whole number of samples, at least 2, "
+                         f"not {samples!r}")
+    generator = random.Random(seed)
+    return [generator.randrange(1, 2 ** 31 - 1) for _ in range(samples)]
+
+
+# ---------------------------------------------------------------- leakage ---
+
+# A voltage source's branch current carries rounding near 1e-18 A, which is
+# more than a junction leaks at -40 C, so node currents are read from the
+# model's own drain and junction currents, and abstol drops to FINE so that a
+# floating node between two pairs settles to that level.
+
+def drain_current(name, device, kind):
+    """nutmeg expression of the current into a device's drain terminal.
+
+    The model reports id in the frame of its channel, so the expression holds
+    only while the drain is at or beyond the source (VDS >= 0 for NMOS).
+    """
+    sign = "" if kind == "n" else "-"
+    return f"{sign}({inner(name, device, 'id')} - {inner(name, device, 'ibd')})"
+
+
+def junction_leakage(device, corner, node_v):
+    """Current in A out of a node held at node_v through one off switch.
+
+    The switch's drain is the node and its source is held at the same level by
+    a second source, so the channel carries nothing. The gate and the body sit
+    at the far rail (vss for NMOS, vdd for PMOS). A positive current discharges
+    the node and a negative one charges it.
+    """
+    kind = check(device)["type"]
+    corner = corner_of(corner)
+    rail = "0" if kind == "n" else "vdd"
+    circuit = [f"VDD vdd 0 {corner.vdd:g}",
+               f"VN node 0 {node_v:g}",
+               f"VF far 0 {node_v:g}",
+               instance("sw", "node", rail, "far", rail, device)]
+    control = ["op", f"let leakage = {drain_current('sw', device, kind)}", "print leakage"]
+    folder = RUNS / f"leakage_{tag(device)}_{node_v:g}_{corner.name}"
+    values = simulate(folder, corner, f"off {model(device)} at {node_v:g} V", circuit, control,
+                      ["leakage"], options=[f"abstol={FINE:g}"])
+    return values["leakage"]
+
+
+# -------------------------------------------------------------- resistors ---
+
+def pseudo_stack(device, stack, top, bottom):
+    """Lines of stack diode-connected NMOS pairs in series from top to bottom.
+    The first device of the stack is named 0a."""
+    info = check(device)
+    if info["type"] != "n":
+        raise SpiceError(f"pseudo-resistor pairs are NMOS with the body at vss, "
+                         f"not {device['device']}")
+    if isinstance(stack, bool) or not isinstance(stack, int) or stack < 1:
+        raise SpiceError(f"stack must be a whole number of pairs, not {stack!r}")
+    lines, upper = [], top
+    for index in range(stack):
+        middle = f"m{index}"
+        lower = bottom if index == stack - 1 else f"n{index}"
+        lines += [instance(f"{index}a", upper, middle, middle, "0", device),
+                  instance(f"{index}b", lower, middle, middle, "0", device)]
+        upper = lower
+    return lines
+
+
+def pseudo_resistance(device, stack, corner, level_v, across_v=0.05):
+    """Resistance in Ohm of stack pairs with across_v centred on level_v.
+
+    The current is all that the upper terminal delivers, its own junction
+    leakage included, so forcing it back into the upper terminal restores
+    across_v. Note that at ff_hot the junctions of the middle nodes draw about
+    as much from both terminals as the channel carries, so this figure falls
+    with the stack and lies far below the incremental resistance.
+    """
+    corner = corner_of(corner)
+    circuit = [f"VA a 0 {level_v + across_v / 2:g}",
+               f"VB b 0 {level_v - across_v / 2:g}",
+               *pseudo_stack(device, stack, "a", "b")]
+    control = ["op", f"let current = {drain_current('0a', device, 'n')}", "print current"]
+    folder = RUNS / f"pseudo_{tag(device)}_{stack}_{level_v:g}_{across_v:g}_{corner.name}"
+    values = simulate(folder, corner, f"{stack} pseudo-resistor pairs", circuit, control,
+                      ["current"], options=[f"abstol={FINE:g}"])
+    if values["current"] <= 0:
+        raise SpiceError(f"{folder}: no current through the pairs with {across_v:g} V across")
+    return across_v / values["current"]
+
+
+def pseudo_incremental(device, stack, corner, level_v, across_v=0.0, frequency=1e-6):
+    """Small-signal resistance in Ohm of stack pairs with across_v centred on level_v.
+
+    This is the resistance that sets the forgetting time constant. It is read
+    from an AC run far below every pole, because at ff_hot the junction leakage
+    of the inner nodes swamps the DC current through the pairs. A conductance
+    below ten times gmin cannot be told from the solver's floor, so it is taken
+    at that floor, which errs toward a lower resistance.
+    """
+    corner = corner_of(corner)
+    circuit = [f"VA a 0 dc {level_v + across_v / 2:g} ac 1",
+               f"VB b 0 dc {level_v - across_v / 2:g} ac 0",
+               *pseudo_stack(device, stack, "a", "b")]
+    control = [f"ac lin 1 {frequency:g} {frequency:g}",
+               "let conductance = real(-i(va))",
+               "print conductance"]
+    folder = RUNS / f"pseudo_ac_{tag(device)}_{stack}_{level_v:g}_{across_v:g}_{corner.name}"
+    values = simulate(folder, corner, f"{stack} pseudo-resistor pairs, small signal", circuit,
+                      control, ["conductance"], options=[f"abstol={FINE:g}"])
+    return 1 / max(values["conductance"], 10 * gmin(corner))
+
+
+def transmission_gate_resistance(nmos, pmos, corner, level_v, across_v=0.005):
+    """On-resistance in Ohm of an NMOS and a PMOS in parallel at level_v."""
+    for device, kind in ((nmos, "n"), (pmos, "p")):
+        if check(device)["type"] != kind:
+            raise SpiceError(f"{device['device']} cannot be the {kind.upper()}MOS of a "
+                             "transmission gate")
+    corner = corner_of(corner)
+    circuit = [f"VDD vdd 0 {corner.vdd:g}",
+               f"VA a 0 {level_v + across_v / 2:g}",
+               f"VB b 0 {level_v - across_v / 2:g}",
+               instance("n", "a", "vdd", "b", "0", nmos),
+               instance("p", "a", "0", "b", "vdd", pmos)]
+    folder = RUNS / f"tgate_{tag(nmos)}_{tag(pmos)}_{level_v:g}_{corner.name}"
+    values = simulate(folder, corner, "transmission gate", circuit,
+                      ["op", "let current = -i(va)", "print current"], ["current"])
+    if values["current"] <= 0:
+        raise SpiceError(f"{folder}: no current through the gate with {across_v:g} V across")
+    return across_v / values["current"]
+
+
+# ----------------------------------------------------------------- offset ---
+
+def servo(node, plus, minus, level, vdd):
+    """PMOS gate drive that holds the common mode of plus and minus at level.
+
+    The output is bounded by a tanh to 0.3 V beyond either rail, because an
+    unbounded servo lets the operating point settle on a collapsed branch with
+    the gates hundreds of volts below vss.
+    """
+    middle, reach = vdd / 2, vdd / 2 + 0.3
+    return (f"B{node} {node} 0 V = {middle:g} + {reach:g} * tanh({SERVO / reach:g} * "
+            f"(({plus} + {minus}) / 2 - {level:g}))")
+
+
+def offset_circuit(pair, load, current_a, corner, vcm_v):
+    """NMOS pair on an ideal tail with PMOS loads, and an ideal loop that
+    moves the differential input (node vid, p minus n) until the drains match."""
+    for device, kind in ((pair, "n"), (load, "p")):
+        if check(device)["type"] != kind:
+            raise SpiceError(f"{device['device']} cannot be the {kind.upper()}MOS of the pair")
+    vdd = corner.vdd
+    return [f"VDD vdd 0 {vdd:g}",
+            f"VCM cm 0 {vcm_v:g}",
+            "Eip inp cm vid 0 0.5",
+            "Ein inn cm vid 0 -0.5",
+            f"Eloop vid 0 dp dn {NULLING:g}",
+            f"Itail tail 0 {2 * current_a:g}",
+            instance("pp", "dp", "inp", "tail", "0", pair),
+            instance("pn", "dn", "inn", "tail", "0", pair),
+            instance("lp", "dp", "gl", "vdd", "vdd", load),
+            instance("ln", "dn", "gl", "vdd", "vdd", load),
+            servo("gl", "v(dp)", "v(dn)", vcm_v, vdd)]
+
+
+def offset_montecarlo(pair, load, current_a, corner="tt", samples=40, seed=1, vcm_v=0.72):
+    """Input-referred offset of samples mismatch runs of an NMOS pair with
+    PMOS loads, as a PairOffset.
+
+    The offset is the differential input, p minus n, that nulls the drains.
+    gm_pair and gm_load are the mean transconductances of one side's devices
+    over the runs, for a hand calculation of the load's share.
+    """
+    corner = corner_of(corner)
+    circuit = offset_circuit(pair, load, current_a, corner, vcm_v)
+    control = ["op",
+               "let offset = v(vid)",
+               f"let gm_pair = {inner('pp', pair, 'gm')}",
+               f"let gm_load = {inner('lp', load, 'gm')}",
+               "print offset gm_pair gm_load"]
+    names = ["offset", "gm_pair", "gm_load"]
+    base = f"offset_{tag(pair)}_{tag(load)}_{current_a:g}_{vcm_v:g}_{corner.name}_{seed}"
+    jobs = [(RUNS / f"{base}_{index:03d}", corner, "pair offset", circuit, control, names,
+             {"mismatch": True, "seed": sample})
+            for index, sample in enumerate(sample_seeds(seed, samples))]
+    runs = simulate_many(jobs)
+    spread = Spread.of(values["offset"] for values in runs)
+    return PairOffset(spread.values, spread.mean, spread.sigma,
+                      statistics.fmean(values["gm_pair"] for values in runs),
+                      statistics.fmean(values["gm_load"] for values in runs))
+
+
+# -------------------------------------------------------------------- OTA ---
+
+def check_ota(sizes):
+    if not isinstance(sizes, dict):
+        raise SpiceError(f"OTA sizes are a dict, not {sizes!r}")
+    missing = [key for key in OTA_DEVICES + OTA_VALUES if key not in sizes]
+    if missing:
+        raise SpiceError(f"OTA sizes have no {', '.join(missing)}")
+    for key in OTA_DEVICES:
+        kind = "p" if key.startswith("p_") else "n"
+        if check(sizes[key])["type"] != kind:
+            raise SpiceError(f"the OTA's {key} must be {kind.upper()}MOS, "
+                             f"not {sizes[key]['device']}")
+
+
+def ota_circuit(sizes, corner, cascodes):
+    """Telescopic OTA with ideal tails, servo and loops.
+
+    cascodes holds the lines that drive vnc and vpc. The main differential
+    input is node mid (p minus n), driven by Eloop and Vmain in series, and the
+    auxiliary one is node auxd, driven by Efb through a loop breaker and Vaux.
+    Both loops start open (gain 0).
+    """
+    check_ota(sizes)
+    vdd, vcm = corner.vdd, sizes["vcm_v"]
+    lines = [f"VDD vdd 0 {vdd:g}",
+             f"VCM cm 0 {vcm:g}",
+             *cascodes,
+
+             # main inputs
+             "Eloop loop 0 outp outn 0",
+             "Vmain mid loop dc 0 ac 0",
+             "Emp inp cm mid 0 0.5",
+             "Emn inn cm mid 0 -0.5",
+
+             # auxiliary inputs
+             "Efb fb 0 outp outn 0",
+             f"Lbreak fb hold {BREAK:g}",
+             f"Cbreak hold 0 {BREAK:g}",
+             "Vaux auxd hold dc 0 ac 0",
+             "Eap auxp cm auxd 0 0.5",
+             "Ean auxn cm auxd 0 -0.5",
+
+             # tails
+             f"Itail vdd vbt {sizes['main_tail_a']:g}",
+             instance("tailref", "vbt", "vbt", "0", "0", sizes["tail"]),
+             instance("tail", "tail", "vbt", "0", "0", sizes["tail"]),
+             f"Iaux vdd vba {sizes['aux_tail_a']:g}",
+             instance("atailref", "vba", "vba", "0", "0", sizes["aux_tail"]),
+             instance("atail", "atail", "vba", "0", "0", sizes["aux_tail"]),
+
+             servo("vpl", "v(outp)", "v(outn)", vcm, vdd)]
+    for side in ("p", "n"):
+        lines += [instance(f"pl{side}", f"pl{side}", "vpl", "vdd", "vdd", sizes["p_load"]),
+                  instance(f"pc{side}", f"out{side}", "vpc", f"pl{side}", "vdd",
+                           sizes["p_cascode"]),
+                  instance(f"nc{side}", f"out{side}", "vnc", f"dr{side}", "0",
+                           sizes["n_cascode"]),
+                  instance(f"in{side}", f"dr{side}", f"in{side}", "tail", "0",
+                           sizes["input_pair"]),
+                  instance(f"ax{side}", f"dr{side}", f"aux{side}", "atail", "0",
+                           sizes["aux_pair"])]
+    return lines
+
+
+# instance names of the p side and the tails
+OTA_NAMES = {"input_pair": "inp", "aux_pair": "axp", "n_cascode": "ncp", "p_cascode": "pcp",
+             "p_load": "plp", "tail": "tail", "aux_tail": "atail"}
+OTA_NODES = ("outp", "outn", "drp", "plp", "tail", "atail", "vpl", "vnc", "vpc", "vbt", "vba")
+
+
+def margin(sizes, role):
+    """nutmeg expression of VDS minus vdsat of one OTA device."""
+    name, device = OTA_NAMES[role], sizes[role]
+    return (f"(abs({inner(name, device, 'vds')}) - abs({inner(name, device, 'vdsat')}))")
+
+
+def cascode_biases(sizes, corner):
+    """Cascode gate voltages that split the headroom evenly, from two sweeps.
+
+    The servo holds the outputs at vcm_v, so vnc moves only the node between
+    pair and cascode, and vpc only the node between load and cascode. Each is
+    swept with the other held where its devices conduct.
+    """
+    vcm, vdd = sizes["vcm_v"], corner.vdd
+    # Each sweep starts where both devices conduct and runs toward the one that
+    # starves, and the first crossing is taken.
+    sweeps = {"nbalance": ("Vnc", vcm + 0.8, vcm - 0.1),
+              "pbalance": ("Vpc", vcm - 0.9, vdd - 0.1)}
+    cascodes = [f"Vnc vnc 0 {vcm + 0.45:g}", f"Vpc vpc 0 {vcm - 0.5:g}"]
+    circuit = ota_circuit(sizes, corner, cascodes)
+    parameters = [inner(OTA_NAMES[role], sizes[role], parameter)
+                  for role in ("input_pair", "n_cascode", "p_cascode", "p_load")
+                  for parameter in ("vds", "vdsat")]
+    balance = {"nbalance": f"{margin(sizes, 'input_pair')} - {margin(sizes, 'n_cascode')}",
+               "pbalance": f"{margin(sizes, 'p_load')} - {margin(sizes, 'p_cascode')}"}
+    control = ["set wr_singlescale", "set wr_vecnames", "save " + " ".join(parameters)]
+    for name, (source, start, stop) in sweeps.items():
+        control += [f"dc {source} {start:g} {stop:g} {(stop - start) / STEPS:g}",
+                    f"let {name} = {balance[name]}",
+                    f"wrdata {name}.txt {name}"]
+    folder = RUNS / f"ota_bias_{ota_tag(sizes)}_{corner.name}"
+    simulate(folder, corner, "cascode bias sweeps", circuit, control, [])
+
+    found = {}
+    for name, key in (("nbalance", "n_cascode_v"), ("pbalance", "p_cascode_v")):
+        axis, values = read_table(folder, f"{name}.txt", name)
+        found[key] = crossing(folder, axis, values, sweeps[name][0])
+    return found
+
+
+def crossing(folder, axis, values, source):
+    for index in range(len(values) - 1):
+        low, high = values[index], values[index + 1]
+        if (low <= 0 < high) or (high < 0 <= low):
+            return axis[index] + (axis[index + 1] - axis[index]) * low / (low - high)
+    raise SpiceError(f"{folder}: no value of {source} in the sweep gives both devices the "
+                     "same margin above vdsat")
+
+
+def ota_tag(sizes):
+    text = "_".join(tag(sizes[key]) for key in OTA_DEVICES)
+    text += "".join(f"_{sizes[key]:g}" for key in OTA_VALUES)
+    return hashlib.sha256(text.encode()).hexdigest()[:10]
+
+
+def bias_lines(biases):
+    missing = [key for key in ("n_cascode_v", "p_cascode_v") if key not in biases]
+    if missing:
+        raise SpiceError(f"OTA biases have no {', '.join(missing)}")
+    return [f"Vnc vnc 0 {biases['n_cascode_v']:.6f}", f"Vpc vpc 0 {biases['p_cascode_v']:.6f}"]
+
+
+def telescopic_ota(sizes, corner, biases=None):
+    """Operating point and DC gains of the telescopic OTA with ideal biases."""
+    check_ota(sizes)
+    corner = corner_of(corner)
+    chosen = biases is None
+    if chosen:
+        biases = cascode_biases(sizes, corner)
+    circuit = ota_circuit(sizes, corner, bias_lines(biases))
+
+    control, names = ["op"], []
+    for role, name in OTA_NAMES.items():
+        for parameter in OTA_PARAMS:
+            control.append(f"let {role}_{parameter} = abs({inner(name, sizes[role], parameter)})")
+            names.append(f"{role}_{parameter}")
+    for node in OTA_NODES:
+        control.append(f"let node_{node} = v({node})")
+        names.append(f"node_{node}")
+    control += [f"print {name}" for name in names]
+    control += ["alter @vmain[acmag] = 1",
+                "ac lin 1 1 1",
+                "let main_gain = mag(v(outp) - v(outn)) / mag(v(mid))",
+                "print main_gain",
+                "alter @vmain[acmag] = 0",
+                "alter @vaux[acmag] = 1",
+                "ac lin 1 1 1",
+                "let aux_gain = mag(v(outp) - v(outn)) / mag(v(auxp) - v(auxn))",
+                "print aux_gain"]
+    names += ["main_gain", "aux_gain"]
+    folder = RUNS / f"ota_{ota_tag(sizes)}_{corner.name}"
+    values = simulate(folder, corner, "telescopic OTA", circuit, control, names)
+
+    devices = {}
+    for role in OTA_NAMES:
+        entry = {parameter: values[f"{role}_{parameter}"] for parameter in OTA_PARAMS}
+        entry["vdsat_gm_id"] = 2 * entry["id"] / entry["gm"]
+        entry["margin"] = entry["vds"] - entry["vdsat"]
+        devices[role] = entry
+    return {"corner": corner.name,
+            "biases": {"n_cascode_v": biases["n_cascode_v"],
+                       "p_cascode_v": biases["p_cascode_v"], "chosen": chosen},
+            "devices": devices,
+            "nodes": {node: values[f"node_{node}"] for node in OTA_NODES},
+            "main_gain": values["main_gain"],
+            "main_gain_db": 20 * math.log10(values["main_gain"]),
+            "aux_gain": values["aux_gain"],
+            "aux_gain_db": 20 * math.log10(values["aux_gain"]),
+            "folder": folder}
+
+
+def nulled_residue(sizes, corner="tt", samples=40, seed=1, biases=None):
+    """Main offset and nulled residue of samples mismatch runs of the OTA.
+
+    Each run first nulls the outputs through the main inputs with the
+    auxiliary gates at vcm_v (offset), then holds the main inputs at vcm_v and
+    closes the auxiliary loop, and refers the differential output to the main
+    input through that run's own main gain (residue). Both are the differential
+    input, p minus n, that nulls the outputs. expected is the offset over one
+    plus the auxiliary path gain of the same run.
+    """
+    check_ota(sizes)
+    corner = corner_of(corner)
+    if biases is None:
+        biases = cascode_biases(sizes, corner)
+    circuit = ota_circuit(sizes, corner, bias_lines(biases))
+    control = [f"alter eloop gain = {NULLING:g}",
+               "op",
+               "let offset = v(mid)",
+               "print offset",
+
+               # outputs to the auxiliary gates of the same side close a negative loop
+               "alter eloop gain = 0",
+               "alter efb gain = 1",
+               "op",
+               "let output = v(outp) - v(outn)",
+               "print output",
+
+               # the loop breaker opens the auxiliary loop at 1 Hz
+               "alter @vmain[acmag] = 1",
+               "ac lin 1 1 1",
+               "let main_gain = real((v(outp) - v(outn)) / v(mid))",
+               "print main_gain",
+               "alter @vmain[acmag] = 0",
+               "alter @vaux[acmag] = 1",
+               "ac lin 1 1 1",
+               "let aux_gain = real((v(outp) - v(outn)) / (v(auxp) - v(auxn)))",
+               "print aux_gain"]
+    names = ["offset", "output", "main_gain", "aux_gain"]
+    base = f"null_{ota_tag(sizes)}_{corner.name}_{seed}"
+    jobs = [(RUNS / f"{base}_{index:03d}", corner, "nulled OTA offset", circuit, control,
+             names, {"mismatch": True, "seed": sample})
+            for index, sample in enumerate(sample_seeds(seed, samples))]
+    runs = simulate_many(jobs)
+    for job, values in zip(jobs, runs):
+        if values["main_gain"] >= 0 or values["aux_gain"] >= 0:
+            raise SpiceError(f"{job[0]}: a gain of the OTA is not inverting")
+    return {"biases": {key: biases[key] for key in ("n_cascode_v", "p_cascode_v")},
+            "offset": Spread.of(values["offset"] for values in runs),
+            "residue": Spread.of(-values["output"] / values["main_gain"] for values in runs),
+            "expected": Spread.of(values["offset"] / (1 - values["aux_gain"]) for values in runs),
+            "main_gain": tuple(values["main_gain"] for values in runs),
+            "aux_gain": tuple(values["aux_gain"] for values in runs)}
