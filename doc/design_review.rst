@@ -5,7 +5,9 @@ Design review
 1. Scope
 ========
 
-The design review of the plan and a second set of cases, found by reading the plan and the specification, are kept below. Each finding that held is given with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names the rule that the part must meet, and its pending row carries the same rule.
+The design review of the architecture found eight faults in the plan before design work began. A second review found four more cases by reading the plan and the specification, the plan was changed for them, and the change was reviewed once more. Each finding that held is given below with its failing case, its severity, its fix or the reason for none, and the test, report figure or run that covers it. A finding whose part is not built yet says so and names its row in ``signoff/pending``.
+
+Figures of the sizing report are printed by ``make sizing`` and are cited by the section of the report. The loop-model scripts are run from the repository root as ``PYTHONPATH=. python3 doc/runs/model_cases.py`` (the changed plan, on the design inputs and the sizes that ``make sizing`` writes) and ``PYTHONPATH=. python3 doc/runs/second_review.py`` (the cases as they were found, on the model's own defaults of ±50 mV).
 
 2. First review
 ===============
@@ -30,12 +32,12 @@ The findings of the first review are listed in the table below.
      - The OTA offset adds the same charge to every event, so 1 mV of offset against a 100 mV reference gives about 41 dB of SFDR, and no corner bench sees it.
      - high
      - Input offset storage in the OTA, refreshed during ``rst``, and the binding row step_asymmetry.
-     - The loop model (``python3 -m retrack.model --offset-mv 1 --delay-ns 180``) gives 46.7 dB at 1 mV and 60.6 dB at none, and ``tests/test_loop.py`` holds the trend. fe_ota and the step_error bench are not built yet.
+     - The loop model at the design point (``python3 -m retrack.model --samples 4096 --offset-mv 1``) gives 53.6 dB with the drift line removed and 13.2 dB raw, against 63.9 dB at ``--offset-mv 0``. ``test_raw_sfdr_falls_and_drift_grows_with_offset`` in ``tests/test_loop.py`` holds the trend. fe_ota and the step_error bench are not built yet.
    * - 3
      - Halving the OTA input pair W cannot fail the gain row, because the pair runs in weak inversion.
      - medium
      - None. The fault stays in the list, the sizing report predicts its effect, and its miss will be listed in ``signoff/pending``. The OTA is never sized toward 40 dB to catch it.
-     - The sizing report (``make sizing``) predicts -0.27 to -0.49 dB of gm across the corners. fe_ota and its fault are not built yet.
+     - The sizing report (``make sizing``, section 13) predicts a gain change of -0.13 to -0.21 dB across the corners. fe_ota and its fault are not built yet.
    * - 4
      - ABAB/BABA has a zero centroid error over the array, so a rule on the whole array accepts it.
      - high
@@ -45,12 +47,12 @@ The findings of the first review are listed in the table below.
      - PMOS pseudo-resistors fall to about 80 MOhm at ff_hot, so start-up takes far longer than 20 us and the SFDR falls to about 45 dB.
      - high
      - NMOS lvt pairs with the body at ``vss``, stacked where needed, with at least 10 GOhm at every corner. Sizes without a valid model are refused by the generators.
-     - ``tests/test_tech.py`` refuses the model gaps. The sizing report gives 2351, 4581 and 317 GOhm for one NMOS lvt pair of 0.42/1 at tt, ss_cold and ff_hot, and ``tests/test_sizing.py`` checks the ff_hot figure with a second run.
+     - ``tests/test_tech.py`` refuses the model gaps. The sizing report (``make sizing``, section 7) gives 80.95, 52405.52 and 6.80 TOhm for one NMOS lvt pair of 0.42/1 at tt, ss_cold and ff_hot, and ``test_pseudo_resistance_of_the_chosen_stack_two_ways`` in ``tests/test_sizing.py`` checks the ff_hot figure with a second run.
    * - 6
      - PMOS leakage at ff_hot uses up the static current margin.
      - high
      - Every logic, driver and power-down PMOS is drawn at L of 1 um or more, and drivers are shared per phase.
-     - The leakage line of the sizing report (0.066 uA at ff_hot for 13 um of each type) and ``tests/test_sizing.py``. The static row is not built yet.
+     - The leakage line of the sizing report (``make sizing``, section 12, 0.066 uA at ff_hot for 13 um of each type) and ``tests/test_sizing.py``. The static row is not built yet.
    * - 7
      - Forced up steps walk the output out of the window, so finite gain reads as C2 mismatch.
      - medium
@@ -65,7 +67,7 @@ The findings of the first review are listed in the table below.
 3. Second review
 ================
 
-The cases of the second review were found by reading the plan, and each was then run on the loop model or the sizing report where one exists. None of the parts they concern is built yet, so each stands as a rule for its part and as a note on its pending row. The loop-model runs are made by ``PYTHONPATH=. python3 doc/runs/second_review.py``.
+The second review found four cases by reading the plan, and the plan was changed for each of them. The table below gives the fix of the changed plan and what covers each case now. The numbers are those of findings 9 to 12 of the design review.
 
 .. list-table::
    :header-rows: 1
@@ -74,25 +76,65 @@ The cases of the second review were found by reading the plan, and each was then
    * - No.
      - Failing case
      - Severity
-     - Rule for the part
+     - Fix
      - Covered by
-   * - 1
-     - The comparator window equals one step. With INC at +40 mV and DEC at -40 mV, a still input left at +41 mV makes the loop toggle for ever, and about half of all parts have a window narrower than one step.
+   * - 9
+     - The comparator window equals one step. With INC at +40 mV and DEC at -40 mV against a 100 mV step, a still input near a trip point makes the loop toggle between INC and DEC without end. ``second_review.py`` gives 425 events in 2 ms for the ±40 mV case and 1 event at ±50 mV. The same command gave 739 events before the model held every transfer for the 500 ns wait of the changed phase generator, and the edge and level rules give the same count.
      - high
-     - The thresholds must lie apart by more than one output step plus both allowed offsets and the step error. A closed-loop run with worst offsets and a still input near a threshold must show no events.
-     - Confirmed on the loop model: a slow swing that stops above the INC threshold gives 739 events in 2 ms with the trip points at +40 and -40 mV, against 1 event at +50 and -50 mV. fe_comparator is not built yet (row ``unbuilt:cell:fe_comparator``).
-   * - 2
-     - A leak of 250 us across Cf makes slow signals invisible. A full-scale 2 Hz tone has a peak slope of 5.0 V/s, and the OTA output then peaks at 40 mV, below the 50 mV threshold.
+     - Thresholds at ±65 mV, a window of 1.3 output LSB, with comparators designed for 0.1 LSB of residual offset at 3 sigma. Finding 13 sets the value.
+     - The sizing report (``make sizing``, section 11) gives trip points of ±64.7 to ±65.0 mV and a limit-cycle margin of +7.9 to +8.6 mV across the corners. ``model_cases.py`` gives no event after settling in all eight idle runs, with the comparator errors at ±0.1 LSB in both orders, and 4546 events at trip points of ±40 mV with the old ±50 mV thresholds and no offset residue. ``test_idle_input_still_with_thresholds_at_65_mv``, ``test_idle_input_toggles_with_trip_points_at_40_mv`` and ``test_idle_window_limit_against_hand_value`` in ``tests/test_loop.py`` hold both cases. fe_comparator and the idle_window bench are not built yet (row ``unbuilt:cell:fe_comparator``).
+   * - 10
+     - Slow signals are lost through the leak across Cf. At the old 10 GOhm a 5 V/s ramp held for 20 ms, the peak slope of a full-scale 2 Hz tone, gives 27 of its 32 events (``second_review.py``).
      - high
-     - The lowest signal frequency must be stated, and both time constants (across Cf and at the comparator coupling nodes) derived from it for an error well below 1 LSB. A slow full-scale ramp or tone must be run at ff_hot.
-     - Confirmed on the loop model with the plan's 10 GOhm: a 5 V/s ramp held for 20 ms gives 27 of its 32 events. The sized pair (317 GOhm at ff_hot) gives all 32, but no lowest frequency is stated yet, so the case stays open (row ``unbuilt:study:hand_sizing``).
-   * - 3
-     - The offset storage capacitors leave the OTA gates without a DC path during tracking, so they drift with leakage and the offset residue grows with the tracking time.
+     - The lowest signal frequency is 10 Hz and a wake-up tracks for at most 100 ms, both design inputs. R times Cf must be at least 60 ms and the coupling time constant at least 300 ms at every corner. Finding 16 sets the values.
+     - The sizing report (``make sizing``, section 7) gives R times Cf of 4294.1, 3214940.0 and 309.3 ms and coupling time constants of 25764.7, 19289639.8 and 1855.8 ms at tt, ss_cold and ff_hot. ``model_cases.py`` gives 0.20 LSB of loss on a full-scale 10 Hz tone over 100 ms at each corner, against 0.19 LSB with no leak and the study bound of 0.5 LSB. The slow_tone bench is not built yet (row ``unbuilt:cell:tracking_frontend``).
+   * - 11
+     - Offset storage in series with the OTA inputs leaves the gates without a DC path during tracking, so the stored offset and the common mode of the gates drift with leakage for as long as tracking lasts, and no bench runs long enough to see it.
      - high
-     - The OTA gates need a defined DC path, or the stored offset must be refreshed during tracking without losing the count. Offset and common mode must be checked at ff_hot over the longest tracking run.
-     - Confirmed by the sizing report: the storage switch leaks 10.7 fA at ff_hot, so 1 pF droops 1.07 mV in 100 ms and 10.7 pF would be needed. fe_ota is not built yet (row ``unbuilt:cell:fe_ota``).
-   * - 4
-     - A step of 3 LSB leaves INC asserted after one packet, so a phase generator that acts only on edges stalls with the count wrong.
+     - The main input pair stays on the summing nodes, biased by the pseudo-resistors. An auxiliary nulling pair holds the null on storage capacitors that are refreshed during ``rst`` at every wake-up, and its droop reaches the summing nodes divided by gm_main / gm_aux.
+     - The sizing report (``make sizing``, sections 5 and 6) gives an auxiliary path gain of 48.0 to 48.8 dB at the null, a nulled residue of 22.9 to 25.1 uV (16.1 uV at 3 sigma over 40 ngspice samples at tt), 11 storage units (500.3 fF at ff_hot) and a droop of 73.8 uV at the summing nodes in 100 ms. The offset residue of 0.4481 mV that ``model_cases.py`` takes from the sizes also holds the frozen noise and the release injection, and the injection of 250.9 uV misses its bound (finding 14). fe_ota is not built yet (row ``unbuilt:cell:fe_ota``).
+   * - 12
+     - A 3 LSB step leaves INC asserted after one packet, and a phase generator that acts only on edges sends no second packet, so the count stays 2 LSB short.
      - medium
-     - Events must repeat while INC or DEC stays asserted, after a wait that covers OTA settling and comparator delay at every corner. A bench must apply an input step of several LSB.
-     - Not built yet (the phase generator, row ``unbuilt:cell:tracking_frontend``).
+     - The phase generator acts on the level of INC and DEC and fires again after a wait that covers OTA settling to 1 % and the comparator delay at every corner.
+     - The sizing report (``make sizing``, section 10) gives a slowest settling to 1 % of 289.7 ns and a repeat wait of 440 ns. ``model_cases.py`` works off steps of +3 and -3 LSB in 3 events each with no count error 5 us after the step under the level rule, and leaves errors of -2 and +2 LSB under the edge rule. ``test_level_rule_works_off_a_3_lsb_step``, ``test_edge_rule_stalls_on_a_3_lsb_step`` and ``test_repeat_wait_sets_the_burst_rate`` in ``tests/test_loop.py`` hold both rules. The phase generator in ``digital/`` and the step_burst bench are not built yet (row ``unbuilt:cell:tracking_frontend``).
+
+4. Review of the change
+=======================
+
+The changed plan was reviewed once more against the requirements. Its findings 9 to 12 are the cases of section 3, and the others are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - A wide window pushes the tracking error past the startup limit. With ±80 mV thresholds and an OTA gain of 40 to 46 dB, the peak error of the -6 dBFS startup tone exceeds 1 LSB, and a comparator offset at the row's limit of ±0.25 LSB adds to it. At that limit no half-window both avoids a limit cycle and keeps the error within 1 LSB.
+     - high
+     - Thresholds at ±65 mV, comparators designed for 0.1 LSB at 3 sigma, an OTA gain of 60 dB or more and a coupling division of 0.95 or more at every corner. The rows of the specification are unchanged.
+     - The sizing report (``make sizing``) gives an OTA gain of 61.4 to 63.6 dB from the tables and 61.7 to 64.1 dB from ngspice (sections 4 and 5), a division of 0.9560 to 0.9607 (section 3), and a peak tracking error of 0.839 to 0.847 LSB with a limit-cycle margin of +7.9 to +8.6 mV (section 11). ``model_cases.py`` gives 0.72 and 0.79 LSB over the first 0.25 ms of the startup tone but 3.02 and 2.81 LSB over 2 ms, because the count drift of the 0.4481 mV offset residue (finding 17) adds to the error as the events accumulate. The case stays open until the startup bench states how it treats that drift or the residue is made smaller. ``test_startup_error_of_the_design_case`` and ``test_startup_error_of_an_ideal_loop_against_hand_value`` in ``tests/test_loop.py`` cover the first 0.25 ms only. The startup bench and fe_comparator are not built yet (rows ``unbuilt:cell:tracking_frontend`` and ``unbuilt:cell:fe_comparator``).
+   * - 14
+     - An NMOS release switch cannot pass the summing-node common mode at ss_cold, where the 1.14 V supply leaves it almost no gate drive, so the nulling loop does not settle within the 4 us of ``rst`` and the offset stays un-nulled.
+     - high
+     - Transmission gates with a pfet_01v8_lvt of L of 0.35 um or more, whose junction leakage partly cancels that of the NMOS.
+     - The sizing report (``make sizing``, section 6) gives a gate of an nfet_01v8_lvt of 0.42/0.15 beside a pfet_01v8_lvt of 6/0.35, with 12.2 kOhm at ss_cold, a nulling loop time constant of 13.7 to 14.1 ns, settling to a tenth of the residue bound within 0.08 us at every corner, and a gate leakage of -0.008 pA at ff_hot. Section 14 lists two bounds missed, the on-resistance above the 5.9 kOhm that keeps the nulling loop damped and the release injection of 251 uV against 100 uV (row ``unbuilt:study:hand_sizing``). fe_ota and a bench of the null are not built yet (row ``unbuilt:cell:fe_ota``).
+   * - 15
+     - The step bench read a doubled and gain-dependent asymmetry. With one up-down pair per capacitor, half the sum of the residues is twice the per-event charge, and the second event of each pair starts one step off the centre, so finite OTA gain adds a term that the loop does not have.
+     - high
+     - Four event pairs, each capacitor up then down and down then up. The mismatch is (P1 - P2 - P3 + P4) / 4 and the per-event charge is (P1 + P2 + P3 + P4) / 8, both free of the finite-gain term.
+     - Not built yet (the step_error bench, rows ``tracking_frontend:spec:step_asymmetry`` and ``unbuilt:cell:tracking_frontend``). No unit test or model run covers the four-pair readout yet.
+   * - 16
+     - Two forgetting paths double the slow-tone loss. The coupling network forgets the same mean error as the path across Cf, so with both time constants at 30 ms a full-scale 10 Hz tone loses well above what the Cf path alone loses, and the old 10 GOhm floor would accept time constants far below either.
+     - low
+     - R times Cf of at least 60 ms and a coupling time constant of at least 300 ms at every corner. The leakage shift of each high-impedance node over 100 ms must keep the input pair in saturation at ff_hot.
+     - The sizing report (``make sizing``) gives the time constants of finding 10, all above both bounds (section 7), leakage shifts at ff_hot of +2.2 mV on the summing node, +1.6 mV on the auxiliary gate and +7.1 mV on the comparator input (section 8), and +0.108 V of input pair headroom after the shift (section 9). ``model_cases.py`` gives 0.20 LSB of loss at each corner against 0.19 LSB with no leak. Its peak error of 2.76 LSB is the same with no leak, so it comes from the count drift of finding 17 and not from the forgetting paths. ``test_slow_tone_loss_grows_with_each_forgetting_path`` and ``test_slow_tone_loss_of_an_ideal_loop_is_nil`` in ``tests/test_loop.py`` hold the trend. The slow_tone bench is not built yet (row ``unbuilt:cell:tracking_frontend``).
+   * - 17
+     - A charge that every event adds whatever its direction makes the count drift over the record, and with a rectangular window that ramp sets the SFDR unless it is removed. Before the line fit the model read 52.5 dB at 0.5 % (0.5 mV) and 46.7 dB at 1 % over 256 samples at ±50 mV, with the drift left in (``python3 -m retrack.model --delay-ns 180 --offset-mv 0.5`` and ``--offset-mv 1`` on the model of commit 476aff8).
+     - high
+     - The readout fits a straight line together with the tone, prints the drift over the record as its own figure, and computes the SFDR and SQNR with the line removed and DC excluded. It also prints the raw SFDR, and the datasheet states which figure the row uses. The step_asymmetry row bounds the per-event charge.
+     - The loop model at the design point over 4096 samples (``python3 -m retrack.model --samples 4096 --offset-mv X``) gives 63.9, 59.8 and 53.6 dB with the line removed, 63.9, 19.3 and 13.2 dB raw, and a drift of 0.03, 43.32 and 86.59 LSB at 0, 0.5 and 1 mV. At the sized offset residue ``model_cases.py`` gives 60.9 dB, 20.2 dB raw and 38.80 LSB. ``test_ramp_given_back_from_a_pure_tone``, ``test_ramp_given_back_and_removed``, ``test_ramp_in_the_first_bin_spur_of_the_raw_figure`` and ``test_ramp_removed_from_a_record_off_the_bins`` in ``tests/test_spectrum.py`` and ``test_drift_of_per_event_charge_against_hand_figures`` in ``tests/test_loop.py`` hold the treatment. ``benches/sfdr_post.py``, the sfdr bench and the datasheet are not built yet (rows ``tracking_frontend:spec:sfdr`` and ``unbuilt:doc:datasheet``).

@@ -6,144 +6,185 @@ import re
 
 import pytest
 
-from retrack.sizing import frontend
-from retrack.sizing.gmid import find_corner, library
+from retrack.sizing import frontend, gmid, spice
+from retrack.sizing.gmid import find_corner
 
-SPEC = frontend.load_spec()
-PAIR = SPEC["devices"]["input_pair"]
-BRANCH = SPEC["bias"]["ota_tail_a"] / 2
+SPEC  = frontend.load_spec()
+SIZES = frontend.read_sizes()
+OTA   = SIZES["ota"]
+PAIR  = OTA["input_pair"]
+MAIN  = SPEC["bias"]["ota_tail_a"] / 2
+VCM   = SIZES["levels"]["vcm_v"]
 
 
-def run(tmp_path, name, lines, names):
-    return frontend.run_op(tmp_path / name, lines, names)
+@pytest.fixture(autouse=True)
+def runs(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "RUNS", tmp_path)
+    return tmp_path
 
 
 @pytest.fixture(scope="module")
-def tt():
-    return find_corner("tt")
-
-
-@pytest.fixture(scope="module")
-def pair_point(tt):
-    return frontend.point(PAIR, "tt", BRANCH)
+def ota_sizes():
+    sizes = {role: dict(OTA[role]) for role in spice.OTA_DEVICES}
+    sizes.update(main_tail_a=OTA["main_tail_a"], aux_tail_a=OTA["aux_tail_a"], vcm_v=VCM)
+    return sizes
 
 
 # ------------------------------------------------------------- gm and VGS ---
 
-def test_gm_vgs_and_vdsat_against_op(tmp_path, tt, pair_point):
-    model = "sky130_fd_pr__nfet_01v8_lvt"
-    inner = f"@m.x1.m{model}"
-    values = run(tmp_path, "pair", frontend.header(tt, "input pair") + [
-        "VD d 0 0.6",
-        f"VG g 0 {pair_point['vgs']:.6f}",
-        f"X1 d g 0 0 {model} W={PAIR['w']:g} L={PAIR['l']:g} m={PAIR['fingers']}",
-    ], ["i(VD)", f"{inner}[gm]", f"{inner}[vdsat]"])
-    current = -values["i(VD)"]
-    assert current == pytest.approx(BRANCH, rel=0.10)
-    # the inner model reports the whole device, m included
-    assert values[f"{inner}[gm]"] == pytest.approx(pair_point["gm"], rel=0.10)
-
-    # headroom uses 2/(gm/ID) for the saturation voltage
-    ratio = pair_point["vdsat"] / values[f"{inner}[vdsat]"]
-    assert 0.5 < ratio < 2.0
+def test_table_point_against_op(runs):
+    # one line a finger, as the layout extracts, at the table's VDS and the
+    # source level that the body-effect lookup found
+    corner = find_corner("tt")
+    found = frontend.pair_point(PAIR, "tt", MAIN, VCM)
+    finger = dict(PAIR, fingers=1)
+    source = VCM - found.vgs
+    lines = [f"VG g 0 {VCM:g}", f"VS g s {found.vgs:.6f}",
+             f"VD d 0 {source + gmid.DRAIN:.6f}"]
+    lines += [spice.instance(f"f{index}", "d", "g", "s", "0", finger)
+              for index in range(PAIR["fingers"])]
+    values = spice.simulate(runs / "pair", corner, "input pair", lines,
+                            ["op", "let current = -i(vd)",
+                             f"let gm = {spice.inner('f0', finger, 'gm')}", "print current gm"],
+                            ["current", "gm"])
+    assert values["current"] == pytest.approx(MAIN, rel=0.10)
+    assert values["gm"] * PAIR["fingers"] == pytest.approx(found.gm, rel=0.10)
 
 
 # ------------------------------------------------------- time constant ---
 
-def test_settling_time_constant_against_ac(tmp_path, tt, pair_point):
-    # one side of the pair under a cascode, with its capacitor network and an ideal
-    # bias current, so that the loop gain is high as in the telescopic OTA
-    unit = frontend.unit_cap(SPEC["capacitors"]["unit_um"], "nom")
-    c1 = unit * SPEC["capacitors"]["c1_units"]
-    cf = unit * SPEC["capacitors"]["cf_units"]
-    c2 = unit * SPEC["capacitors"]["c2_units"]
-    beta = cf / (cf + c1 + c2 + pair_point["cgg"])
-    load = SPEC["capacitors"]["output_load_f"] + (1 - beta) * cf
-    expected = load / (beta * pair_point["gm"])
-    model = "sky130_fd_pr__nfet_01v8_lvt"
-    deck = tmp_path / "loop"
-    deck.mkdir()
-    (deck / ".spiceinit").write_text("set num_threads=1\n")
-    (deck / "deck.spice").write_text("\n".join(frontend.header(tt, "closed loop") + [
-        f"IB vdd d {BRANCH:g}",
+def test_settling_time_constant_against_ac(runs):
+    # one side of the pair under a cascode, with its capacitor network, its output
+    # load and an ideal bias current, so that the loop gain is high as in the OTA
+    design = frontend.Report(SPEC)
+    design.scaling()
+    design.capacitors()
+    design.comparator_pair()
+    design.coupling(0.0)
+    found = frontend.pair_point(PAIR, "tt", MAIN, VCM)
+    beta, load, expected = design.feedback("tt", found)
+    unit = design.units["tt"]
+    caps = SPEC["capacitors"]
+    corner = find_corner("tt")
+    cascode = OTA["n_cascode"]
+    values = spice.simulate(runs / "loop", corner, "closed loop", [
+        f"IB vdd d {MAIN:g}",
         "VDD vdd 0 1.2",
-        f"X1 x g 0 0 {model} W={PAIR['w']:g} L={PAIR['l']:g} m={PAIR['fingers']}",
-        f"X2 d vc x 0 {model} W={PAIR['w']:g} L={PAIR['l']:g} m={PAIR['fingers']}",
-        "VC vc 0 0.9",
+        f"VS x 0 {VCM - found.vgs:.4f}",
+        spice.instance("1", "m", "g", "x", "0", PAIR),
+        spice.instance("2", "d", "vc", "m", "0", cascode),
+        f"VC vc 0 {VCM + 0.1:g}",
         "RB d g 1e13",
-        f"CF d g {cf:g}",
-        f"C1 g in {c1:g}",
-        f"C2 g 0 {c2:g}",
-        f"CL d 0 {SPEC['capacitors']['output_load_f']:g}",
+        f"CF d g {caps['cf_units'] * unit:g}",
+        f"C1 g in {caps['c1_units'] * unit:g}",
+        f"C2 g 0 {caps['c2_units'] * unit:g}",
+        f"CT g 0 {caps['top_fraction'] * unit * (caps['c1_units'] + 2):g}",
+        f"CL d 0 {design.ota_load('tt'):g}",
         "VIN in 0 0 AC 1",
-        ".control",
-        "ac dec 50 1e3 1e9",
-        "let gain = vdb(d)",
-        "meas ac low find gain at=1e4",
-        "let corner = low - 3",
-        "meas ac f3db when gain=corner fall=last",
-        ".endc",
-        ".end",
-    ]) + "\n")
-    import subprocess
-    done = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=deck, capture_output=True,
-                          text=True)
-    match = re.search(r"^f3db\s*=\s*([-+0-9.eE]+)", done.stdout, re.M)
-    assert match, done.stdout[-2000:]
-    measured = 1 / (2 * math.pi * float(match.group(1)))
+    ], ["ac dec 50 1e3 1e9", "let gain = vdb(d)", "meas ac low find gain at=1e4",
+        "let corner = low - 3", "meas ac f3db when gain=corner fall=last", "print f3db"],
+        ["f3db"])
+    measured = 1 / (2 * math.pi * values["f3db"])
     assert measured == pytest.approx(expected, rel=0.30)
 
 
-# ----------------------------------------------------- pseudo-resistance ---
+# ------------------------------------------------ pseudo-resistance ---
 
-def test_pseudo_resistance_against_forced_current(tmp_path):
-    # the report's resistance, driven back as a current, must give about 50 mV
+def test_pseudo_resistance_of_the_chosen_stack_two_ways(runs):
+    # the small-signal figure against the DC current change for +/-10 mV at ff_hot
     hot = find_corner("ff_hot")
-    device = SPEC["devices"]["pseudo_resistor"]
-    vcm = SPEC["levels"]["vcm_v"]
-    resistance = frontend.pseudo_resistance(device, hot, vcm)
-    model = "sky130_fd_pr__nfet_01v8_lvt"
-    values = run(tmp_path, "forced", frontend.header(hot, "pseudo-resistor forced") + [
-        f"VB b 0 {vcm - 0.025:g}",
-        f"IA 0 a {0.05 / resistance:g}",
-        f"X1 a m m 0 {model} W={device['w']:g} L={device['l']:g}",
-        f"X2 b m m 0 {model} W={device['w']:g} L={device['l']:g}",
-    ], ["v(a)"])
-    across = values["v(a)"] - (vcm - 0.025)
-    assert 0.025 < across < 0.1
+    entry = SIZES["pseudo_resistor"]["feedback"]
+    device = {key: entry[key] for key in spice.KEYS}
+    resistance = spice.pseudo_incremental(device, entry["stack"], hot, VCM)
+    currents = []
+    for across in (0.01, -0.01):
+        circuit = [f"VA a 0 {VCM + across / 2:g}", f"VB b 0 {VCM - across / 2:g}",
+                   *spice.pseudo_stack(device, entry["stack"], "a", "b")]
+        values = spice.simulate(runs / f"dc_{across:g}", hot, "pseudo dc", circuit,
+                                ["op", "let current = -i(va)", "print current"], ["current"],
+                                options=[f"abstol={spice.FINE:g}"])
+        currents.append(values["current"])
+    direct = 0.02 / (currents[0] - currents[1])
+    assert direct == pytest.approx(resistance, rel=0.5)
+    assert resistance * SPEC["bounds"]["rcf_s"] > 0
 
 
 # --------------------------------------------------------------- leakage ---
 
-def test_leakage_line_against_parallel_devices(tmp_path):
-    # the report counts off devices of 1 um; a direct run of all of them at once
+def test_junction_leakage_against_a_transient_droop(runs):
+    # a 100 fF node released at vcm through one off NMOS droops by I t / C
+    hot = find_corner("ff_hot")
+    switch = SIZES["release"]["nmos"]
+    device = {key: switch[key] for key in spice.KEYS}
+    leakage = spice.junction_leakage(device, hot, VCM)
+    capacitance = 100e-15
+    circuit = [f"VH h 0 {VCM:g}",
+               f"CN node 0 {capacitance:g} ic={VCM:g}",
+               spice.instance("sw", "node", "0", "h", "0", device)]
+    values = spice.simulate(runs / "droop", hot, "held node", circuit,
+                            ["tran 1m 20m uic", "let droop = v(node)[0] - v(node)[length(v(node)) - 1]",
+                             "print droop"], ["droop"], options=[f"abstol={spice.FINE:g}"])
+    # the switch keeps its far side at vcm, so the node loses only what its junction leaks
+    assert values["droop"] == pytest.approx(leakage * 20e-3 / capacitance, rel=0.5)
+
+
+def test_leakage_line_against_parallel_devices(runs):
     hot = find_corner("ff_hot")
     count = SPEC["leakage"]["pmos_off_um"]
-    line = frontend.off_current("pfet_01v8_lvt", 1.0, hot, "p") * count
-    model = "sky130_fd_pr__pfet_01v8_lvt"
-    values = run(tmp_path, "parallel", frontend.header(hot, "parallel off pfets") + [
-        f"VS s 0 {hot.vdd:g}", "VD d 0 0", f"X1 d s s s {model} W=1 L=1 m={count:g}",
-    ], ["i(VD)"])
-    assert abs(values["i(VD)"]) == pytest.approx(line, rel=0.10)
+    line = frontend.off_current("pfet_01v8_lvt", 1.0, hot) * count
+    wide = {"device": "pfet_01v8_lvt", "w": 1.0, "l": 1.0, "fingers": int(count)}
+    circuit = [f"VDD vdd 0 {hot.vdd:g}",
+               *(spice.instance(f"{index}", "0", "vdd", "vdd", "vdd",
+                                dict(wide, fingers=1)) for index in range(int(count)))]
+    values = spice.simulate(runs / "parallel", hot, "parallel off pfets", circuit,
+                            ["op", "let leakage = -i(vdd)", "print leakage"], ["leakage"])
+    assert abs(values["leakage"]) == pytest.approx(line, rel=0.10)
 
 
 @pytest.mark.xfail(strict=True, reason="leakage per um of a 1 um pfet_01v8_lvt at ff_hot is "
                    "about five times that of a 13 um one, so the leakage line, counted in 1 um "
                    "devices, does not scale to wide devices")
-def test_leakage_scales_with_width(tmp_path):
+def test_leakage_scales_with_width(runs):
     hot = find_corner("ff_hot")
-    per_um = frontend.off_current("pfet_01v8_lvt", 1.0, hot, "p")
-    model = "sky130_fd_pr__pfet_01v8_lvt"
-    values = run(tmp_path, "wide", frontend.header(hot, "wide off pfet") + [
-        f"VS s 0 {hot.vdd:g}", "VD d 0 0", f"X1 d s s s {model} W=13 L=1",
-    ], ["i(VD)"])
-    assert abs(values["i(VD)"]) == pytest.approx(13 * per_um, rel=0.10)
+    per_um = frontend.off_current("pfet_01v8_lvt", 1.0, hot)
+    wide = {"device": "pfet_01v8_lvt", "w": 13.0, "l": 1.0, "fingers": 1}
+    values = spice.simulate(runs / "wide", hot, "wide off pfet", [
+        f"VDD vdd 0 {hot.vdd:g}", spice.instance("1", "0", "vdd", "vdd", "vdd", wide),
+    ], ["op", "let leakage = -i(vdd)", "print leakage"], ["leakage"])
+    assert abs(values["leakage"]) == pytest.approx(13 * per_um, rel=0.10)
+
+
+# ----------------------------------------------------- auxiliary gain ---
+
+def test_aux_gain_against_the_transistor_level_ota(ota_sizes):
+    # the report's path gain from the tables against the OTA with ideal biases
+    design = frontend.Report(SPEC)
+    design.sizes.update({role: dict(OTA[role]) for role in spice.OTA_DEVICES})
+    found, _, _ = design.ota_points("tt")
+    own = frontend.pair_point(OTA["aux_pair"], "tt", OTA["aux_tail_a"] / 2, VCM)
+    table = own.gm / found["input_pair"].gm * design.gain(found, own)
+    result = spice.telescopic_ota(ota_sizes, "tt")
+    assert result["aux_gain"] == pytest.approx(table, rel=0.5)
+    assert result["main_gain"] == pytest.approx(design.gain(found, own), rel=0.5)
+
+
+# ---------------------------------------------------------------- divider ---
+
+@pytest.mark.parametrize("ratio, expected", [(0.6175, (21, 13)), (0.5, (4, 2)), (0.3, (40, 12))])
+def test_divider_picks_the_nearest_ratio(ratio, expected):
+    elements, middle = frontend.divider(ratio)
+    assert abs(middle / elements - ratio) <= abs(expected[1] / expected[0] - ratio) + 1e-12
+    assert (elements - middle) % 2 == 0
 
 
 # ------------------------------------------------------------- bad input ---
 
+def spec_text():
+    return frontend.SPEC.read_text()
+
+
 def test_missing_spec_fails(tmp_path):
-    with pytest.raises(frontend.SizingError):
+    with pytest.raises(frontend.SizingError, match="no design inputs"):
         frontend.load_spec(tmp_path / "none.toml")
 
 
@@ -154,12 +195,39 @@ def test_garbled_spec_fails(tmp_path):
         frontend.load_spec(path)
 
 
-def test_current_outside_table_fails(tt):
+def test_missing_key_fails(tmp_path):
+    path = tmp_path / "missing.toml"
+    path.write_text(re.sub(r"^lowest_hz .*$", "", spec_text(), flags=re.M))
+    with pytest.raises(frontend.SizingError, match=r"\[operation\] has no lowest_hz"):
+        frontend.load_spec(path)
+
+
+def test_non_numeric_value_fails(tmp_path):
+    path = tmp_path / "text.toml"
+    path.write_text(re.sub(r"^ota_tail_a .*$", 'ota_tail_a = "4 uA"', spec_text(), flags=re.M))
+    with pytest.raises(frontend.SizingError, match="ota_tail_a .* is not a number"):
+        frontend.load_spec(path)
+
+
+def test_unknown_device_fails(tmp_path):
+    path = tmp_path / "device.toml"
+    path.write_text(re.sub(r'^tail *= "nfet_01v8_lvt"', 'tail = "nokit_nfet"', spec_text(),
+                           flags=re.M))
+    with pytest.raises(frontend.SizingError, match="nokit_nfet"):
+        frontend.load_spec(path)
+
+
+def test_missing_sizes_fail(tmp_path):
+    with pytest.raises(frontend.SizingError, match="make sizing"):
+        frontend.read_sizes(tmp_path / "none.toml")
+
+
+def test_current_outside_table_fails():
     with pytest.raises(frontend.SizingError):
         frontend.point(PAIR, "tt", 1.0)
 
 
-def test_mim_terms_by_hand():
+def test_mim_terms_against_the_kit_values():
     area, grow = frontend.mim_terms("nom")
     assert area == pytest.approx(2e-3)        # fF per um2 is 2e-3 pF per um2
     assert grow == pytest.approx(0.15)

@@ -4,14 +4,23 @@
 from ..primitives import cap_array, diff_pair
 
 
+def _sized(role):
+    # imported here, so that python -m retrack.sizing.frontend loads its module once
+    from ..sizing.frontend import read_sizes
+    return read_sizes()["ota"][role]
+
+
+def _pair(entry, ring, name):
+    return diff_pair(dev=entry["device"], w=entry["w"], l=entry["l"], fingers=entry["fingers"],
+                     pattern="ABBA/BAAB", dummies=1, ring=ring, name=name)
+
+
 def fe_input_pair():
-    return diff_pair(dev="nfet_01v8_lvt", w=2.0, l=0.5, fingers=8, pattern="ABBA/BAAB",
-                     dummies=1, ring="ptap", name="fe_input_pair")
+    return _pair(_sized("input_pair"), "ptap", "fe_input_pair")
 
 
 def fe_load_pair():
-    return diff_pair(dev="pfet_01v8_lvt", w=2.0, l=1.0, fingers=8, pattern="ABBA/BAAB",
-                     dummies=1, ring="ntap", name="fe_load_pair")
+    return _pair(_sized("p_load"), "ntap", "fe_load_pair")
 
 
 def fe_caps():

@@ -1,20 +1,29 @@
 # ----------------------------------------------------------------------------
-# frontend.py   hand sizing report of the tracking front end
+# frontend.py   hand sizing of the tracking front end
 # ----------------------------------------------------------------------------
+import argparse
+import itertools
 import math
 import re
-import subprocess
 import sys
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
-from .gmid import ROOT, GmidError, corners, library, sweep
+from . import spice
+from .gmid import DEVICES, ROOT, GmidError, corners, library, sweep
 
 SPEC   = ROOT / "specs" / "fe_1v2.toml"
+SIZES  = ROOT / "specs" / "fe_1v2.sizes.toml"
 BUILD  = ROOT / "build" / "sizing"
 REPORT = BUILD / "fe_1v2.report.txt"
-PREFIX = "sky130_fd_pr__"
+LIMITS = ROOT / "signoff" / "tracking_frontend.limits.toml"
 KIT    = library().parent / "continuous"
+
+BOLTZMANN = 1.380649e-23
+OXIDE_F   = 8.3e-15        # F/um2 of the 4.15 nm gate oxide of the 1.8 V devices
+SAMPLES   = 40
+SEED      = 1
 
 
 class SizingError(ValueError):
@@ -23,14 +32,63 @@ class SizingError(ValueError):
 
 # ---------------------------------------------------------------- inputs ---
 
+NUMBER = (int, float)
+REQUIRED = {
+    "converter":  {"full_scale_vpp": NUMBER, "bits": int, "gain_k": NUMBER,
+                   "reference_v": NUMBER, "threshold_v": NUMBER, "sample_rate_hz": NUMBER,
+                   "band_hz": NUMBER, "tone_hz": NUMBER, "startup_dbfs": NUMBER},
+    "operation":  {"tracking_s": NUMBER, "lowest_hz": NUMBER, "reset_s": NUMBER,
+                   "source_ohm": NUMBER},
+    "capacitors": {"device": str, "unit_um": NUMBER, "c1_units": int, "cf_units": int,
+                   "c2_units": int, "top_fraction": NUMBER, "bottom_fraction": NUMBER},
+    "bias":       {"ibias_a": NUMBER, "ota_tail_a": NUMBER, "aux_tail_a": NUMBER,
+                   "cmfb_a": NUMBER, "comparator_a": NUMBER, "comparator_pair_a": NUMBER,
+                   "distribution_a": NUMBER, "divider_a": NUMBER},
+    "levels":     {"vdd_v": NUMBER, "vcm_v": NUMBER},
+    "timing":     {"comparator_s": NUMBER, "phase_s": NUMBER, "nonoverlap_s": NUMBER,
+                   "loop_delay_max_s": NUMBER, "settle_fraction": NUMBER},
+    "devices":    {role: str for role in ("input_pair", "aux_pair", "n_cascode", "p_cascode",
+                                          "p_load", "tail", "release_n", "release_p",
+                                          "pseudo_resistor", "comparator_pair")},
+    "comparator": {"offset_storage": bool, "stored_pair_w": NUMBER},
+    "leakage":    {"pmos_off_um": NUMBER, "nmos_off_um": NUMBER},
+    "bounds":     {"headroom_v": NUMBER, "ota_gain_db": NUMBER, "aux_gain_db": NUMBER,
+                   "settle_tau_s": NUMBER, "rcf_s": NUMBER, "coupling_tau_s": NUMBER,
+                   "division": NUMBER, "comparator_3sigma_lsb": NUMBER,
+                   "comparator_leakage_lsb": NUMBER, "step_error": NUMBER,
+                   "null_residue_v": NUMBER, "injection_v": NUMBER, "droop_v": NUMBER,
+                   "droop_differential": NUMBER, "null_noise_v": NUMBER,
+                   "release_tau_s": NUMBER, "tracking_error_lsb": NUMBER, "static_a": NUMBER},
+}
+
+
 def load_spec(path=SPEC):
     try:
         with open(path, "rb") as handle:
-            return tomllib.load(handle)
+            data = tomllib.load(handle)
     except FileNotFoundError:
         raise SizingError(f"no design inputs at {path}") from None
     except tomllib.TOMLDecodeError as error:
         raise SizingError(f"{path}: {error}") from None
+
+    for section, keys in REQUIRED.items():
+        table = data.get(section)
+        if not isinstance(table, dict):
+            raise SizingError(f"{path}: no [{section}] table")
+        for key, kind in keys.items():
+            if key not in table:
+                raise SizingError(f"{path}: [{section}] has no {key}")
+            value = table[key]
+            if isinstance(value, bool) != (kind is bool) or not isinstance(value, kind):
+                expected = "a number" if kind is NUMBER else f"a {kind.__name__}"
+                raise SizingError(f"{path}: [{section}] {key} = {value!r} is not {expected}")
+            if kind is NUMBER and not math.isfinite(value):
+                raise SizingError(f"{path}: [{section}] {key} is not finite")
+    for role, name in data["devices"].items():
+        if name not in DEVICES:
+            raise SizingError(f"{path}: [devices] {role} = '{name}' is not a known device "
+                              f"(known: {', '.join(DEVICES)})")
+    return data
 
 
 def mim_terms(cap):
@@ -51,282 +109,1147 @@ def unit_cap(size, cap):
     return area * 1e-12 * (size + grow) ** 2
 
 
-# ----------------------------------------------------------------- tables ---
+def vt_mismatch(device):
+    """Pelgrom coefficient of the kit's VT mismatch in V um."""
+    text = (KIT / "models_global.spice").read_text()
+    match = re.search(rf"sw_mm_vth0_sky130_fd_pr__{device}\s*=\s*([-+0-9.eE]+)", text)
+    if not match:
+        raise SizingError(f"no VT mismatch coefficient for {device} in the kit")
+    return float(match.group(1))
 
-def at_current(table, l, id_w):
-    """Operating point of a table at a current density (uA/um), by bisection on VGS."""
-    curve = table.curve(l)
+
+def passives(name):
+    data = tomllib.loads(LIMITS.read_text())
+    for entry in data["corner"]:
+        if entry["name"] == name:
+            return entry.get("cap", "nom")
+    raise SizingError(f"corner {name} is not in the limits")
+
+
+# ------------------------------------------------------------------ tables ---
+
+@dataclass
+class Point:
+    vgs: float
+    gm_id: float
+    gm: float
+    gds: float
+    gm_gds: float
+    cgg: float
+    current: float
+    body: float
+
+    @property
+    def vdsat(self):
+        return 2 / self.gm_id
+
+
+def device(kind, total, l):
+    """One finger up to 4 um, else fingers of 2 um, or of 4 um beyond 32 um."""
+    if total <= 4:
+        return {"device": kind, "w": round(total, 4), "l": l, "fingers": 1}
+    width = 2.0 if total <= 32 else 4.0
+    return {"device": kind, "w": width, "l": l, "fingers": max(1, round(total / width))}
+
+
+def total_width(entry):
+    return entry["w"] * entry["fingers"]
+
+
+def point(entry, corner, current, body=0.0):
+    """Operating point of a device dict at a current, from the gm/ID table."""
+    table = sweep(entry["device"], corner)
+    l = entry["l"]
+    density = current * 1e6 / total_width(entry)
+    body = min(max(body, table.bodies[0]), table.bodies[-1])
+    curve = table.curve(l, table.bodies[0])
     low, high = curve.vgs[0], curve.vgs[-1]
-    if not (table.at(l, vgs=low)["id_w"] <= id_w <= table.at(l, vgs=high)["id_w"]):
-        raise SizingError(f"{id_w:g} uA/um lies outside the table of {table.device} at L = {l}")
-    for _ in range(60):
+    if not table.at(l, vgs=low, body=body)["id_w"] <= density <= \
+            table.at(l, vgs=high, body=body)["id_w"]:
+        raise SizingError(f"{density:g} uA/um lies outside the table of {entry['device']} "
+                          f"at L = {l}")
+    for _ in range(50):
         middle = (low + high) / 2
-        if table.at(l, vgs=middle)["id_w"] < id_w:
+        if table.at(l, vgs=middle, body=body)["id_w"] < density:
             low = middle
         else:
             high = middle
-    return table.at(l, vgs=(low + high) / 2)
+    found = table.at(l, vgs=(low + high) / 2, body=body)
+    gm = found["gm_id"] * current
+    return Point(vgs=found["vgs"], gm_id=found["gm_id"], gm=gm, gds=gm / found["gm_gds"],
+                 gm_gds=found["gm_gds"], cgg=gm / (2 * math.pi * found["ft"]),
+                 current=current, body=body)
 
 
-def point(device, corner, current):
-    entry = sweep(device["device"], corner)
-    total = device["w"] * device["fingers"]
-    result = at_current(entry, device["l"], current * 1e6 / total)
-    result["gm"] = result["gm_id"] * current
-    result["vdsat"] = 2 / result["gm_id"]
-    result["cgg"] = result["gm"] / (2 * math.pi * result["ft"])
-    return result
+def pair_point(entry, corner, current, gate):
+    """Input pair point with the body effect of its source above vss."""
+    body = 0.3
+    for _ in range(6):
+        found = point(entry, corner, current, body)
+        body = max(gate - found.vgs, 0.0)
+    return found
 
 
-# ------------------------------------------------------------------ ngspice ---
+# ------------------------------------------------------------------ design ---
 
-def run_op(folder, lines, names):
-    """One operating point; returns the printed values of names."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    deck = "\n".join(lines + [".control", "op",
-                              *(f"print {name}" for name in names), ".endc", ".end"]) + "\n"
-    (folder / "deck.spice").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True,
-                          text=True)
-    log = done.stdout + done.stderr
-    (folder / "ngspice.log").write_text(log)
-    if done.returncode != 0 or re.search(r"^\s*(error|fatal)\b", log, re.I | re.M):
-        raise SizingError(f"{folder}: ngspice failed, see ngspice.log")
-    values = {}
-    for name in names:
-        match = re.search(rf"^{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log, re.M | re.I)
-        if not match:
-            raise SizingError(f"{folder}: ngspice printed no value for {name}")
-        values[name] = float(match.group(1))
-    return values
+class Design:
+    def __init__(self, spec):
+        self.spec = spec
+        self.corners = corners()
+        for name in ("tt", "ss_cold", "ff_hot"):
+            if name not in self.corners:
+                raise SizingError(f"the limits name no corner {name}")
+        self.bounds = spec["bounds"]
+        self.kinds = spec["devices"]
+        self.vcm = spec["levels"]["vcm_v"]
+        self.sizes = {}
+        self.figures = {}
+        self.runs = {}
+        self.misses = []
+        self.lines = []
+
+    def measure(self, function, *args):
+        """One ngspice figure, run once per set of arguments."""
+        key = (function.__name__, repr(args))
+        if key not in self.runs:
+            self.runs[key] = function(*args)
+        return self.runs[key]
+
+    # -------------------------------------------------------- report text ---
+
+    def section(self, title):
+        self.lines.extend(["", title, "-" * len(title)])
+
+    def say(self, text):
+        self.lines.append(text)
+
+    def miss(self, text):
+        self.misses.append(text)
+
+    def per_corner(self):
+        return self.corners.values()
+
+    @property
+    def hot(self):
+        return self.corners["ff_hot"]
+
+    @property
+    def cold(self):
+        return self.corners["ss_cold"]
+
+    # ------------------------------------------------------------ scaling ---
+
+    def scaling(self):
+        conv, caps, bias = self.spec["converter"], self.spec["capacitors"], self.spec["bias"]
+        source = self.spec["operation"]["source_ohm"]
+        lsb = conv["full_scale_vpp"] / 2 ** conv["bits"]
+        ratio = caps["c2_units"] / caps["c1_units"]
+        if not math.isclose(caps["c1_units"] / caps["cf_units"], conv["gain_k"]):
+            self.miss(f"C1/Cf = {caps['c1_units'] / caps['cf_units']:g} differs from "
+                      f"k = {conv['gain_k']:g}")
+        plates = lsb / ratio
+        drop = 2 * bias["divider_a"] * source
+        self.reference = plates
+        self.output_lsb = plates * caps["c2_units"] / caps["cf_units"]
+        self.section("1. Scaling")
+        self.say(f"input LSB                    {lsb * 1e3:8.3f} mV")
+        self.say(f"C2 / C1                      {ratio:8.5f}")
+        self.say(f"reference at bottom plates   {plates * 1e3:8.2f} mV  (input LSB / (C2/C1))")
+        self.say(f"output LSB                   {self.output_lsb * 1e3:8.2f} mV  "
+                 "(C2/Cf times the reference)")
+        self.say(f"divider drop in the sources  {drop * 1e3:8.2f} mV  "
+                 f"({bias['divider_a'] * 1e9:.0f} nA through two {source / 1e3:.0f} kOhm)")
+        self.say(f"reference to apply           {(plates + drop) * 1e3:8.2f} mV")
+        if abs(plates - conv["reference_v"]) > 1e-6:
+            self.miss(f"reference {plates * 1e3:.2f} mV differs from the stated "
+                      f"{conv['reference_v'] * 1e3:.2f} mV")
+
+    def capacitors(self):
+        caps = self.spec["capacitors"]
+        self.units = {}
+        self.section("2. Capacitors (kit area and growth terms)")
+        for corner in self.per_corner():
+            unit = unit_cap(caps["unit_um"], passives(corner.name))
+            self.units[corner.name] = unit
+            self.say(f"{corner.name:<8} unit {unit * 1e15:6.2f} fF   "
+                     f"C1 {unit * caps['c1_units'] * 1e15:8.1f} fF   Cf = C2 {unit * 1e15:6.2f} fF")
+        self.unit_nom = unit_cap(caps["unit_um"], "nom")
+
+    # --------------------------------------------------------- comparator ---
+
+    def comparator_pair(self):
+        """Input pair of a comparator, from its offset share or its input capacitance.
+
+        With the offset stored on Chp during rst, matching no longer sets the
+        pair, so it is drawn small to keep Chp, and the OTA load through it, small.
+        """
+        bounds = self.bounds
+        kind = self.kinds["comparator_pair"]
+        stored = self.spec["comparator"]["offset_storage"]
+        share = bounds["comparator_3sigma_lsb"] - bounds["comparator_leakage_lsb"]
+        sigma = share * self.output_lsb * bounds["division"] / 3
+        # the pair takes three quarters of the variance, its loads the rest
+        allowed = sigma * math.sqrt(0.75)
+        coefficient = vt_mismatch(kind)
+        length = 0.5
+        if stored:
+            total = self.spec["comparator"]["stored_pair_w"]
+        else:
+            area = 2 * coefficient ** 2 / allowed ** 2
+            total = math.ceil(area / length / 2.0) * 2.0
+        entry = device(kind, total, length)
+        current = self.spec["bias"]["comparator_pair_a"] / 2
+        self.sizes["comparator_pair"] = entry
+        self.comparator_sigma = math.sqrt(2) * coefficient / math.sqrt(total_width(entry) * length)
+        self.comparator_cin = {}
+        for corner in self.per_corner():
+            found = pair_point(entry, corner.name, current, self.vcm)
+            self.comparator_cin[corner.name] = found.cgg
+        self.section("3. Comparator input pair and coupling")
+        if stored:
+            self.say("The comparator offset is stored on Chp during rst, so the pair is drawn "
+                     "small and matching does not size it.")
+        else:
+            self.say(f"offset share of the pair     {share:8.3f} LSB at 3 sigma, "
+                     f"{allowed * 1e3:.2f} mV sigma at its gates")
+        self.say(f"pair                         {describe(entry)}, unstored sigma "
+                 f"{self.comparator_sigma * 1e3:.2f} mV")
+        self.say("input capacitance            " + "   ".join(
+            f"{name} {value * 1e15:5.1f} fF" for name, value in self.comparator_cin.items()))
+
+    def coupling(self, leakage):
+        """Chp from the division with its top-plate parasitic and from leakage."""
+        caps, bounds = self.spec["capacitors"], self.bounds
+        top = caps["top_fraction"]
+        target = bounds["division"]
+        worst_cin = max(self.comparator_cin.values())
+        if target * (1 + top) >= 1:
+            raise SizingError("the top-plate fraction leaves no division of "
+                              f"{target} at any size")
+        division_f = target * worst_cin / (1 - target * (1 + top))
+
+        # leakage mismatch of the two coupling nodes over one wake-up
+        allowed = bounds["comparator_leakage_lsb"] * self.output_lsb * target
+        tracking = self.spec["operation"]["tracking_s"]
+        leakage_f = bounds["droop_differential"] * abs(leakage) * tracking / allowed
+        needed = max(division_f, leakage_f)
+        units = math.ceil(needed / self.units["ff_hot"])
+        self.coupling_units = units
+        self.division = {}
+        self.coupling_c = {}
+        for corner in self.per_corner():
+            chp = units * self.units[corner.name]
+            cin = self.comparator_cin[corner.name]
+            self.coupling_c[corner.name] = chp
+            self.division[corner.name] = chp / (chp * (1 + top) + cin)
+        self.say(f"Chp for the division         {division_f * 1e15:8.1f} fF  "
+                 f"(top plate {top * 100:.0f} % of Chp at the comparator input)")
+        self.say(f"Chp for leakage mismatch     {leakage_f * 1e15:8.1f} fF  "
+                 f"(net {leakage * 1e12:+.3f} pA, {bounds['droop_differential'] * 100:.0f} % "
+                 "differential)")
+        self.say(f"Chp                          {units:8d} units")
+        for corner in self.per_corner():
+            self.say(f"{corner.name:<8} Chp {self.coupling_c[corner.name] * 1e15:7.1f} fF   "
+                     f"division {self.division[corner.name]:.4f}")
+            if self.division[corner.name] < target:
+                self.miss(f"coupling division {self.division[corner.name]:.4f} at "
+                          f"{corner.name} is below {target}")
+
+    # ------------------------------------------------------------- OTA core ---
+
+    def ota_load(self, corner):
+        """Capacitance at each OTA output besides the feedback network."""
+        caps = self.spec["capacitors"]
+        chp = self.coupling_c[corner]
+        cin = self.comparator_cin[corner]
+        series = chp * cin / (chp + cin)
+        return series + caps["bottom_fraction"] * chp
+
+    def feedback(self, corner, pair):
+        caps = self.spec["capacitors"]
+        unit = self.units[corner]
+        c1, cf, c2 = unit * caps["c1_units"], unit * caps["cf_units"], unit * caps["c2_units"]
+        top = caps["top_fraction"] * (c1 + cf + c2)
+        beta = cf / (cf + c1 + c2 + pair.cgg + top)
+        load = self.ota_load(corner) + (1 - beta) * cf
+        return beta, load, load / (beta * pair.gm)
+
+    def ota(self):
+        """Input pair, cascodes, loads and tail from settling, headroom and gain."""
+        bias, bounds = self.spec["bias"], self.bounds
+        main = bias["ota_tail_a"] / 2
+        aux = bias["aux_tail_a"] / 2
+        branch = main + aux
+        vcm = self.vcm
+        headroom = bounds["headroom_v"]
+        # a dB above the bound leaves room for the auxiliary pair on the drains
+        target = 10 ** ((bounds["ota_gain_db"] + 1) / 20)
+
+        pairs = [device(self.kinds["input_pair"], total, l)
+                 for l in (0.5, 1.0) for total in (16, 24, 32, 48, 64)]
+        ncascodes = [device(self.kinds["n_cascode"], total, l)
+                     for l in (0.35, 0.5, 1.0) for total in (16, 32, 64)]
+        pmos = [device(self.kinds["p_load"], total, l)
+                for l in (1.0, 2.0, 4.0) for total in (32, 64, 128, 256)]
+        tails = [device(self.kinds["tail"], total, l)
+                 for l in (1.0, 2.0, 4.0) for total in (16, 32, 64, 128)]
+
+        loads = {(entry["l"], total_width(entry), name): point(entry, name, branch)
+                 for entry in pmos for name in self.corners}
+        cascodes = {}
+        for entry in pmos:
+            for name, corner in self.corners.items():
+                body = min((corner.vdd - vcm) / 2, 0.6)
+                cascodes[(entry["l"], total_width(entry), name)] = point(entry, name, branch,
+                                                                         body)
+        tail_points = {(entry["l"], total_width(entry), name):
+                       point(entry, name, bias["ota_tail_a"]) for entry in tails
+                       for name in self.corners}
+
+        # pairs that settle in time, or every pair when none does
+        settling = {}
+        for pair in pairs:
+            points = {name: pair_point(pair, name, main, vcm) for name in self.corners}
+            taus = {name: self.feedback(name, points[name])[2] for name in self.corners}
+            settling[id(pair)] = (points, taus)
+        fast = [pair for pair in pairs
+                if max(settling[id(pair)][1].values()) <= bounds["settle_tau_s"]]
+
+        best = None
+        for pair in fast or pairs:
+            points, taus = settling[id(pair)]
+            sources = {name: vcm - points[name].vgs for name in self.corners}
+            for ncas in ncascodes:
+                ncas_points = {}
+                for name in self.corners:
+                    drain = sources[name] + points[name].vdsat + headroom
+                    ncas_points[name] = point(ncas, name, branch, drain)
+                for load, cascode in itertools.product(pmos, pmos):
+                    load_points = {name: loads[(load["l"], total_width(load), name)]
+                                   for name in self.corners}
+                    cascode_points = {name: cascodes[(cascode["l"], total_width(cascode), name)]
+                                      for name in self.corners}
+                    gains = {}
+                    for name in self.corners:
+                        p, n = points[name], ncas_points[name]
+                        conductance = p.gds / n.gm_gds + \
+                            load_points[name].gds / cascode_points[name].gm_gds
+                        gains[name] = p.gm / conductance
+                    if min(gains.values()) < target:
+                        continue
+                    for tail in tails:
+                        margins = []
+                        for name, corner in self.corners.items():
+                            t = tail_points[(tail["l"], total_width(tail), name)]
+                            n_slack = (vcm - sources[name]) - points[name].vdsat - \
+                                ncas_points[name].vdsat - 2 * headroom
+                            p_slack = (corner.vdd - vcm) - load_points[name].vdsat - \
+                                cascode_points[name].vdsat - 2 * headroom
+                            t_slack = sources[name] - t.vdsat - headroom
+                            margins += [n_slack / 2, p_slack / 2, t_slack]
+                        area = sum(total_width(entry) * entry["l"] * count for entry, count in
+                                   ((pair, 2), (ncas, 2), (load, 2), (cascode, 2), (tail, 1)))
+                        score = (round(min(margins), 3), -area)
+                        if best is None or score > best[0]:
+                            best = (score, pair, ncas, load, cascode, tail, gains, taus)
+        if best is None:
+            raise SizingError("no OTA candidate meets the settling and gain bounds")
+        _, pair, ncas, load, cascode, tail, gains, taus = best
+        cascode = dict(cascode, device=self.kinds["p_cascode"])
+        self.sizes.update(input_pair=pair, n_cascode=ncas, p_load=load, p_cascode=cascode,
+                          tail=tail)
+        self.gains = gains
+        self.taus = taus
+
+    def ota_points(self, name, pair=None, vcm=None, shift=0.0):
+        """Operating points of the stack at one corner, with the cascode split evenly."""
+        bias, headroom = self.spec["bias"], self.bounds["headroom_v"]
+        corner = self.corners[name]
+        main = bias["ota_tail_a"] / 2
+        branch = main + bias["aux_tail_a"] / 2
+        vcm = self.vcm if vcm is None else vcm
+        pair = pair or self.sizes["input_pair"]
+        gate = vcm + shift
+        found = {"input_pair": pair_point(pair, name, main, gate)}
+        source = gate - found["input_pair"].vgs
+        drain = source + found["input_pair"].vdsat + headroom
+        found["n_cascode"] = point(self.sizes["n_cascode"], name, branch, drain)
+        found["p_load"] = point(self.sizes["p_load"], name, branch)
+        found["p_cascode"] = point(self.sizes["p_cascode"], name, branch,
+                                   min((corner.vdd - vcm) / 2, 0.6))
+        found["tail"] = point(self.sizes["tail"], name, bias["ota_tail_a"])
+
+        n_slack = (vcm - source) - found["input_pair"].vdsat - found["n_cascode"].vdsat - \
+            2 * headroom
+        p_slack = (corner.vdd - vcm) - found["p_load"].vdsat - found["p_cascode"].vdsat - \
+            2 * headroom
+        vds = {"tail": source,
+               "input_pair": found["input_pair"].vdsat + headroom + n_slack / 2,
+               "n_cascode": found["n_cascode"].vdsat + headroom + n_slack / 2,
+               "p_cascode": found["p_cascode"].vdsat + headroom + p_slack / 2,
+               "p_load": found["p_load"].vdsat + headroom + p_slack / 2}
+        return found, vds, source
+
+    def gain(self, found, aux=None):
+        p, n = found["input_pair"], found["n_cascode"]
+        drain = p.gds + (aux.gds if aux else 0.0)
+        conductance = drain / n.gm_gds + found["p_load"].gds / found["p_cascode"].gm_gds
+        return p.gm / conductance
+
+    # ------------------------------------------------------------ aux pair ---
+
+    def aux_pair(self, offset_3sigma):
+        """Auxiliary pair and tail of the least gm ratio that keep gain and headroom.
+
+        Every error held on the auxiliary gates (droop, frozen noise, injection)
+        reaches the summing nodes times gm_aux / gm_main, so the pair is the
+        weakest that still reaches the auxiliary gain at the null with 3 dB to spare.
+        """
+        bias, bounds = self.spec["bias"], self.bounds
+        aux = bias["aux_tail_a"] / 2
+        target = 10 ** ((bounds["aux_gain_db"] + 3) / 20)
+        tails = [device(self.kinds["tail"], total, l)
+                 for l in (1.0, 2.0, 4.0) for total in (4, 8, 16, 32)]
+        stacks = {name: self.ota_points(name) for name in self.corners}
+        best = None
+        for l, total in itertools.product((0.5, 1.0, 2.0, 4.0), (1.0, 2.0, 4.0, 8.0, 16.0)):
+            entry = device(self.kinds["aux_pair"], total, l)
+            worst, swing, ratio = math.inf, 0.0, 0.0
+            for name, (found, vds, source) in stacks.items():
+                try:
+                    own = pair_point(entry, name, aux, self.vcm)
+                except SizingError:
+                    worst = -math.inf
+                    break
+                share = found["input_pair"].gm * offset_3sigma / bias["aux_tail_a"]
+                if share >= 0.5:
+                    worst = -math.inf
+                    break
+                path = own.gm / found["input_pair"].gm * self.gain(found, own) * (1 - share ** 2)
+                worst = min(worst, path / target)
+                swing = max(swing, 2 / own.gm_id * math.atanh(share))
+                ratio = max(ratio, own.gm / found["input_pair"].gm)
+            if worst < 1:
+                continue
+            self.sizes["aux_pair"] = entry
+            pair_margin = min(self.aux_pair_margin(name, swing / 2) for name in self.corners)
+            for tail in tails:
+                margin = min(pair_margin, *(self.aux_tail_margin(name, tail, swing / 2)
+                                            for name in self.corners))
+                area = total * l + total_width(tail) * tail["l"]
+                score = (margin >= 0, -round(ratio, 3) if margin >= 0 else margin, -area)
+                if best is None or score > best[0]:
+                    best = (score, entry, tail)
+        if best is None:
+            raise SizingError("no auxiliary pair reaches the auxiliary gain bound")
+        self.sizes["aux_pair"], self.sizes["aux_tail"] = best[1], best[2]
+
+    def aux_pair_margin(self, name, swing):
+        """Headroom of the auxiliary pair with its gate raised by swing."""
+        found, vds, source = self.ota_points(name)
+        own = pair_point(self.sizes["aux_pair"], name, self.spec["bias"]["aux_tail_a"] / 2,
+                         self.vcm + swing)
+        drain = source + vds["input_pair"]
+        return drain - (self.vcm + swing - own.vgs) - own.vdsat - self.bounds["headroom_v"]
+
+    def aux_tail_margin(self, name, entry, swing=0.0):
+        own = pair_point(self.sizes["aux_pair"], name, self.spec["bias"]["aux_tail_a"] / 2,
+                         self.vcm - swing)
+        source = self.vcm - swing - own.vgs
+        found = point(entry, name, self.spec["bias"]["aux_tail_a"])
+        return source - found.vdsat - self.bounds["headroom_v"]
+
+    # ------------------------------------------------------ release switches ---
+
+    def release(self):
+        """Release gate and storage capacitor of the least storage that keep the loop damped.
+
+        The PMOS width sets the net junction leakage of the gate, the leakage
+        sets the storage, and the storage sets the on-resistance that keeps the
+        nulling loop damped, so every width is carried through the whole chain.
+        """
+        tracking = self.spec["operation"]["tracking_s"]
+        nmos = device(self.kinds["release_n"], 0.42, 0.15)
+        best = None
+        for pmos, net in self.gate_candidates(nmos, 0.0):
+            storage = self.storage(net)
+            limit = self.release_limit(storage)
+            resistance = self.measure(spice.transmission_gate_resistance, nmos, pmos,
+                                      self.cold, self.vcm)
+            met = resistance <= limit
+            score = (met, -storage if met else -resistance / limit)
+            if best is None or score > best[0]:
+                best = (score, pmos, net, storage, resistance, limit)
+        _, pmos, net, storage, resistance, limit = best
+        if resistance > limit:
+            self.miss(f"the release gate has {resistance / 1e3:.1f} kOhm at ss_cold, above the "
+                      f"{limit / 1e3:.1f} kOhm that keeps the nulling loop damped: a wider "
+                      "PMOS leaks more than its NMOS, which raises the storage and lowers the "
+                      "limit again, so the loop needs more output capacitance during rst or a "
+                      "weaker auxiliary pair")
+        self.storage(net)
+        self.sizes["release_n"], self.sizes["release_p"] = nmos, pmos
+        self.release_resistance = resistance
+        self.storage_units = storage
+        self.storage_leakage = net
+        self.figures["aux_droop_v"] = abs(net) * tracking / (storage * self.units["ff_hot"])
+        return net
+
+    def gate_candidates(self, nmos, extra):
+        """PMOS widths of a gate with the net leakage of the node at ff_hot.
+
+        extra is leakage of other devices on the node (A, positive discharges).
+        Each PMOS is one finger, so that its whole drain strip faces the node.
+        """
+        down = self.measure(spice.junction_leakage, nmos, self.hot, self.vcm) + extra
+        for total in (0.42, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0, 10.0, 12.0, 14.0):
+            pmos = {"device": self.kinds["release_p"], "w": total, "l": 0.35, "fingers": 1}
+            yield pmos, down + self.measure(spice.junction_leakage, pmos, self.hot, self.vcm)
+
+    def balanced_gate(self, nmos, extra):
+        """The gate whose PMOS leaves the least net leakage on its node."""
+        return min(self.gate_candidates(nmos, extra), key=lambda found: abs(found[1]))
+
+    def switch_leakage(self, nmos, pmos, level=None):
+        """Net current out of a node through one off gate at ff_hot (A)."""
+        level = self.vcm if level is None else level
+        down = self.measure(spice.junction_leakage, nmos, self.hot, level)
+        up = self.measure(spice.junction_leakage, pmos, self.hot, level)
+        return down + up
+
+    def storage(self, net):
+        bounds, tracking = self.bounds, self.spec["operation"]["tracking_s"]
+        ratio = self.aux_ratio()
+        temperature = self.hot.temp + 273.15
+        droop = bounds["droop_differential"] * abs(net) * tracking * ratio / bounds["droop_v"]
+        noise = 2 * BOLTZMANN * temperature * (3 * ratio / bounds["null_noise_v"]) ** 2
+        margin = min(self.aux_tail_margin(name, self.sizes["aux_tail"])
+                     for name in self.corners)
+        common = abs(net) * tracking / max(margin, 1e-3)
+        self.storage_needs = {"droop": droop, "noise": noise, "common mode": common}
+        return max(1, math.ceil(max(droop, noise, common) / self.units["ff_hot"]))
+
+    def aux_ratio(self):
+        """gm_aux / gm_main at the corner where it is largest."""
+        worst = 0.0
+        for name in self.corners:
+            found, _, _ = self.ota_points(name)
+            own = pair_point(self.sizes["aux_pair"], name, self.spec["bias"]["aux_tail_a"] / 2,
+                             self.vcm)
+            worst = max(worst, own.gm / found["input_pair"].gm)
+        return worst
+
+    def release_limit(self, units):
+        """On-resistance that keeps the nulling loop damped (zeta 0.7) during rst."""
+        worst = math.inf
+        for name in self.corners:
+            own = pair_point(self.sizes["aux_pair"], name, self.spec["bias"]["aux_tail_a"] / 2,
+                             self.vcm)
+            load = self.rst_load(name)
+            tau = load / (2 * own.gm)
+            worst = min(worst, tau / (units * self.units[name]))
+        return worst
+
+    def rst_load(self, name):
+        unit = self.units[name]
+        return self.spec["capacitors"]["cf_units"] * unit + self.ota_load(name)
+
+    # ------------------------------------------------------ pseudo-resistors ---
+
+    def pseudo(self, minimum_s, capacitance, label):
+        """NMOS pairs of the smallest gate area whose R times C meets its bound.
+
+        R is the small-signal resistance at no voltage across and at 50 mV
+        across, whichever is lower, at every corner.
+        """
+        kind = self.kinds["pseudo_resistor"]
+        best = None
+        for l, stack in itertools.product((1.0, 2.0, 4.0), (1, 2, 3, 4)):
+            entry = device(kind, 0.42, l)
+            products = {}
+            for corner in self.per_corner():
+                resistance = min(self.measure(spice.pseudo_incremental, entry, stack, corner, self.vcm, across)
+                                 for across in (0.0, 0.05))
+                products[corner.name] = resistance * capacitance[corner.name]
+            met = min(products.values()) >= minimum_s
+            area = 2 * stack * 0.42 * l
+            score = (met, -area if met else min(products.values()))
+            if best is None or score > best[0]:
+                best = (score, dict(entry, stack=stack), products)
+            if met:
+                break
+        _, entry, products = best
+        if min(products.values()) < minimum_s:
+            self.miss(f"{label}: no stack tried reaches {minimum_s * 1e3:.0f} ms")
+        return entry, products
+
+    # ------------------------------------------------------------- figures ---
+
+    def run(self, montecarlo=True):
+        self.scaling()
+        self.capacitors()
+        self.comparator_pair()
+
+        # the comparator reset gate cancels the pseudo-resistor's junction on its node
+        pseudo = self.measure(spice.junction_leakage, device(self.kinds["pseudo_resistor"], 0.42,
+                                                               1.0), self.hot, self.vcm)
+        nmos = device(self.kinds["release_n"], 0.42, 0.15)
+        pmos, coupling_net = self.balanced_gate(nmos, pseudo)
+        self.sizes["comparator_reset_n"], self.sizes["comparator_reset_p"] = nmos, pmos
+        self.coupling(coupling_net)
+
+        # Chp loads the OTA, so the core follows the coupling network
+        self.ota()
+        self.aux_pair(3 * self.pelgrom_offset())
+        self.release()
+
+        self.report_ota()
+        self.report_aux(montecarlo)
+        self.report_release()
+        self.report_pseudo()
+        self.report_shifts()
+        self.report_headroom()
+        self.report_timing()
+        self.report_window()
+        self.report_current()
+        self.report_fault()
+        return self
+
+    def pelgrom_offset(self):
+        pair, load = self.sizes["input_pair"], self.sizes["p_load"]
+        n = vt_mismatch(pair["device"]) / math.sqrt(total_width(pair) * pair["l"])
+        p = vt_mismatch(load["device"]) / math.sqrt(total_width(load) * load["l"])
+        found, _, _ = self.ota_points("tt")
+        ratio = found["p_load"].gm / found["input_pair"].gm
+        return math.sqrt(2 * n ** 2 + 2 * (p * ratio) ** 2)
 
 
-def header(corner, title):
-    return [f"* {title} at {corner.name}", f".lib {library()} {corner.process}",
-            f".option gmin=1e-15", f".temp {corner.temp:g}"]
-
-
-def pseudo_resistance(device, corner, vcm, across=0.05):
-    model = PREFIX + device["device"]
-    lines = header(corner, "pseudo-resistor pair") + [
-        f"VA a 0 {vcm + across / 2:g}",
-        f"VB b 0 {vcm - across / 2:g}",
-    ]
-    nodes = ["a"]
-    for index in range(device.get("stack", 1)):
-        middle, following = f"m{index}", f"n{index}"
-        end = "b" if index == device.get("stack", 1) - 1 else following
-        lines += [f"X{index}a {nodes[-1]} {middle} {middle} 0 {model} W={device['w']:g} L={device['l']:g}",
-                  f"X{index}b {end} {middle} {middle} 0 {model} W={device['w']:g} L={device['l']:g}"]
-        nodes.append(following)
-    values = run_op(BUILD / "runs" / f"pseudo_{corner.name}", lines, ["i(VA)"])
-    current = -values["i(VA)"]
-    if current <= 0:
-        raise SizingError(f"pseudo-resistor at {corner.name}: no current with {across} V across")
-    return across / current
-
-
-def storage_leak(device, corner, level, droop=1e-4):
-    """Current out of a held node through its off switch, per the switch's width."""
-    model = PREFIX + device["device"]
-    body = [f"VD d 0 {level:g}", f"VS s 0 {level - droop:g}",
-            f"X1 d 0 s 0 {model} W={device['w']:g} L={device['l']:g}"]
-    values = run_op(BUILD / "runs" / f"storage_{corner.name}",
-                    header(corner, f"held node through {model}") + body, ["i(VD)"])
-    return abs(values["i(VD)"])
-
-
-def off_current(device_name, length, corner, polarity, drain=None):
-    """Leakage per um of an off device with the full supply across it."""
-    model = PREFIX + device_name
-    vdd = corner.vdd if drain is None else drain
-    if polarity == "n":
-        body = [f"VD d 0 {vdd:g}", f"X1 d 0 0 0 {model} W=1 L={length:g}"]
-    else:
-        body = [f"VS s 0 {corner.vdd:g}", f"VD d 0 {corner.vdd - vdd:g}",
-                f"X1 d s s s {model} W=1 L={length:g}"]
-    values = run_op(BUILD / "runs" / f"off_{device_name}_{length:g}_{vdd:g}_{corner.name}",
-                    header(corner, f"off {model}") + body, ["i(VD)"])
-    return abs(values["i(VD)"])
+def describe(entry):
+    extra = f" x {entry['stack']} pairs" if "stack" in entry else ""
+    return (f"{entry['device']} W {total_width(entry):g} um ({entry['fingers']} x "
+            f"{entry['w']:g}) L {entry['l']:g} um{extra}")
 
 
 # ----------------------------------------------------------------- report ---
 
 REASONS = {
-    "tail":       "the input pair's VGS is largest at ss_cold and leaves the tail what the "
-                  "input common mode does not take",
-    "input pair": "the pair and its cascode share the span from the tail to the output common "
-                  "mode, which shrinks where VGS is smallest",
-    "n cascode":  "it shares that span with the input pair",
-    "p cascode":  "the PMOS side has only VDD minus the output common mode, least at 1.14 V",
+    "tail":       "the input pair's VGS is largest at ss_cold and leaves the tail only what "
+                  "the common mode does not take",
+    "input pair": "the pair and its cascode share the pair's own VGS, which is least at ff_hot",
+    "n cascode":  "it shares the pair's VGS with the input pair",
+    "p cascode":  "the PMOS side has only VDD minus the common mode, least at 1.14 V",
     "p load":     "it shares that span with the PMOS cascode",
+    "aux pair":   "its drain is the main pair's drain while its gate moves with the null",
+    "aux tail":   "the auxiliary gates sit below the common mode by half the null swing",
 }
 
-def size(spec):
-    conv, caps, bias = spec["converter"], spec["capacitors"], spec["bias"]
-    levels, timing, devices = spec["levels"], spec["timing"], spec["devices"]
-    bounds, leakage = spec["bounds"], spec["leakage"]
-    lines, misses = [], []
 
-    def section(title):
-        lines.extend(["", title, "-" * len(title)])
+class Report(Design):
+    def report_ota(self):
+        self.section("4. OTA core")
+        self.say("The input pair, cascodes, loads and tail are the set with the largest least "
+                 "headroom among those that meet the settling bound and reach 1 dB above the "
+                 "gain bound, from the tables with body effect.")
+        for role in ("input_pair", "n_cascode", "p_cascode", "p_load", "tail"):
+            self.say(f"{role:<12} {describe(self.sizes[role])}")
+        self.say("")
+        self.gain_table = {}
+        for name in self.corners:
+            found, _, _ = self.ota_points(name)
+            aux = pair_point(self.sizes["aux_pair"], name, self.spec["bias"]["aux_tail_a"] / 2,
+                             self.vcm) if "aux_pair" in self.sizes else None
+            beta, load, tau = self.feedback(name, found["input_pair"])
+            gain = self.gain(found, aux)
+            self.gain_table[name] = gain
+            self.taus[name] = tau
+            pair = found["input_pair"]
+            self.say(f"{name:<8} gm {pair.gm * 1e6:5.1f} uS  gm/ID {pair.gm_id:4.1f}  "
+                     f"VGS {pair.vgs:5.3f} V  beta {beta:6.4f}  load {load * 1e15:5.1f} fF  "
+                     f"tau {tau * 1e9:5.1f} ns  gain {20 * math.log10(gain):5.1f} dB")
+            if 20 * math.log10(gain) < self.bounds["ota_gain_db"]:
+                self.miss(f"OTA gain {20 * math.log10(gain):.1f} dB at {name} is below "
+                          f"{self.bounds['ota_gain_db']:g} dB")
+            if tau > self.bounds["settle_tau_s"]:
+                self.miss(f"settling time constant {tau * 1e9:.0f} ns at {name} exceeds "
+                          f"{self.bounds['settle_tau_s'] * 1e9:.0f} ns")
 
-    # scaling
-    lsb = conv["full_scale_vpp"] / 2 ** conv["bits"]
-    ratio = caps["c2_units"] / caps["c1_units"]
-    reference = lsb / ratio
-    divider_drop = bias["divider_a"] * 10e3
-    section("1. Scaling")
-    lines.append(f"input LSB                    {lsb * 1e3:8.3f} mV")
-    lines.append(f"C2 / C1                      {ratio:8.5f}")
-    lines.append(f"reference at bottom plates   {reference * 1e3:8.2f} mV  (input LSB / (C2/C1))")
-    lines.append(f"drop in two 10 kOhm sources  {2 * divider_drop * 1e3:8.2f} mV  "
-                 f"(divider {bias['divider_a'] * 1e9:.0f} nA)")
-    lines.append(f"reference to apply           {(reference + 2 * divider_drop) * 1e3:8.2f} mV")
-    if abs(reference - conv["reference_v"]) > 1e-6:
-        misses.append(f"reference {reference * 1e3:.2f} mV differs from the stated "
-                      f"{conv['reference_v'] * 1e3:.2f} mV")
+    def report_aux(self, montecarlo):
+        bias, bounds = self.spec["bias"], self.bounds
+        main = bias["ota_tail_a"] / 2
+        self.section("5. Auxiliary nulling pair and offset")
+        for role in ("aux_pair", "aux_tail"):
+            self.say(f"{role:<12} {describe(self.sizes[role])}")
+        if montecarlo:
+            spread = spice.offset_montecarlo(self.sizes["input_pair"], self.sizes["p_load"],
+                                             main, "tt", SAMPLES, SEED, self.vcm)
+            sigma, mean, source = spread.sigma, spread.mean, f"{SAMPLES}-sample ngspice run"
+        else:
+            sigma, mean, source = self.pelgrom_offset(), 0.0, "kit VT mismatch, by Pelgrom"
+        offset = abs(mean) + 3 * sigma
+        self.figures["offset_sigma_v"] = sigma
+        self.say(f"main offset                  mean {mean * 1e3:+.2f} mV, sigma "
+                 f"{sigma * 1e3:.2f} mV, 3 sigma {offset * 1e3:.2f} mV ({source}, seed {SEED})")
+        self.say(f"Pelgrom estimate             sigma {self.pelgrom_offset() * 1e3:.2f} mV")
+        worst_residue = 0.0
+        self.aux_gains = {}
+        for name in self.corners:
+            found, _, _ = self.ota_points(name)
+            own = pair_point(self.sizes["aux_pair"], name, bias["aux_tail_a"] / 2, self.vcm)
+            share = found["input_pair"].gm * offset / bias["aux_tail_a"]
+            path = own.gm / found["input_pair"].gm * self.gain(found, own)
+            nulled = path * max(1 - share ** 2, 0.0)
+            swing = 2 / own.gm_id * math.atanh(min(share, 0.999))
+            residue = offset / (1 + nulled)
+            worst_residue = max(worst_residue, residue)
+            self.aux_gains[name] = path
+            self.say(f"{name:<8} gm_aux {own.gm * 1e6:5.2f} uS  gm/ID {own.gm_id:4.1f}  "
+                     f"path gain {20 * math.log10(path):5.1f} dB, {20 * math.log10(nulled):5.1f}"
+                     f" dB at the null  aux input {swing * 1e3:5.1f} mV  residue "
+                     f"{residue * 1e6:6.1f} uV")
+            if 20 * math.log10(nulled) < bounds["aux_gain_db"]:
+                self.miss(f"auxiliary path gain {20 * math.log10(nulled):.1f} dB at the null "
+                          f"at {name} is below {bounds['aux_gain_db']:g} dB")
+            if share >= 0.7:
+                self.miss(f"the null at {name} takes {share * 100:.0f} % of the auxiliary tail")
+        self.figures["null_swing_v"] = max(
+            2 / pair_point(self.sizes["aux_pair"], name, bias["aux_tail_a"] / 2, self.vcm).gm_id
+            * math.atanh(min(self.ota_points(name)[0]["input_pair"].gm * offset
+                             / bias["aux_tail_a"], 0.999)) for name in self.corners)
+        self.figures["residue_v"] = worst_residue
+        if worst_residue > bounds["null_residue_v"]:
+            self.miss(f"nulled residue {worst_residue * 1e3:.3f} mV exceeds "
+                      f"{bounds['null_residue_v'] * 1e3:.1f} mV")
+        self.ota_check(montecarlo)
 
-    section("2. Capacitors (kit area and growth terms)")
-    table = []
-    for corner in corners().values():
-        cap = {"high": "high", "low": "low"}.get(_passive(corner), "nom")
-        unit = unit_cap(caps["unit_um"], cap)
-        table.append((corner, unit))
-        lines.append(f"{corner.name:<8} unit {unit * 1e15:6.2f} fF   C1 {unit * caps['c1_units'] * 1e15:8.1f} fF"
-                     f"   Cf = C2 {unit * 1e15:6.2f} fF")
+    def ota_check(self, montecarlo):
+        """Transistor-level gains with ideal biases, against the table figures."""
+        if not montecarlo:
+            return
+        sizes = self.ota_sizes()
+        self.say("")
+        self.say("ngspice with ideal cascode biases and common-mode servo:")
+        for corner in self.per_corner():
+            result = spice.telescopic_ota(sizes, corner)
+            table = 20 * math.log10(self.gain_table[corner.name])
+            least = min(entry["vds"] - entry["vdsat_gm_id"]
+                        for entry in result["devices"].values())
+            self.say(f"{corner.name:<8} gain {result['main_gain_db']:5.1f} dB (tables "
+                     f"{table:5.1f})  aux gain {result['aux_gain_db']:5.1f} dB  least VDS - "
+                     f"2/(gm/ID) {least:+.3f} V")
+            self.figures.setdefault("spice_gain_db", {})[corner.name] = result["main_gain_db"]
+        nulled = spice.nulled_residue(sizes, "tt", SAMPLES, SEED)
+        residue = abs(nulled["residue"].mean) + 3 * nulled["residue"].sigma
+        self.figures["spice_residue_v"] = residue
+        self.say(f"nulled residue, {SAMPLES} samples at tt: mean "
+                 f"{nulled['residue'].mean * 1e6:+.1f} uV, sigma "
+                 f"{nulled['residue'].sigma * 1e6:.1f} uV, 3 sigma {residue * 1e6:.1f} uV "
+                 f"(offset sigma {nulled['offset'].sigma * 1e3:.2f} mV)")
 
-    # input pair and settling
-    section("3. Input pair, feedback factor and settling")
-    branch = bias["ota_tail_a"] / 2
-    settle = {}
-    for corner, unit in table:
-        pair = point(devices["input_pair"], corner.name, branch)
-        c1, cf, c2 = unit * caps["c1_units"], unit * caps["cf_units"], unit * caps["c2_units"]
-        beta = cf / (cf + c1 + c2 + pair["cgg"])
-        load = caps["output_load_f"] + (1 - beta) * cf
-        tau = load / (beta * pair["gm"])
-        settle[corner.name] = tau
-        lines.append(f"{corner.name:<8} gm {pair['gm'] * 1e6:6.2f} uS  gm/ID {pair['gm_id']:5.1f}/V"
-                     f"  VGS {pair['vgs']:5.3f} V  beta {beta:6.4f}  load {load * 1e15:5.1f} fF"
-                     f"  tau {tau * 1e9:6.1f} ns  1 % in {tau * math.log(100) * 1e9:6.1f} ns")
+    def ota_sizes(self):
+        bias = self.spec["bias"]
+        sizes = {role: dict(self.sizes[role]) for role in
+                 ("input_pair", "aux_pair", "n_cascode", "p_cascode", "p_load", "tail",
+                  "aux_tail")}
+        sizes.update(main_tail_a=bias["ota_tail_a"], aux_tail_a=bias["aux_tail_a"],
+                     vcm_v=self.vcm)
+        return sizes
 
-    # loop delay
-    section("4. Loop delay")
-    slope = conv["gain_k"] * 2 * math.pi * conv["tone_hz"] * conv["full_scale_vpp"] / 2
-    step = conv["reference_v"] * caps["c2_units"] / caps["cf_units"]
-    allowed = step / 4 / slope
-    used = timing["comparator_s"] + timing["phase_s"] + timing["nonoverlap_s"]
-    lines.append(f"OTA output slope at 0 dBFS   {slope * 1e-6:8.3f} V/us")
-    lines.append(f"delay for a quarter step     {allowed * 1e9:8.1f} ns")
-    lines.append(f"comparator + phase + gap     {used * 1e9:8.1f} ns  (budget {timing['loop_delay_s'] * 1e9:.0f} ns)")
-    if used > min(allowed, timing["loop_delay_s"]):
-        misses.append(f"loop delay {used * 1e9:.0f} ns exceeds {min(allowed, timing['loop_delay_s']) * 1e9:.0f} ns")
+    def report_release(self):
+        bounds = self.bounds
+        storage = self.storage_units * self.units["ff_hot"]
+        ratio = self.aux_ratio()
+        self.section("6. Release gates and storage capacitors")
+        self.say(f"release NMOS                 {describe(self.sizes['release_n'])}")
+        self.say(f"release PMOS                 {describe(self.sizes['release_p'])}")
+        self.say(f"on-resistance at ss_cold     {self.release_resistance / 1e3:8.1f} kOhm "
+                 f"(limit {self.release_limit(self.storage_units) / 1e3:.1f} kOhm for a "
+                 "damped nulling loop)")
+        for need, value in self.storage_needs.items():
+            self.say(f"storage for {need:<17}{value * 1e15:8.1f} fF")
+        self.say(f"storage                      {self.storage_units:8d} units, "
+                 f"{storage * 1e15:.1f} fF at ff_hot")
+        self.say(f"gate leakage at ff_hot       {self.storage_leakage * 1e12:+8.3f} pA "
+                 "(positive discharges the node)")
+        droop = bounds["droop_differential"] * self.figures["aux_droop_v"] * ratio
+        noise = 3 * math.sqrt(2 * BOLTZMANN * (self.hot.temp + 273.15) / storage) * ratio
+        injection = self.injection(storage) * ratio
+        self.say(f"droop at the summing nodes   {droop * 1e6:8.1f} uV in "
+                 f"{self.spec['operation']['tracking_s'] * 1e3:.0f} ms (common mode "
+                 f"{self.figures['aux_droop_v'] * 1e3:.2f} mV at the gates)")
+        self.say(f"frozen noise, 3 sigma        {noise * 1e6:8.1f} uV at the summing nodes")
+        self.say(f"release injection            {injection * 1e6:8.1f} uV at the summing nodes")
+        self.figures["held_v"] = droop + noise + injection
+        reasons = {"droop": "the gate's net leakage is not cancelled",
+                   "frozen noise": "the storage is too small for gm_aux / gm_main",
+                   "release injection": "the PMOS wide enough to cancel the NMOS junction "
+                                        "leakage carries that much channel charge, and every "
+                                        "held error reaches the summing nodes times "
+                                        f"gm_aux / gm_main ({ratio:.2f}); dummy half-size "
+                                        "switches or a weaker auxiliary pair would reduce it"}
+        for label, value, bound in (("droop", droop, bounds["droop_v"]),
+                                    ("frozen noise", noise, bounds["null_noise_v"]),
+                                    ("release injection", injection, bounds["injection_v"])):
+            if value > bound:
+                self.miss(f"{label} {value * 1e6:.0f} uV exceeds {bound * 1e6:.0f} uV: "
+                          f"{reasons[label]}")
+        for name in self.corners:
+            own = pair_point(self.sizes["aux_pair"], name, self.spec["bias"]["aux_tail_a"] / 2,
+                             self.vcm)
+            tau = self.rst_load(name) / own.gm + self.release_resistance * storage
+            settle = tau * math.log(max(self.figures["offset_sigma_v"] * 3 /
+                                        (0.1 * self.bounds["null_residue_v"]), 1.0))
+            self.say(f"{name:<8} nulling loop tau {tau * 1e9:6.1f} ns, to a tenth of the "
+                     f"residue bound in {settle * 1e6:5.2f} us")
+            if tau > bounds["release_tau_s"]:
+                self.miss(f"nulling loop time constant {tau * 1e9:.0f} ns at {name} exceeds "
+                          f"{bounds['release_tau_s'] * 1e9:.0f} ns")
 
-    # headroom
-    section("5. Headroom of the telescopic stack (VDS - 2/(gm/ID))")
-    for corner in corners().values():
-        vdd = corner.vdd
-        pair = point(devices["input_pair"], corner.name, branch)
-        ncas = point(devices["input_cascode"], corner.name, branch)
-        pcas = point(devices["load_cascode"], corner.name, branch)
-        load = point(devices["load_pair"], corner.name, branch)
-        tail = point(devices["tail"], corner.name, bias["ota_tail_a"])
-        source = levels["vcm_v"] - pair["vgs"]
-        inner = (levels["ota_cm_v"] - source) / 2
-        upper = (vdd - levels["ota_cm_v"]) / 2
-        stack = [("tail", source, tail), ("input pair", inner, pair), ("n cascode", inner, ncas),
-                 ("p cascode", upper, pcas), ("p load", upper, load)]
-        text = []
-        for name, vds, entry in stack:
-            margin = vds - entry["vdsat"]
-            text.append(f"{name} {margin:+.3f}")
-            if margin < bounds["headroom_v"]:
-                misses.append(f"{name} headroom {margin:.3f} V at {corner.name} is below "
-                              f"{bounds['headroom_v']} V: {REASONS[name]}")
-        lines.append(f"{corner.name:<8} " + "   ".join(text) + " V")
+    def injection(self, storage):
+        """Differential charge of the release gates on one storage capacitor (V).
 
-    # current budget
-    section("6. Static current")
-    budget = [("ibias input", bias["ibias_a"]), ("bias distribution", bias["distribution_a"]),
-              ("OTA tail", bias["ota_tail_a"]), ("common-mode feedback", bias["cmfb_a"]),
-              ("two comparators", bias["comparators_a"]), ("threshold divider", bias["divider_a"])]
-    static = sum(value for _, value in budget)
-    for name, value in budget:
-        lines.append(f"{name:<28} {value * 1e6:8.3f} uA")
-    for corner in corners().values():
-        pmos = off_current("pfet_01v8_lvt", 1.0, corner, "p") * leakage["pmos_off_um"]
-        nmos = off_current("nfet_01v8_lvt", 0.5, corner, "n") * leakage["nmos_off_um"]
-        total = static + pmos + nmos
-        lines.append(f"leakage at {corner.name:<17} {(pmos + nmos) * 1e6:8.3f} uA   total {total * 1e6:7.3f} uA")
-        if total > bounds["static_max_a"]:
-            misses.append(f"static current {total * 1e6:.2f} uA at {corner.name}")
+        Half the channel charge of each device at a 0.3 V overdrive goes to the
+        storage side, NMOS and PMOS charges cancel in common mode, and the share
+        taken as differential is the same as for the droop.
+        """
+        total = 0.0
+        for role in ("release_n", "release_p"):
+            entry = self.sizes[role]
+            total += OXIDE_F * total_width(entry) * entry["l"] * 0.3 / 2
+        return self.bounds["droop_differential"] * total / storage
 
-    # pseudo-resistors
-    section("7. Pseudo-resistance with 50 mV across, gmin 1e-15")
-    for corner in corners().values():
-        value = pseudo_resistance(devices["pseudo_resistor"], corner, levels["vcm_v"])
-        cf = unit_cap(caps["unit_um"], "nom")
-        lines.append(f"{corner.name:<8} {value / 1e9:10.1f} GOhm   R x Cf {value * cf * 1e3:9.3f} ms")
-        if value < bounds["pseudo_min_ohm"]:
-            misses.append(f"pseudo-resistance {value / 1e9:.2f} GOhm at {corner.name}")
+    def report_pseudo(self):
+        caps, bounds = self.spec["capacitors"], self.bounds
+        feedback = {name: caps["cf_units"] * self.units[name] for name in self.corners}
+        self.sizes["pseudo_resistor"], self.rcf = self.pseudo(bounds["rcf_s"], feedback,
+                                                               "R times Cf")
+        self.sizes["comparator_pseudo"], self.coupling_tau = self.pseudo(
+            bounds["coupling_tau_s"], self.coupling_c, "coupling time constant")
+        self.section("7. Pseudo-resistors (small signal at 0 and 50 mV across, drawn areas)")
+        self.say(f"across Cf                    {describe(self.sizes['pseudo_resistor'])}")
+        self.say(f"at the comparator inputs     {describe(self.sizes['comparator_pseudo'])}")
+        for name in self.corners:
+            resistance = self.rcf[name] / feedback[name]
+            self.say(f"{name:<8} R {resistance / 1e12:8.2f} TOhm  R x Cf {self.rcf[name] * 1e3:9.1f} ms"
+                     f"   coupling tau {self.coupling_tau[name] * 1e3:9.1f} ms")
+            if self.rcf[name] < bounds["rcf_s"]:
+                self.miss(f"R times Cf {self.rcf[name] * 1e3:.1f} ms at {name} is below "
+                          f"{bounds['rcf_s'] * 1e3:.0f} ms")
+            if self.coupling_tau[name] < bounds["coupling_tau_s"]:
+                self.miss(f"coupling time constant {self.coupling_tau[name] * 1e3:.0f} ms at "
+                          f"{name} is below {bounds['coupling_tau_s'] * 1e3:.0f} ms")
 
-    # offset storage
-    section("8. Offset storage droop at 85 C")
-    hot = max(corners().values(), key=lambda corner: corner.temp)
-    switch = devices["storage_switch"]
-    leak = storage_leak(switch, hot, levels["vcm_v"])
-    needed = leak * bounds["droop_time_s"] / bounds["droop_max_v"]
-    lines.append(f"switch leakage at {hot.name:<10} {leak * 1e15:10.3f} fA")
-    droop = leak * bounds["droop_time_s"] / caps["storage_f"]
-    lines.append(f"storage for {bounds['droop_max_v'] * 1e3:.1f} mV in {bounds['droop_time_s'] * 1e3:.0f} ms"
-                 f"   {needed * 1e12:10.3f} pF")
-    lines.append(f"droop of {caps['storage_f'] * 1e12:g} pF in {bounds['droop_time_s'] * 1e3:.0f} ms"
-                 f"      {droop * 1e3:10.3f} mV")
-    if droop > bounds["droop_max_v"]:
-        misses.append(f"offset storage droops {droop * 1e3:.2f} mV in "
-                      f"{bounds['droop_time_s'] * 1e3:.0f} ms at {hot.name}: the off switch leaks "
-                      f"{leak * 1e15:.1f} fA, so {needed * 1e12:.1f} pF would be needed; the OTA "
-                      "gates need a DC path or a refresh during tracking")
+    def report_shifts(self):
+        caps, tracking = self.spec["capacitors"], self.spec["operation"]["tracking_s"]
+        hot = self.hot
+        gate = self.switch_leakage(self.sizes["release_n"], self.sizes["release_p"])
+        summing_pseudo = self.measure(spice.junction_leakage, self.sizes["pseudo_resistor"], hot,
+                                      self.vcm)
+        coupling_pseudo = self.measure(spice.junction_leakage, self.sizes["comparator_pseudo"],
+                                       hot, self.vcm)
 
-    # half-width fault
-    section("9. Input pair at half width (planted fault)")
-    for corner in corners().values():
-        full = point(devices["input_pair"], corner.name, branch)
-        half_device = dict(devices["input_pair"], fingers=devices["input_pair"]["fingers"] / 2)
-        half = point(half_device, corner.name, branch)
-        change = 20 * math.log10(half["gm"] / full["gm"])
-        lines.append(f"{corner.name:<8} gm {full['gm'] * 1e6:6.2f} -> {half['gm'] * 1e6:6.2f} uS"
-                     f"   {change:+.2f} dB")
+        # the reset gate and the two C2 gates of a summing node share its pseudo-resistor
+        nmos = device(self.kinds["release_n"], 0.42, 0.15)
+        summing, summing_gate = self.balanced_gate(nmos, summing_pseudo / 3)
+        self.sizes["summing_gate_n"], self.sizes["summing_gate_p"] = nmos, summing
+        coupling_gate = self.switch_leakage(self.sizes["comparator_reset_n"],
+                                            self.sizes["comparator_reset_p"])
+        unit = self.units[hot.name]
+        pair = self.ota_points(hot.name)[0]["input_pair"]
+        summing_c = unit * (caps["c1_units"] + caps["cf_units"] + caps["c2_units"]) + pair.cgg
+        coupling_c = self.coupling_c[hot.name] + self.comparator_cin[hot.name]
+        storage_c = self.storage_units * unit
 
-    section("10. Bounds missed")
-    lines.extend(misses or ["none"])
-    title = ["Sizing report of the tracking front end",
-             "generated by python -m retrack.sizing.frontend from specs/fe_1v2.toml"]
-    return "\n".join(title + lines) + "\n", misses
+        # the reset gate and the two C2 gates sit on each summing node
+        nodes = [("summing node", 3 * summing_gate, summing_c,
+                  "reset gate, two C2 gates, pseudo-resistor"),
+                 ("auxiliary gate", gate, storage_c, "release gate"),
+                 ("comparator input", coupling_gate + coupling_pseudo, coupling_c,
+                  "reset gate, pseudo-resistor")]
+        self.section(f"8. Leakage shift of the high-impedance nodes over "
+                     f"{tracking * 1e3:.0f} ms at ff_hot")
+        self.shifts = {}
+        for label, current, capacitance, parts in nodes:
+            shift = -current * tracking / capacitance
+            self.shifts[label] = shift
+            self.say(f"{label:<18} {current * 1e12:+7.3f} pA on {capacitance * 1e15:7.1f} fF  "
+                     f"shift {shift * 1e3:+7.1f} mV  ({parts})")
+        self.figures["coupling_leakage_v"] = abs(self.shifts["comparator input"]) * \
+            self.bounds["droop_differential"]
+        self.say(f"summing node gates           {describe(self.sizes['summing_gate_p'])} beside "
+                 f"{describe(self.sizes['summing_gate_n'])}")
+        self.say(f"comparator reset gates       {describe(self.sizes['comparator_reset_p'])} "
+                 f"beside {describe(self.sizes['comparator_reset_n'])}")
+        leak = self.figures["coupling_leakage_v"]
+        allowed = self.bounds["comparator_leakage_lsb"] * self.output_lsb * \
+            self.division[hot.name]
+        self.say(f"comparator offset from leakage mismatch {leak * 1e3:.2f} mV at its inputs "
+                 f"({self.bounds['droop_differential'] * 100:.0f} % of the shift, "
+                 f"{allowed * 1e3:.2f} mV allowed)")
+        if leak > allowed:
+            self.miss(f"leakage mismatch of the comparator inputs gives {leak * 1e3:.2f} mV, "
+                      f"above {allowed * 1e3:.2f} mV")
+
+    def report_headroom(self):
+        headroom = self.bounds["headroom_v"]
+        self.section("9. Headroom (VDS - 2/(gm/ID)), every corner")
+        self.say("The cascode biases are taken to split each side's slack evenly, which the bias "
+                 "circuits of fe_ota must track. ff_hot is also given with the summing nodes "
+                 "after their leakage shift.")
+        rows = [(name, self.corners[name], 0.0) for name in self.corners]
+        rows.append(("ff_hot+leak", self.hot, self.shifts["summing node"]))
+        swing = self.figures["null_swing_v"] / 2 + abs(self.shifts["auxiliary gate"])
+        for label, corner, shift in rows:
+            found, vds, source = self.ota_points(corner.name, shift=shift)
+            margins = {"tail": vds["tail"] - found["tail"].vdsat,
+                       "input pair": vds["input_pair"] - found["input_pair"].vdsat,
+                       "n cascode": vds["n_cascode"] - found["n_cascode"].vdsat,
+                       "p cascode": vds["p_cascode"] - found["p_cascode"].vdsat,
+                       "p load": vds["p_load"] - found["p_load"].vdsat}
+            aux_current = self.spec["bias"]["aux_tail_a"] / 2
+            own = pair_point(self.sizes["aux_pair"], corner.name, aux_current, self.vcm + swing)
+            aux_source = self.vcm + swing - own.vgs
+            drain = source + vds["input_pair"]
+            margins["aux pair"] = drain - aux_source - own.vdsat
+            margins["aux tail"] = headroom + self.aux_tail_margin(corner.name,
+                                                                   self.sizes["aux_tail"], swing)
+            self.say(f"{label:<12} " + "  ".join(f"{name} {value:+.3f}"
+                                                  for name, value in margins.items()))
+            for name, value in margins.items():
+                if value < headroom - 1e-4:
+                    self.miss(f"{name} headroom {value:.3f} V at {label} is below "
+                              f"{headroom} V: {REASONS[name]}")
+        self.say(f"auxiliary gates moved by {swing * 1e3:.1f} mV (half the null swing and the "
+                 "gate leakage shift)")
+
+    def report_timing(self):
+        timing, conv = self.spec["timing"], self.spec["converter"]
+        self.section("10. Loop delay and repeat wait")
+        slope = conv["gain_k"] * 2 * math.pi * conv["tone_hz"] * conv["full_scale_vpp"] / 2
+        allowed = self.output_lsb / 4 / slope
+        delay = timing["comparator_s"] + timing["phase_s"] + timing["nonoverlap_s"]
+        self.loop_delay = delay
+        slowest = max(self.taus.values())
+        settle = slowest * math.log(1 / timing["settle_fraction"])
+        wait = math.ceil((settle + timing["comparator_s"]) / 10e-9 - 1e-9) * 10e-9
+        self.repeat_wait = wait
+        self.say(f"OTA output slope at 0 dBFS   {slope * 1e-6:8.3f} V/us")
+        self.say(f"delay for a quarter step     {allowed * 1e9:8.1f} ns")
+        self.say(f"comparator + phase + gap     {delay * 1e9:8.1f} ns  "
+                 f"(budget {timing['loop_delay_max_s'] * 1e9:.0f} ns)")
+        self.say(f"slowest settling to {timing['settle_fraction'] * 100:g} %     "
+                 f"{settle * 1e9:8.1f} ns")
+        self.say(f"repeat wait                  {wait * 1e9:8.1f} ns  (settling and comparator "
+                 "delay, rounded up to 10 ns)")
+        if delay > min(allowed, timing["loop_delay_max_s"]):
+            self.miss(f"loop delay {delay * 1e9:.0f} ns exceeds "
+                      f"{min(allowed, timing['loop_delay_max_s']) * 1e9:.0f} ns")
+
+    def report_window(self):
+        conv, bounds = self.spec["converter"], self.bounds
+        step = self.output_lsb
+        ratio = conv["threshold_v"] / step
+        nominal = self.division["tt"]
+        elements, middle = divider(ratio * nominal)
+        self.divider = (elements, middle)
+        total = self.reference / self.spec["bias"]["divider_a"]
+        self.section("11. Thresholds and window")
+        self.say(f"divider                      {elements} equal elements of "
+                 f"{total / elements / 1e3:.1f} kOhm, {middle} between the taps "
+                 f"({middle / elements:.4f} of the reference)")
+        slope = conv["gain_k"] * 2 * math.pi * conv["tone_hz"] * conv["full_scale_vpp"] / 2 \
+            * 10 ** (conv["startup_dbfs"] / 20)
+        overshoot = slope * self.loop_delay / step
+        self.tracking = {}
+        for name in self.corners:
+            trip = middle / elements * self.reference / self.division[name]
+            offsets = 2 * bounds["comparator_3sigma_lsb"] * step
+            margin = 2 * trip - step - offsets - bounds["step_error"] * step
+            loop = self.gain_table[name] * self.feedback_beta(name)
+            accuracy = loop / (1 + loop)
+            error = trip / step / accuracy + overshoot + bounds["comparator_3sigma_lsb"]
+            self.tracking[name] = error
+            self.say(f"{name:<8} trip +/-{trip * 1e3:5.1f} mV  limit-cycle margin "
+                     f"{margin * 1e3:+5.1f} mV  accuracy {accuracy:.4f}  peak tracking error "
+                     f"{error:.3f} LSB (overshoot {overshoot:.3f})")
+            if margin <= 0:
+                self.miss(f"window margin {margin * 1e3:.1f} mV at {name}")
+            if error >= bounds["tracking_error_lsb"]:
+                self.miss(f"peak tracking error {error:.2f} LSB at {name}")
+
+    def feedback_beta(self, name):
+        found, _, _ = self.ota_points(name)
+        return self.feedback(name, found["input_pair"])[0]
+
+    def report_current(self):
+        bias, leakage = self.spec["bias"], self.spec["leakage"]
+        self.section("12. Static current")
+        budget = [("ibias input", bias["ibias_a"]), ("bias distribution", bias["distribution_a"]),
+                  ("OTA tail", bias["ota_tail_a"]), ("auxiliary tail", bias["aux_tail_a"]),
+                  ("common-mode feedback", bias["cmfb_a"]),
+                  ("two comparators", 2 * bias["comparator_a"]),
+                  ("threshold divider", bias["divider_a"])]
+        static = sum(value for _, value in budget)
+        for name, value in budget:
+            self.say(f"{name:<28} {value * 1e6:8.3f} uA")
+        for corner in self.per_corner():
+            pmos = off_current("pfet_01v8_lvt", 1.0, corner) * leakage["pmos_off_um"]
+            nmos = off_current("nfet_01v8_lvt", 0.5, corner) * leakage["nmos_off_um"]
+            total = static + pmos + nmos
+            self.say(f"leakage at {corner.name:<17} {(pmos + nmos) * 1e6:8.3f} uA   "
+                     f"total {total * 1e6:7.3f} uA")
+            if total > self.bounds["static_a"]:
+                self.miss(f"static current {total * 1e6:.2f} uA at {corner.name}")
+
+    def report_fault(self):
+        self.section("13. Input pair at half width (planted fault)")
+        pair = self.sizes["input_pair"]
+        half = dict(pair, fingers=max(1, pair["fingers"] // 2))
+        self.half_width = {}
+        for name in self.corners:
+            full, _, _ = self.ota_points(name)
+            reduced, _, _ = self.ota_points(name, pair=half)
+            change = 20 * math.log10(self.gain(reduced) / self.gain(full))
+            self.half_width[name] = change
+            self.say(f"{name:<8} gm {full['input_pair'].gm * 1e6:5.1f} -> "
+                     f"{reduced['input_pair'].gm * 1e6:5.1f} uS   gain {change:+.2f} dB")
+
+    # -------------------------------------------------------------- output ---
+
+    def text(self):
+        title = ["Sizing report of the tracking front end",
+                 "generated by python3 -m retrack.sizing.frontend (make sizing) from "
+                 "specs/fe_1v2.toml"]
+        body = list(self.lines)
+        body += ["", "14. Bounds missed", "-" * 17]
+        body += self.misses or ["none"]
+        return "\n".join(title + body) + "\n"
+
+    def sizes_text(self):
+        caps = self.spec["capacitors"]
+        lines = ["# generated by python3 -m retrack.sizing.frontend (make sizing) from "
+                 "specs/fe_1v2.toml",
+                 "",
+                 "[levels]",
+                 f"vcm_v             = {self.vcm:g}",
+                 "",
+                 "[ota]",
+                 f"main_tail_a       = {self.spec['bias']['ota_tail_a']:g}",
+                 f"aux_tail_a        = {self.spec['bias']['aux_tail_a']:g}"]
+        for role in ("input_pair", "aux_pair", "n_cascode", "p_cascode", "p_load", "tail",
+                     "aux_tail"):
+            lines.append(f"{role:<17} = {entry_text(self.sizes[role])}")
+        lines += ["", "[ota.gain_db]"]
+        lines += [f"{name:<17} = {20 * math.log10(value):.2f}"
+                  for name, value in self.gain_table.items()]
+        lines += ["",
+                  "[release]",
+                  f"nmos              = {entry_text(self.sizes['release_n'])}",
+                  f"pmos              = {entry_text(self.sizes['release_p'])}",
+                  f"storage_units     = {self.storage_units}",
+                  "",
+                  "[switches]",
+                  f"summing_n         = {entry_text(self.sizes['summing_gate_n'])}",
+                  f"summing_p         = {entry_text(self.sizes['summing_gate_p'])}",
+                  "",
+                  "[pseudo_resistor]",
+                  f"feedback          = {entry_text(self.sizes['pseudo_resistor'])}",
+                  f"comparator        = {entry_text(self.sizes['comparator_pseudo'])}",
+                  "",
+                  "[comparator]",
+                  f"input_pair        = {entry_text(self.sizes['comparator_pair'])}",
+                  f"reset_n           = {entry_text(self.sizes['comparator_reset_n'])}",
+                  f"reset_p           = {entry_text(self.sizes['comparator_reset_p'])}",
+                  f"coupling_units    = {self.coupling_units}",
+                  f"divider_elements  = {self.divider[0]}",
+                  f"divider_middle    = {self.divider[1]}",
+                  f"divider_ohm       = {self.reference / self.spec['bias']['divider_a']:.4g}",
+                  "",
+                  "[loop]",
+                  f"loop_delay_s      = {self.loop_delay:.4g}",
+                  f"repeat_wait_s     = {self.repeat_wait:.4g}",
+                  f"settling_tau_s    = {max(self.taus.values()):.4g}",
+                  f"ota_gain_vv       = {min(self.gain_table.values()):.4g}",
+                  f"offset_residue_v  = {self.figures['residue_v'] + self.figures['held_v']:.4g}",
+                  f"unit_cap_f        = {self.unit_nom:.4g}",
+                  f"parasitic_f       = {self.parasitic():.4g}",
+                  f"coupling_tau_s    = {min(self.coupling_tau.values()):.4g}",
+                  "",
+                  "[loop.pseudo_resistance_ohm]"]
+        lines += [f"{name:<17} = {self.rcf[name] / (caps['cf_units'] * self.units[name]):.4g}"
+                  for name in self.corners]
+        return "\n".join(lines) + "\n"
+
+    def parasitic(self):
+        caps = self.spec["capacitors"]
+        found, _, _ = self.ota_points("tt")
+        top = caps["top_fraction"] * self.unit_nom * (caps["c1_units"] + caps["cf_units"] +
+                                                       caps["c2_units"])
+        return found["input_pair"].cgg + top
 
 
-def _passive(corner):
-    text = (ROOT / "signoff" / "tracking_frontend.limits.toml").read_text()
-    data = tomllib.loads(text)
-    for entry in data["corner"]:
-        if entry["name"] == corner.name:
-            return entry.get("cap", "nom")
-    raise SizingError(f"corner {corner.name} is not in the limits")
+def entry_text(entry):
+    fields = [f'device = "{entry["device"]}"', f"w = {entry['w']:g}", f"l = {entry['l']:g}",
+              f"fingers = {int(entry['fingers'])}"]
+    if "stack" in entry:
+        fields.append(f"stack = {entry['stack']}")
+    return "{ " + ", ".join(fields) + " }"
+
+
+def divider(ratio, largest=40):
+    """Elements and middle count of an equal-element divider nearest a ratio."""
+    best = None
+    for elements in range(3, largest + 1):
+        for middle in range(1, elements, 1):
+            if (elements - middle) % 2:
+                continue
+            error = abs(middle / elements - ratio)
+            if best is None or error < best[0] - 1e-12:
+                best = (error, elements, middle)
+    return best[1], best[2]
+
+
+def off_current(device_name, length, corner):
+    """Leakage in A of an off device of W = 1 um with the full supply across it."""
+    entry = {"device": device_name, "w": 1.0, "l": length, "fingers": 1}
+    if DEVICES[device_name].polarity == "n":
+        line = spice.instance("off", "vdd", "0", "0", "0", entry)
+    else:
+        line = spice.instance("off", "0", "vdd", "vdd", "vdd", entry)
+    folder = BUILD / "runs" / f"off_{device_name}_{length:g}_{corner.name}"
+    values = spice.simulate(folder, corner, f"off {device_name}", [f"VDD vdd 0 {corner.vdd:g}",
+                                                                    line],
+                            ["op", "let leakage = -i(vdd)", "print leakage"], ["leakage"])
+    return abs(values["leakage"])
+
+
+def read_sizes(path=SIZES):
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except FileNotFoundError:
+        raise SizingError(f"no derived sizes at {path}; run make sizing") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path}: {error}") from None
 
 
 def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m retrack.sizing.frontend")
+    parser.add_argument("--spec", default=str(SPEC))
+    parser.add_argument("--sizes", default=str(SIZES))
+    parser.add_argument("--no-montecarlo", dest="montecarlo", action="store_false",
+                        help="take the offset from the kit's VT mismatch and skip the OTA runs")
+    args = parser.parse_args(argv)
     try:
-        text, misses = size(load_spec())
+        design = Report(load_spec(args.spec)).run(args.montecarlo)
     except (SizingError, GmidError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
     REPORT.parent.mkdir(parents=True, exist_ok=True)
-    REPORT.write_text(text)
-    print(text, end="")
-    print(f"sizing: report written to {REPORT.relative_to(ROOT)}, {len(misses)} bounds missed")
+    REPORT.write_text(design.text())
+    Path(args.sizes).write_text(design.sizes_text())
+    print(design.text(), end="")
+    print(f"sizing: report in {REPORT.relative_to(ROOT)}, sizes in {args.sizes}, "
+          f"{len(design.misses)} bounds missed")
     return 0
 
 

@@ -24,7 +24,10 @@ SHIELD  = (240, 3)
 
 # grid step and a clear area right of the ring, in dbu
 GRID  = 5
-SPACE = db.Box(9000, 0, 13000, 4000)
+def space(top):
+    """A free 4 um square 2 um right of the cell, whatever size the cell is drawn at."""
+    right = top.bbox().right + 2000
+    return db.Box(right, 0, right + 4000, 4000)
 
 
 def load(source):
@@ -113,8 +116,9 @@ def dummy_floating(layout, top):
 
 
 def dummy_mim(layout, top, bottom_label=True, rail="b"):
+    free = space(top)
     # MIM unit with its top plate labelled through via3 and m4
-    plate = db.Box(SPACE.left, SPACE.bottom, SPACE.left + 3000, SPACE.bottom + 3000)
+    plate = db.Box(free.left, free.bottom, free.left + 3000, free.bottom + 3000)
     capm = plate.enlarged(-500, -500)
     middle = capm.center()
     via3 = db.Box(middle.x - 100, middle.y - 100, middle.x + 100, middle.y + 100)
@@ -140,14 +144,15 @@ def dummy_mim_signal(layout, top):
 # ---------------------------------------------------------------- shields ---
 
 def shield_plate(layout, top, hole=None, label=True):
-    plate = db.Region(db.Box(SPACE.left, SPACE.bottom, SPACE.left + 2000, SPACE.bottom + 2000))
+    free = space(top)
+    plate = db.Region(db.Box(free.left, free.bottom, free.left + 2000, free.bottom + 2000))
     if hole:
         plate -= db.Region(hole)
     top.shapes(layout.layer(*M2)).insert(plate)
     top.shapes(layout.layer(*SHIELD)).insert(plate.bbox())
     if label:
-        top.shapes(layout.layer(*M2_TEXT)).insert(db.Text("b", SPACE.left + 200,
-                                                          SPACE.bottom + 200))
+        top.shapes(layout.layer(*M2_TEXT)).insert(db.Text("b", free.left + 200,
+                                                          free.bottom + 200))
     return plate.bbox().center()
 
 
@@ -156,7 +161,8 @@ def shield_unlabelled(layout, top):
 
 
 def shield_hole(layout, top):
-    hole = db.Box(SPACE.left + 900, SPACE.bottom + 900, SPACE.left + 1100, SPACE.bottom + 1100)
+    free = space(top)
+    hole = db.Box(free.left + 900, free.bottom + 900, free.left + 1100, free.bottom + 1100)
     shield_plate(layout, top, hole)
     return hole.center()
 
@@ -164,20 +170,23 @@ def shield_hole(layout, top):
 # ------------------------------------------------------------ empty space ---
 
 def ring_empty(layout, top):
-    loop = db.Region(SPACE) - db.Region(SPACE.enlarged(-410, -410))
+    free = space(top)
+    loop = db.Region(free) - db.Region(free.enlarged(-410, -410))
     top.shapes(layout.layer(*RING)).insert(loop)
-    return SPACE.center()
+    return free.center()
 
 
 def dummy_empty(layout, top):
-    box = db.Box(SPACE.left, SPACE.bottom, SPACE.left + 500, SPACE.bottom + 2000)
+    free = space(top)
+    box = db.Box(free.left, free.bottom, free.left + 500, free.bottom + 2000)
     top.shapes(layout.layer(*DUMMY)).insert(box)
     return box.center()
 
 
 def shield_empty(layout, top):
-    top.shapes(layout.layer(*SHIELD)).insert(SPACE)
-    return SPACE.center()
+    free = space(top)
+    top.shapes(layout.layer(*SHIELD)).insert(free)
+    return free.center()
 
 
 # ------------------------------------------------------------------ files ---

@@ -4,12 +4,12 @@
 
 retrack-cells is a Python library (`import retrack as rc`) that draws matched SKY130 layout with klayout.db. Each primitive is written first as a netlist of devices, nets and ports. The SPICE subcircuit is written from that netlist with the kit's device names, and the layout is placed common-centroid and wired from the same netlist, so LVS holds the generators to the intended circuit. Every primitive returns a `cell` (klayout.db), its `spice` text and a placement `report` with the centroid error of each matched group.
 
-The library builds the fully differential analog core of the tracking converter in the letter "Low-distortion switched-capacitor event-driven analogue-to-digital converter" (section "Circuit implementation"), on a 1.2 V supply. The cells built so far are the matched pairs of the OTA, listed in the table below.
+The library builds the fully differential analog core of the tracking converter in the letter "Low-distortion switched-capacitor event-driven analogue-to-digital converter" (section "Circuit implementation"), on a 1.2 V supply. The cells built so far are the matched pairs of the OTA, listed in the table below with the sizes that `make sizing` derived (section 7). Both cells read their sizes from `specs/fe_1v2.sizes.toml`.
 
 | Cell | Device | W per finger | L | Fingers per side | Pattern | Dummies | Ring |
 |---|---|---|---|---|---|---|---|
-| fe_input_pair | nfet_01v8_lvt | 2.0 um | 0.5 um | 8 | ABBA/BAAB | 1 each side of each row | ptap |
-| fe_load_pair | pfet_01v8_lvt | 2.0 um | 1.0 um | 8 | ABBA/BAAB | 1 each side of each row | ntap |
+| fe_input_pair | nfet_01v8_lvt | 2.0 um | 0.5 um | 16 | ABBA/BAAB | 1 each side of each row | ptap |
+| fe_load_pair | pfet_01v8_lvt | 4.0 um | 2.0 um | 64 | ABBA/BAAB | 1 each side of each row | ntap |
 
 The capacitor array `fe_caps` holds, on each side (p and n), C1 of 32 units and Cf, C2a and C2b of one unit each, all `cap_mim_m3_1` units of 5 um by 5 um. It is described in section 4.
 
@@ -81,9 +81,34 @@ The marker check proves that every ring marker is a closed loop covered by tap, 
 
 ## 7. Sizing and the loop model
 
-The sizing comes from the kit's models. `retrack.sizing.gmid` sweeps nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt at the three corners of the locked limits and caches gm/ID, ID/W, gm/gds, VGS and fT under `build/sizing/`, one ngspice thread and one folder per run. `make sizing` reads the design inputs in `specs/fe_1v2.toml` and writes the sizing report, a copy of which is kept in `doc/fe_1v2_sizing.txt`. The report gives the reference at the bottom plates, the capacitors at each corner, the input pair with the feedback factor and the settling time constant, the loop delay, the headroom of the telescopic stack, the static current with a leakage line per corner, the pseudo-resistance, the droop of the offset storage at 85 C and the gain change of the half-width fault. It lists every bound that it misses, with the reason. The report checks the sizes of the design inputs and does not derive them yet.
+Every size, capacitor and reference of the front end is derived in code from the kit's models. `retrack.sizing.gmid` sweeps nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt at the three corners of the locked limits, for L from 0.35 to 4 um (0.5 to 0.9 um for the native device) and source-to-body biases of 0, 0.2, 0.4 and 0.6 V, at a VDS of 0.25 V. It caches gm/ID, ID/W, gm/gds, VGS and fT under `build/sizing/`. Every device line of the project's own ngspice runs carries its drawn ad, as, pd and ps, and runs at -40 C use a gmin of 1e-20, because 1e-15 still exceeds the junction leakage there. `retrack.sizing.spice` holds the transistor-level runs of the sizing, which are listed below.
 
-`python -m retrack.model` runs the behavioural tracking loop and prints its SFDR and SQNR (to 15.625 kHz, counter sampled at 250 kHz) for a given loop delay, OTA gain, threshold error, C2 mismatch, offset residue and pseudo-resistance. The spectrum code that it uses, in `retrack/model/spectrum.py`, holds the Gray decoding, the unwrapping of the 8-bit count and the SFDR and SQNR arithmetic, and the sfdr bench will use it too. The design review, with the model runs of its cases, is kept in `doc/design_review.rst`.
+| Run | Figure |
+|---|---|
+| junction_leakage | current out of a node through one off switch, gate and body at the far rail |
+| pseudo_incremental | small-signal resistance of NMOS pseudo-resistor pairs, from an AC run at 1 uHz |
+| transmission_gate_resistance | on-resistance of a transmission gate at a signal level |
+| offset_montecarlo | input offset of the pair with its loads, one ngspice run a sample, mismatch switch after the `.lib` line |
+| telescopic_ota | operating point, gain and auxiliary gain of the OTA with ideal cascode biases and common-mode servo |
+| nulled_residue | offset left by the auxiliary loop, one ngspice run a sample |
+
+`make sizing` reads the design inputs in `specs/fe_1v2.toml` and writes the derived sizes to `specs/fe_1v2.sizes.toml`, whose first line names the command. The report goes to `build/sizing/fe_1v2.report.txt` and is copied to `doc/fe_1v2_sizing.txt`. The run takes about ten minutes. The derivation of each part is given in the following table.
+
+| Part | Derived from |
+|---|---|
+| comparator input pair | drawn small, because its offset is stored on Chp during `rst` |
+| Chp | a division of 0.95 with the top-plate parasitic, and the leakage mismatch of the coupling nodes |
+| input pair, cascodes, loads, tail | the largest least headroom among the sets that settle within 100 ns and reach 61 dB |
+| auxiliary pair and tail | the least gm_aux/gm_main that keeps 39 dB of auxiliary gain at the null and every headroom |
+| release gates and storage | the net junction leakage, the droop, the frozen noise and a nulling loop damped to 0.7 |
+| pseudo-resistors | R times Cf of 60 ms and a coupling time constant of 300 ms at every corner |
+| reset and C2 gates | the PMOS width whose junction leakage cancels the NMOS junctions of the node |
+| threshold divider | equal elements whose taps trip at ±65 mV at the OTA output |
+| repeat wait | settling to 1 % at the slowest corner plus the comparator delay |
+
+The report also gives the OTA DC gain at every corner from the tables, beside the transistor-level gain, the offset from a 40-sample Monte Carlo, the nulled residue, the leakage shift of every high-impedance node over 100 ms at ff_hot, the headroom of every saturated device, the window margin and peak tracking error, the static current and the gain change of the half-width fault. It names each bound that it misses, with the reason.
+
+`python -m retrack.model` runs the behavioural tracking loop with the thresholds of the design inputs and the loop delay, repeat wait, gain, nulled offset and pseudo-resistance of the derived sizes. Its phase generator repeats an event while INC or DEC stays asserted, after the repeat wait. It prints SFDR and SQNR with a straight line fitted together with the tone and removed, the drift of that line over the record, and the SFDR without the line removed. The spectrum code in `retrack/model/spectrum.py` holds the Gray decoding, the unwrapping of the 8-bit count and this arithmetic, and the sfdr bench will use it too. `PYTHONPATH=. python3 doc/runs/model_cases.py` runs the idle-window, step-burst, slow-tone and startup cases of the design review, which is kept in `doc/design_review.rst`.
 
 ## 8. Layers and rules
 
