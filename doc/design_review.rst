@@ -102,7 +102,7 @@ The second review found four cases by reading the plan, and the plan was changed
 4. Review of the change
 =======================
 
-The changed plan was reviewed once more against the requirements. Its findings 9 to 12 are the cases of section 3, and the others are listed in the table below.
+The design review records a further review of the changed plan. Its findings 9 to 12 are the cases of section 3, and the others are listed in the table below.
 
 .. list-table::
    :header-rows: 1
