@@ -219,12 +219,13 @@ class MosArray:
                 first, last = order == 0, order == len(island) - 1
                 left_edge = low if first else island[order - 1] + l / 2
                 right_edge = high if last else island[order + 1] - l / 2
-                left = _strip(gate_x - l / 2 - left_edge, w, shared=not first)
-                right = _strip(right_edge - gate_x - l / 2, w, shared=not last)
+                left = strip_diffusion(gate_x - l / 2 - left_edge, w, shared=not first)
+                right = strip_diffusion(right_edge - gate_x - l / 2, w, shared=not last)
                 yield row["index"], finger, left, right
 
 
-def _strip(width, w, shared):
+def strip_diffusion(width, w, shared=False):
+    """Area and perimeter of a diffusion strip, or of a finger's half of a shared one."""
     share = 0.5 if shared else 1.0
     return round(share * width * w, 6), round(share * 2 * (width + w), 6)
 

@@ -461,13 +461,13 @@ class Design:
         self.gains = gains
         self.taus = taus
 
-    def ota_points(self, name, pair=None, vcm=None, shift=0.0):
+    def ota_points(self, name, pair=None, shift=0.0):
         """Operating points of the stack at one corner, with the cascode split evenly."""
         bias, headroom = self.spec["bias"], self.bounds["headroom_v"]
         corner = self.corners[name]
         main = bias["ota_tail_a"] / 2
         branch = main + bias["aux_tail_a"] / 2
-        vcm = self.vcm if vcm is None else vcm
+        vcm = self.vcm
         pair = pair or self.sizes["input_pair"]
         gate = vcm + shift
         found = {"input_pair": pair_point(pair, name, main, gate)}
@@ -790,8 +790,7 @@ class Report(Design):
         self.say(f"main offset                  mean {mean * 1e3:+.2f} mV, sigma "
                  f"{sigma * 1e3:.2f} mV, 3 sigma {offset * 1e3:.2f} mV ({source}, seed {SEED})")
         self.say(f"Pelgrom estimate             sigma {self.pelgrom_offset() * 1e3:.2f} mV")
-        worst_residue = 0.0
-        self.aux_gains = {}
+        worst_residue, widest = 0.0, 0.0
         for name in self.corners:
             found, _, _ = self.ota_points(name)
             own = pair_point(self.sizes["aux_pair"], name, bias["aux_tail_a"] / 2, self.vcm)
@@ -799,9 +798,9 @@ class Report(Design):
             path = own.gm / found["input_pair"].gm * self.gain(found, own)
             nulled = path * max(1 - share ** 2, 0.0)
             swing = 2 / own.gm_id * math.atanh(min(share, 0.999))
+            widest = max(widest, swing)
             residue = offset / (1 + nulled)
             worst_residue = max(worst_residue, residue)
-            self.aux_gains[name] = path
             self.say(f"{name:<8} gm_aux {own.gm * 1e6:5.2f} uS  gm/ID {own.gm_id:4.1f}  "
                      f"path gain {20 * math.log10(path):5.1f} dB, {20 * math.log10(nulled):5.1f}"
                      f" dB at the null  aux input {swing * 1e3:5.1f} mV  residue "
@@ -811,10 +810,7 @@ class Report(Design):
                           f"at {name} is below {bounds['aux_gain_db']:g} dB")
             if share >= 0.7:
                 self.miss(f"the null at {name} takes {share * 100:.0f} % of the auxiliary tail")
-        self.figures["null_swing_v"] = max(
-            2 / pair_point(self.sizes["aux_pair"], name, bias["aux_tail_a"] / 2, self.vcm).gm_id
-            * math.atanh(min(self.ota_points(name)[0]["input_pair"].gm * offset
-                             / bias["aux_tail_a"], 0.999)) for name in self.corners)
+        self.figures["null_swing_v"] = widest
         self.figures["residue_v"] = worst_residue
         if worst_residue > bounds["null_residue_v"]:
             self.miss(f"nulled residue {worst_residue * 1e3:.3f} mV exceeds "
@@ -836,10 +832,8 @@ class Report(Design):
             self.say(f"{corner.name:<8} gain {result['main_gain_db']:5.1f} dB (tables "
                      f"{table:5.1f})  aux gain {result['aux_gain_db']:5.1f} dB  least VDS - "
                      f"2/(gm/ID) {least:+.3f} V")
-            self.figures.setdefault("spice_gain_db", {})[corner.name] = result["main_gain_db"]
         nulled = spice.nulled_residue(sizes, "tt", SAMPLES, SEED)
         residue = abs(nulled["residue"].mean) + 3 * nulled["residue"].sigma
-        self.figures["spice_residue_v"] = residue
         self.say(f"nulled residue, {SAMPLES} samples at tt: mean "
                  f"{nulled['residue'].mean * 1e6:+.1f} uV, sigma "
                  f"{nulled['residue'].sigma * 1e6:.1f} uV, 3 sigma {residue * 1e6:.1f} uV "
@@ -1059,7 +1053,6 @@ class Report(Design):
         slope = conv["gain_k"] * 2 * math.pi * conv["tone_hz"] * conv["full_scale_vpp"] / 2 \
             * 10 ** (conv["startup_dbfs"] / 20)
         overshoot = slope * self.loop_delay / step
-        self.tracking = {}
         for name in self.corners:
             trip = middle / elements * self.reference / self.division[name]
             offsets = 2 * bounds["comparator_3sigma_lsb"] * step
@@ -1067,7 +1060,6 @@ class Report(Design):
             loop = self.gain_table[name] * self.feedback_beta(name)
             accuracy = loop / (1 + loop)
             error = trip / step / accuracy + overshoot + bounds["comparator_3sigma_lsb"]
-            self.tracking[name] = error
             self.say(f"{name:<8} trip +/-{trip * 1e3:5.1f} mV  limit-cycle margin "
                      f"{margin * 1e3:+5.1f} mV  accuracy {accuracy:.4f}  peak tracking error "
                      f"{error:.3f} LSB (overshoot {overshoot:.3f})")
@@ -1104,12 +1096,10 @@ class Report(Design):
         self.section("13. Input pair at half width (planted fault)")
         pair = self.sizes["input_pair"]
         half = dict(pair, fingers=max(1, pair["fingers"] // 2))
-        self.half_width = {}
         for name in self.corners:
             full, _, _ = self.ota_points(name)
             reduced, _, _ = self.ota_points(name, pair=half)
             change = 20 * math.log10(self.gain(reduced) / self.gain(full))
-            self.half_width[name] = change
             self.say(f"{name:<8} gm {full['input_pair'].gm * 1e6:5.1f} -> "
                      f"{reduced['input_pair'].gm * 1e6:5.1f} uS   gain {change:+.2f} dB")
 

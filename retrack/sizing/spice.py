@@ -12,7 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from types import SimpleNamespace
 
-from ..devices.mos import MosArray
+from ..devices.mos import MosArray, strip_diffusion
 from ..tech import TechError, load
 from .gmid import ROOT, Corner, GmidError, find_corner, gmin, library, run_ngspice
 
@@ -102,15 +102,13 @@ def diffusion(device):
     shared = array.pitch - l
     end    = array.end + shared / 2
     strips = [end] + [shared] * (fingers - 1) + [end]
-    source, drain = strips[0::2], strips[1::2]
+    sides = [strip_diffusion(width, w) for width in strips]
+    source, drain = sides[0::2], sides[1::2]
 
-    def area(group):
-        return round(w * sum(group), 6)
+    def total(group, part):
+        return round(sum(side[part] for side in group), 6)
 
-    def perimeter(group):
-        return round(sum(2 * (width + w) for width in group), 6)
-
-    return area(drain), area(source), perimeter(drain), perimeter(source)
+    return total(drain, 0), total(source, 0), total(drain, 1), total(source, 1)
 
 
 def instance(name, drain, gate, source, body, device):
