@@ -7,8 +7,8 @@ import math
 
 import pytest
 
-from retrack.place import (Pattern, PatternError, Placed, centroid_report, drawn_pattern,
-                           parse_pattern, write_report)
+from retrack.place import (Pattern, PatternError, Placed, centroid_report, compose,
+                           drawn_pattern, parse_pattern, write_report)
 
 PITCH = 1.0
 
@@ -297,3 +297,25 @@ def test_write_report(tmp_path):
     assert json.loads(text) == report
     assert text.index('"centroid_required"') < text.index('"common_centroid_um"')
     assert text.startswith("{\n  ")
+
+
+# -------------------------------------------------------------- composite ---
+
+def test_compose_shifts_and_prefixes():
+    ring = {"kind": "ptap", "box_um": [-1.0, -2.0, 1.0, 2.0]}
+    shield = {"layer": "m2", "net": "vss", "box_um": [0.0, 0.0, 3.0, 3.0]}
+    pair = {**report_for("ABBA"), "asked": {"rings": [ring], "dummies": 2, "shields": []}}
+    caps = {**report_for("ABAB"), "asked": {"rings": [], "dummies": 12, "shields": [shield]}}
+    report = compose("top", [("pair", pair, (0.5, 0.0)), ("caps", caps, (10.0, -0.25))])
+
+    assert report["cell"] == "top"
+    assert [(part["instance"], part["offset_um"]) for part in report["parts"]] == [
+        ("pair", [0.5, 0.0]), ("caps", [10.0, -0.25])]
+    assert report["parts"][0]["report"] is pair
+    assert report["asked"] == {
+        "rings":   [{"kind": "ptap", "box_um": [-0.5, -2.0, 1.5, 2.0]}],
+        "dummies": 14,
+        "shields": [{"layer": "m2", "net": "vss", "box_um": [10.0, -0.25, 13.0, 2.75]}]}
+    assert report["rejected"] is True
+    assert report["reasons"] and all(reason.startswith("caps: ") for reason in report["reasons"])
+    assert ring["box_um"] == [-1.0, -2.0, 1.0, 2.0]

@@ -2,5 +2,6 @@
 # __init__.py   cells of the tracking front end
 # ----------------------------------------------------------------------------
 from .frontend import CELLS, build, fe_caps, fe_input_pair, fe_load_pair
+from .ota import fe_ota
 
-__all__ = ["CELLS", "build", "fe_caps", "fe_input_pair", "fe_load_pair"]
+__all__ = ["CELLS", "build", "fe_caps", "fe_input_pair", "fe_load_pair", "fe_ota"]

@@ -18,13 +18,18 @@ def main(argv=None):
     for name, (_, metavar, text) in CHECKS.items():
         command = commands.add_parser(name, help=f"check the {text}")
         command.add_argument("paths", nargs="+", metavar=metavar)
+        if name == "markers":
+            command.add_argument("--reports", metavar="DIR",
+                                 help="folder of the placement reports (default: the reports "
+                                      "folder beside the folder of each GDS file)")
     args = parser.parse_args(argv)
 
     check = CHECKS[args.check][0]
+    options = {"reports": args.reports} if args.check == "markers" else {}
     failures = 0
     failed = 0
     for path in args.paths:
-        found = check(path)
+        found = check(path, **options)
         for text in found:
             print(f"{path}: {text}")
         failures += len(found)

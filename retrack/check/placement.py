@@ -5,7 +5,8 @@ import json
 import math
 from pathlib import Path
 
-REQUIRED = ["pattern_asked", "pattern_drawn", "rejected", "groups", "reasons"]
+REQUIRED  = ["pattern_asked", "pattern_drawn", "rejected", "groups", "reasons"]
+COMPOSITE = ["parts", "rejected", "reasons"]
 
 # float noise allowed on the centroid tolerance
 SLACK_UM = 1e-9
@@ -30,6 +31,52 @@ def _check(path):
         return [f"not a valid report: {error.msg} (line {error.lineno}, column {error.colno})"]
     if not isinstance(report, dict):
         return ["not a valid report: the top level is not an object"]
+    return judge(report)
+
+
+def judge(report):
+    if "parts" in report:
+        return _judge_composite(report)
+    return _judge_leaf(report)
+
+
+# -------------------------------------------------------------- composite ---
+
+def _judge_composite(report):
+    missing = [key for key in COMPOSITE if key not in report]
+    if missing:
+        return [f"missing key '{key}'" for key in missing]
+    parts = report["parts"]
+    if not isinstance(parts, list) or not parts:
+        return ["composite report holds no parts"]
+
+    # every part as a leaf or composite of its own
+    failures = []
+    rejected = []
+    for number, part in enumerate(parts, start=1):
+        if not isinstance(part, dict) or not isinstance(part.get("report"), dict):
+            failures.append(f"part {number} holds no report")
+            continue
+        instance = part.get("instance") or f"number {number}"
+        found = judge(part["report"])
+        failures += [f"part {instance}: {text}" for text in found]
+        if part["report"].get("rejected") is not False:
+            rejected.append(instance)
+
+    # verdict of the composite against its parts
+    if report["rejected"] not in (True, False):
+        failures.append(f"'rejected' is {report['rejected']!r}, not true or false")
+    elif report["rejected"] is False and rejected:
+        failures.append(f"'rejected' is false although part {', '.join(rejected)} is rejected")
+    elif report["rejected"] is True and not failures:
+        reasons = report["reasons"] if isinstance(report["reasons"], list) else []
+        failures += [f"rejected: {reason}" for reason in reasons] or ["rejected, no reason given"]
+    return failures
+
+
+# ------------------------------------------------------------------- leaf ---
+
+def _judge_leaf(report):
     missing = [key for key in REQUIRED if key not in report]
     if missing:
         return [f"missing key '{key}'" for key in missing]

@@ -164,6 +164,48 @@ def centroid_report(asked: Pattern, placed: list[Placed], centroid: bool = True,
             "reasons":            reasons}
 
 
+# -------------------------------------------------------------- composite ---
+
+def shift_box(box, dx: float, dy: float) -> list[float]:
+    x0, y0, x1, y1 = box
+    return [_round(x0 + dx), _round(y0 + dy), _round(x1 + dx), _round(y1 + dy)]
+
+
+def compose(name: str, parts: list) -> dict:
+    """Report of a cell built from primitives, each given as (instance, report, (dx, dy))."""
+    if not parts:
+        raise ValueError(f"composite {name} has no parts")
+
+    entries, reasons = [], []
+    asked = {"rings": [], "dummies": 0, "shields": []}
+    for instance, report, (dx, dy) in parts:
+        if any(entry["instance"] == instance for entry in entries):
+            raise ValueError(f"instance {instance} is placed twice in {name}")
+        if "asked" not in report:
+            raise ValueError(f"the report of instance {instance} has no 'asked'")
+        if not all(isinstance(value, (int, float)) and math.isfinite(value)
+                   for value in (dx, dy)):
+            raise ValueError(f"instance {instance} has an offset that is not finite")
+
+        # what the part asked for, moved into the composite
+        part = report["asked"]
+        for ring in part["rings"]:
+            asked["rings"].append({**ring, "box_um": shift_box(ring["box_um"], dx, dy)})
+        asked["dummies"] += part["dummies"]
+        for shield in part["shields"]:
+            asked["shields"].append({**shield, "box_um": shift_box(shield["box_um"], dx, dy)})
+
+        entries.append({"instance": instance, "offset_um": [_round(dx), _round(dy)],
+                        "report": report})
+        reasons += [f"{instance}: {reason}" for reason in report.get("reasons", [])]
+
+    return {"cell":     name,
+            "parts":    entries,
+            "asked":    asked,
+            "rejected": any(entry["report"].get("rejected") is not False for entry in entries),
+            "reasons":  reasons}
+
+
 def write_report(report: dict, path) -> Path:
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -3,6 +3,8 @@
 # ----------------------------------------------------------------------------
 from .caps import CapArrayError, cap_array
 from .matched import Built, matched_array
-from .pairs import current_mirror, diff_pair
+from .pairs import (cascode_pair, current_mirror, diff_pair, matched_group, mirror, single,
+                    transmission_gate)
 
-__all__ = ["Built", "CapArrayError", "cap_array", "current_mirror", "diff_pair", "matched_array"]
+__all__ = ["Built", "CapArrayError", "cap_array", "cascode_pair", "current_mirror", "diff_pair",
+           "matched_array", "matched_group", "mirror", "single", "transmission_gate"]

@@ -9,7 +9,7 @@ from ..devices.mim import STUB, mim_unit
 from ..netlist import Netlist
 from ..place import Placed, centroid_report, parse_pattern
 from ..tech import load
-from .matched import Built
+from .matched import Built, on_grid
 
 GAP        = 1.50       # top plate to top plate across rows and columns
 CLEARANCE  = 1.25       # plate to track, over the 1.2 um of capm.2b
@@ -17,7 +17,9 @@ TRACK      = 0.34
 TRACK_PITCH = 0.64
 RAIL       = 0.40
 RAIL_PITCH = 0.80
+RAIL_CLEAR = 2.00       # a via on a rail keeps 1.2 um from the plates (capm.2b)
 SHIELD_EDGE = 1.0
+TAB        = 0.80
 
 
 class CapArrayError(ValueError):
@@ -230,8 +232,8 @@ def cap_array(device="cap_mim_m3_1", units=None, centroid=True, shield="m2", uni
             stops.setdefault((pair, net), []).append(x)
 
     # rails on m4 outside the dummy columns, p side left and n side right
-    left_edge = xs[0] - half - 1.0
-    right_edge = xs[-1] + half + 1.0
+    left_edge = on_grid(xs[0] - half - RAIL_CLEAR, math.floor)
+    right_edge = on_grid(xs[-1] + half + RAIL_CLEAR, math.ceil)
     rail_x = {}
     order = {"left": 0, "right": 0}
     for group in cells:
@@ -249,9 +251,11 @@ def cap_array(device="cap_mim_m3_1", units=None, centroid=True, shield="m2", uni
         canvas.box("m3", min(xs_net) - reach, y - TRACK / 2, max(xs_net) + reach, y + TRACK / 2)
         x = rail_x[net]
         canvas.box("via3", x - via3 / 2, y - via3 / 2, x + via3 / 2, y + via3 / 2)
+    pins = {}
     for net, x in rail_x.items():
         ys_net = [y for (pair, other), y in track_y.items() if other == net]
         low, high = min(ys_net) - 0.3, max(ys_net) + 0.3
+        pins[net] = [("m4", (x - RAIL / 2, low, x + RAIL / 2, high))]
         canvas.box("m4", x - RAIL / 2, low, x + RAIL / 2, high)
         canvas.box("m4.pin", x - RAIL / 2, low, x + RAIL / 2, high)
         canvas.label("m4.text", net, x, (low + high) / 2)
@@ -265,14 +269,26 @@ def cap_array(device="cap_mim_m3_1", units=None, centroid=True, shield="m2", uni
     canvas.box("m2.pin", box[0], box[1], box[2], box[1] + 1.0)
     canvas.label("m2.text", shield_net, (box[0] + box[2]) / 2, box[1] + 0.5)
 
+    # A tab below the marker takes the shield's wire, because no wire may be
+    # drawn on m2 inside the marker.
+    tab_y = on_grid(box[1] - TAB / 2, math.floor)
+    tab = (box[0], tech.snap(tab_y - TAB / 2), box[2], box[1])
+    canvas.box("m2", *tab)
+    pins[shield_net] = [("m2", tab)]
+
     # report over letters, then each capacitor with both sides together
     fingers = {legend[group]: len(placed_cells) for group, placed_cells in cells.items()}
     asked = parse_pattern("/".join(asked_rows), fingers)
     report = centroid_report(asked, placed, centroid=False, grid_um=tech.grid)
     report = _cap_report(report, placed, legend, units, sides, centroid, tech.grid)
+    drawn_dummies = sum(1 for unit in placed if unit.group == "D")
+    asked_markers = {"rings": [], "dummies": drawn_dummies,
+                     "shields": [{"layer": shield, "net": shield_net,
+                                  "box_um": [round(value, 6) for value in box]}]}
     report.update({"cell": name, "device": model, "unit_um": unit_um, "legend": legend,
-                   "grid": [rows, columns], "dummies": dummies, "shield": shield_net})
-    return Built(name, canvas.cell, canvas.layout, netlist, report)
+                   "grid": [rows, columns], "dummies": dummies, "shield": shield_net,
+                   "asked": asked_markers})
+    return Built(name, canvas.cell, canvas.layout, netlist, report, pins)
 
 
 def _cap_report(base, placed, legend, units, sides, centroid, grid):

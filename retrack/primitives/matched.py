@@ -2,11 +2,13 @@
 # matched.py   common-centroid MOS arrays with buses and rails
 # ----------------------------------------------------------------------------
 from collections import Counter
-from dataclasses import dataclass
+from dataclasses import dataclass, field
+import math
 from pathlib import Path
 
 from ..netlist import Device, Diffusion
 from ..devices import Canvas, MosArray, guard_ring, plan_row
+from ..devices.ring import RING_WIDTH
 from ..devices.mos import BUS_PITCH, BUS_WIDTH, RAIL_GAP, RAIL_PITCH, RAIL_WIDTH, TRACK_GAP
 from ..place import centroid_report, parse_pattern
 from ..tech import load
@@ -14,6 +16,10 @@ from ..tech import load
 ROW_GAP = 0.30
 RING_GAP = 0.50
 VIA_REACH = 0.16
+
+# Rails and ring bands sit on the router's grid, so that a cell placed at a
+# multiple of the pitch offers its pins on grid nodes.
+GRID_PITCH = 0.80
 
 
 @dataclass
@@ -23,6 +29,7 @@ class Built:
     layout: object
     netlist: object
     report: dict
+    pins: dict = field(default_factory=dict)
 
     @property
     def spice(self):
@@ -162,10 +169,10 @@ def matched_array(netlist, dev, w, l, fingers, pattern, dummies, ring, sides,
             step = order[place]
             order[place] += 1
             if place == "left":
-                x = tech.snap(left - RAIL_GAP - step * RAIL_PITCH)
+                x = on_grid(left - RAIL_GAP, math.floor) - step * RAIL_PITCH
             else:
-                x = tech.snap(right + RAIL_GAP + step * RAIL_PITCH)
-            rails.setdefault(net, []).append(x)
+                x = on_grid(right + RAIL_GAP, math.ceil) + step * RAIL_PITCH
+            rails.setdefault(net, []).append(tech.snap(x))
 
     # buses on m2 out to the rails
     via2 = tech["via2.size"]
@@ -182,19 +189,35 @@ def matched_array(netlist, dev, w, l, fingers, pattern, dummies, ring, sides,
     for (index, kind, net), track_y in tracks.items():
         low, high = span.get(net, (track_y, track_y))
         span[net] = (min(low, track_y), max(high, track_y))
+    # Every rail runs the height of all tracks, so that mirrored nets get
+    # mirrored pins, and reaches at least one grid node for the router above.
+    low = min(value[0] for value in span.values()) - 0.3
+    high = max(value[1] for value in span.values()) + 0.3
+    if on_grid(low, math.ceil) > high:
+        high = on_grid(low, math.ceil) + 0.3
+    span = {net: (tech.snap(low), tech.snap(high)) for net in span}
     for net, xs in rails.items():
         low, high = span[net]
         for x in xs:
-            canvas.box("m3", x - RAIL_WIDTH / 2, low - 0.3, x + RAIL_WIDTH / 2, high + 0.3)
-            canvas.box("m3.pin", x - RAIL_WIDTH / 2, low - 0.3, x + RAIL_WIDTH / 2, high + 0.3)
-            canvas.label("m3.text", net, x, (low + high) / 2)
+            canvas.box("m3", x - RAIL_WIDTH / 2, low, x + RAIL_WIDTH / 2, high)
+            canvas.box("m3.pin", x - RAIL_WIDTH / 2, low, x + RAIL_WIDTH / 2, high)
+            canvas.label("m3.text", net, x, tech.snap((low + high) / 2))
 
     # guard ring, dummy ties and well
     x_low, y_low, x_high, y_high = canvas.bbox()
-    inner = (tech.snap(x_low - RING_GAP), tech.snap(y_low - RING_GAP),
-             tech.snap(x_high + RING_GAP), tech.snap(y_high + RING_GAP))
+    half = RING_WIDTH / 2
+    inner = (tech.snap(on_grid(x_low - RING_GAP - half, math.floor) + half),
+             tech.snap(on_grid(y_low - RING_GAP - half, math.floor) + half),
+             tech.snap(on_grid(x_high + RING_GAP + half, math.ceil) - half),
+             tech.snap(on_grid(y_high + RING_GAP + half, math.ceil) - half))
+    pins = {}
+    for net, xs in rails.items():
+        low, high = span[net]
+        pins[net] = [("m3", (x - RAIL_WIDTH / 2, low, x + RAIL_WIDTH / 2, high)) for x in xs]
     if ring:
         outer = guard_ring(canvas, ring, inner)
+        pins[tie] = [("m1", (outer[0], outer[1], outer[2], inner[1])),
+                     ("m1", (outer[0], inner[3], outer[2], outer[3]))]
         canvas.box("m1.pin", outer[0], outer[1], outer[2], inner[1])
         canvas.label("m1.text", tie, (outer[0] + outer[2]) / 2, (outer[1] + inner[1]) / 2)
         for gate_x, y, net in array.dummy_gates:
@@ -215,7 +238,16 @@ def matched_array(netlist, dev, w, l, fingers, pattern, dummies, ring, sides,
     if info["type"] == "p" and ring != "ntap":
         raise ValueError("a pfet array needs an ntap ring to bias its well")
 
+    # what the marker check must find
+    rings = [{"kind": ring, "box_um": [round(value, 6) for value in outer]}] if ring else []
+    asked_markers = {"rings": rings, "dummies": len(array.dummy_gates), "shields": []}
+
     report = centroid_report(padded, array.placed, centroid=centroid, grid_um=tech.grid)
     report.update({"cell": netlist.name, "device": info["model"], "w_um": w, "l_um": l,
-                   "pitch_um": array.pitch, "dummies": dummies, "ring": ring})
-    return Built(netlist.name, canvas.cell, canvas.layout, netlist, report)
+                   "pitch_um": array.pitch, "dummies": dummies, "ring": ring,
+                   "asked": asked_markers})
+    return Built(netlist.name, canvas.cell, canvas.layout, netlist, report, pins)
+
+
+def on_grid(value, rounding):
+    return round(rounding(round(value / GRID_PITCH, 6)) * GRID_PITCH, 6)

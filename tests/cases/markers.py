@@ -1,9 +1,12 @@
 # ----------------------------------------------------------------------------
 # markers.py   planted marker faults on a built cell
 # ----------------------------------------------------------------------------
+import json
 from pathlib import Path
 
 import klayout.db as db
+
+from retrack.check.markers import report_path
 
 TAP     = (65, 44)
 DIFF    = (65, 20)
@@ -22,8 +25,9 @@ RING    = (240, 1)
 DUMMY   = (240, 2)
 SHIELD  = (240, 3)
 
-# grid step and a clear area right of the ring, in dbu
-GRID  = 5
+# grid step, ring width and a clear area right of the ring, in dbu
+GRID       = 5
+RING_WIDTH = 410
 def space(top):
     """A free 4 um square 2 um right of the cell, whatever size the cell is drawn at."""
     right = top.bbox().right + 2000
@@ -189,6 +193,20 @@ def shield_empty(layout, top):
     return free.center()
 
 
+def cut_ring(layout, top, box_um):
+    """Removes a guard ring whole, every layer and label in its band, given its outer box."""
+    outer = db.DBox(*box_um).to_itype(layout.dbu)
+    band = db.Region(outer) - db.Region(outer.enlarged(-RING_WIDTH, -RING_WIDTH))
+    for index in layout.layer_indexes():
+        shapes = top.shapes(index)
+        kept = db.Region(shapes) - band
+        labels = db.Texts(shapes).not_interacting(band)
+        shapes.clear()
+        shapes.insert(kept)
+        shapes.insert(labels)
+    return outer.center()
+
+
 # ------------------------------------------------------------------ files ---
 
 def no_markers(layout, top):
@@ -221,9 +239,46 @@ CASES = {
 }
 
 
+def copy_report(source, path, change=None):
+    """Copies the placement report of the GDS source to that of path, changed by change."""
+    report = json.loads(report_path(source).read_text())
+    if change:
+        change(report)
+    target = report_path(path)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(json.dumps(report, indent=2))
+    return target
+
+
+def markers(layout, top):
+    return {layer: region(layout, top, layer) for layer in (RING, DUMMY, SHIELD)}
+
+
+def planted_as_asked(before, after, dbu):
+    """Change that adds the planted markers to what the report asks for.
+
+    A case that plants a marker is about the judgement of that marker, so the copied
+    report asks for it, and the comparison with the report passes.
+    """
+    def box(polygon):
+        bbox = polygon.bbox()
+        return [bbox.left * dbu, bbox.bottom * dbu, bbox.right * dbu, bbox.top * dbu]
+
+    added = {layer: list((after[layer] - before[layer]).merged().each()) for layer in after}
+
+    def change(report):
+        asked = report["asked"]
+        asked["rings"] += [{"kind": "ptap", "box_um": box(loop)} for loop in added[RING]]
+        asked["dummies"] += len(added[DUMMY])
+        asked["shields"] += [{"layer": "m2", "box_um": box(plate)} for plate in added[SHIELD]]
+    return change
+
+
 def make(name, source, folder):
-    """Writes the case into folder and returns its path and the place of its fault in um."""
-    path = Path(folder) / f"{name}.gds"
+    """Writes the case as folder/gds/NAME.gds with its report in folder/reports and
+    returns its path and the place of its fault in um."""
+    path = Path(folder) / "gds" / f"{name}.gds"
+    path.parent.mkdir(parents=True, exist_ok=True)
     if name == "missing":
         return path, None
     if name == "garbage":
@@ -234,6 +289,8 @@ def make(name, source, folder):
         return path, None
 
     layout, top = load(source)
+    before = markers(layout, top)
     point = CASES[name](layout, top)
     layout.write(str(path))
+    copy_report(source, path, planted_as_asked(before, markers(layout, top), layout.dbu))
     return path, um(point, layout.dbu) if point else None

@@ -1,0 +1,177 @@
+# ----------------------------------------------------------------------------
+# compose.py   cells placed from primitives and routed
+# ----------------------------------------------------------------------------
+from copy import copy
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from ..devices import Canvas
+from ..netlist import Netlist, NetlistError, _number
+from ..place import compose as compose_report
+from ..primitives import Built
+from ..route import Router
+from ..tech import load
+
+PITCH = 0.80
+
+# text and pin shapes of a part are left behind, so that only the top cell names nets
+DROPPED = {"li.pin", "li.text", "m1.pin", "m1.text", "m2.pin", "m2.text", "m3.pin", "m3.text",
+           "m4.pin", "m4.text"}
+
+
+class ComposeError(ValueError):
+    pass
+
+
+@dataclass
+class Part:
+    name:   str
+    built:  object
+    nets:   dict
+    offset: tuple = (0.0, 0.0)
+
+    def net(self, port):
+        try:
+            return self.nets[port]
+        except KeyError:
+            raise ComposeError(f"part {self.name}: port {port} of {self.built.name} is not "
+                               "wired") from None
+
+
+class CompositeNetlist(Netlist):
+    """Flat netlist of MOS fingers and MIM units from every part."""
+
+    def spice(self):
+        lines = [f".subckt {self.name} {' '.join(self.ports)}"]
+        for device in self.devices:
+            if hasattr(device, "diffusion"):
+                pins = " ".join((device.d, device.g, device.s, device.b))
+                size = f"W={_number(device.w)} L={_number(device.l)}"
+                if len(device.diffusion) != device.m:
+                    raise NetlistError(f"{self.name}: {device.name} has drawn diffusion for "
+                                       f"{len(device.diffusion)} of its {device.m} fingers")
+                for name, finger in zip(device.finger_names(), device.diffusion):
+                    areas = (f"ad={_number(finger.drain_area)} "
+                             f"as={_number(finger.source_area)} "
+                             f"pd={_number(finger.drain_perimeter)} "
+                             f"ps={_number(finger.source_perimeter)}")
+                    lines.append(f"X{name} {pins} {device.model} {size} {areas}")
+            else:
+                lines.append(f"X{device.name} {device.d} {device.s} {device.model} "
+                             f"W={device.w:g} L={device.l:g} m={device.m}")
+        lines.append(f".ends {self.name}")
+        return "\n".join(lines) + "\n"
+
+
+class Composite:
+    def __init__(self, name, ports, kit="sky130"):
+        self.name = name
+        self.ports = list(ports)
+        self.tech = load(kit)
+        self.canvas = Canvas(self.tech, name)
+        self.parts = []
+        self.port_pins = {}
+
+    # ------------------------------------------------------------ parts ---
+
+    def add(self, name, built, nets, offset=(0.0, 0.0)):
+        if any(part.name == name for part in self.parts):
+            raise ComposeError(f"{self.name}: part {name} added twice")
+        unknown = [port for port in nets if port not in built.netlist.ports]
+        if unknown:
+            raise ComposeError(f"{self.name}: part {name} has no port {', '.join(unknown)}")
+        part = Part(name, built, dict(nets), offset)
+        for port in built.netlist.ports:
+            part.net(port)
+        self.parts.append(part)
+        return part
+
+    def size(self, built):
+        box = built.cell.dbbox()
+        return box.left, box.bottom, box.right, box.top
+
+    def port(self, net, layer, box):
+        if net not in self.ports:
+            raise ComposeError(f"{self.name}: {net} is not a port")
+        self.port_pins.setdefault(net, []).append((layer, box))
+        self.canvas.box(layer, *box)
+
+    # ------------------------------------------------------------ build ---
+
+    def draw_parts(self):
+        layout = self.canvas.layout
+        for part in self.parts:
+            source = part.built.layout
+            dx, dy = part.offset
+            shift = db.DCplxTrans(1.0, 0, False, dx, dy)
+            for index in source.layer_indexes():
+                info = source.get_info(index)
+                name = next((key for key, value in self.tech.layers.items()
+                             if value == (info.layer, info.datatype)), None)
+                if name is None:
+                    raise ComposeError(f"{part.name}: layer {info.layer}/{info.datatype} is "
+                                       "unknown")
+                if name in DROPPED:
+                    continue
+                target = self.canvas.cell.shapes(self.canvas.index(name))
+                region = db.Region(part.built.cell.begin_shapes_rec(index))
+                target.insert(region.transformed(shift.to_itrans(layout.dbu)))
+
+    def netlist(self):
+        netlist = CompositeNetlist(self.name, list(self.ports))
+        for part in self.parts:
+            for device in part.built.netlist.devices:
+                copy = _copy(device, f"{part.name}_{device.name}")
+                if hasattr(copy, "diffusion"):
+                    copy.d, copy.g, copy.s, copy.b = (part.net(device.d), part.net(device.g),
+                                                      part.net(device.s), part.net(device.b))
+                else:
+                    copy.d, copy.s = part.net(device.d), part.net(device.s)
+                    copy.g, copy.b = copy.d, copy.s
+                netlist.devices.append(copy)
+        used = {net for device in netlist.devices for net in (device.d, device.g, device.s,
+                                                              device.b)}
+        unused = [port for port in self.ports if port not in used]
+        if unused:
+            raise ComposeError(f"{self.name}: ports {', '.join(unused)} reach no device")
+        return netlist
+
+    def route(self, order, pairs=(), axis=0.0):
+        router = Router(self.canvas, pitch=PITCH)
+        nets = set()
+        for part in self.parts:
+            dx, dy = part.offset
+            for port, shapes in part.built.pins.items():
+                net = part.net(port)
+                nets.add(net)
+                for layer, (x0, y0, x1, y1) in shapes:
+                    router.pin(net, layer, (x0 + dx, y0 + dy, x1 + dx, y1 + dy))
+        for net, shapes in self.port_pins.items():
+            nets.add(net)
+            for layer, box in shapes:
+                router.pin(net, layer, box)
+        paired = [net for pair in pairs for net in pair]
+        rest = [net for net in order if net not in paired]
+        missing = sorted(nets - set(paired) - set(rest))
+        if missing:
+            raise ComposeError(f"{self.name}: no routing order for {', '.join(missing)}")
+        return router.route(rest, pairs=pairs, axis=axis)
+
+    def label_ports(self):
+        for net, shapes in self.port_pins.items():
+            for layer, box in shapes:
+                self.canvas.box(f"{layer}.pin", *box)
+                self.canvas.label(f"{layer}.text", net, (box[0] + box[2]) / 2,
+                                  (box[1] + box[3]) / 2)
+
+    def built(self):
+        parts = [(part.name, part.built.report, part.offset) for part in self.parts]
+        report = compose_report(self.name, parts)
+        return Built(self.name, self.canvas.cell, self.canvas.layout, self.netlist(), report)
+
+
+def _copy(device, name):
+    duplicate = copy(device)
+    duplicate.name = name
+    return duplicate

@@ -1,0 +1,127 @@
+# ----------------------------------------------------------------------------
+# test_ota_benches.py   OTA bench figures against hand calculations
+# ----------------------------------------------------------------------------
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from retrack.blocks.ota import fe_ota
+from retrack.sizing import spice
+from retrack.sizing.gmid import find_corner
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
+SEED = 7
+
+# fingers per side of the core devices, as the cell draws them
+FINGERS = {"pair_in": 16, "pair_aux": 4, "casc_n": 8, "casc_p": 64, "load_p": 64}
+
+
+@pytest.fixture(scope="module")
+def schematic(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("ota")
+    path = folder / "fe_ota.spice"
+    path.write_text(fe_ota(route=False).netlist.spice())
+    return folder, path
+
+
+def bench_circuit(name, corner, schematic):
+    """Element lines of a bench deck, fed from the corner's supply."""
+    text = (BENCHES / f"{name}.sp").read_text()
+    body = text.split(".control")[0].splitlines()[1:]
+    lines = [line.replace("{vdd}", f"{corner.vdd:g}") for line in body
+             if line.strip() and not line.startswith("*")]
+    return [f".include {schematic}"] + lines
+
+
+def inner(part, kind, parameter):
+    model = f"sky130_fd_pr__{kind}fet_01v8_lvt"
+    return f"@m.xdut.x{part}_ma_1.m{model}[{parameter}]"
+
+
+# ------------------------------------------------------------------- gain ---
+
+def test_ota_ac_gain_matches_gm_over_output_conductance(schematic):
+    folder, path = schematic
+    corner = find_corner("tt")
+    circuit = bench_circuit("ota_ac", corner, path)
+    parameters = {"gm_in": inner("pair_in", "n", "gm"), "gds_in": inner("pair_in", "n", "gds"),
+                  "gds_aux": inner("pair_aux", "n", "gds"),
+                  "gm_nc": inner("casc_n", "n", "gm"), "gmbs_nc": inner("casc_n", "n", "gmbs"),
+                  "gds_nc": inner("casc_n", "n", "gds"),
+                  "gm_pc": inner("casc_p", "p", "gm"), "gmbs_pc": inner("casc_p", "p", "gmbs"),
+                  "gds_pc": inner("casc_p", "p", "gds"), "gds_pl": inner("load_p", "p", "gds")}
+    control = ["op"] + [f"let {name} = abs({expression})"
+                        for name, expression in parameters.items()]
+    control += [f"print {name}" for name in parameters]
+    control += ["ac lin 1 1 1",
+                "let gain_db = db(-(v(outp) - v(outn)) / (v(inp) - v(inn)))",
+                "print gain_db"]
+    values = spice.simulate(folder / "gain", corner, "ota gain by hand", circuit, control,
+                            [*parameters, "gain_db"])
+
+    def total(name, part):
+        return values[name] * FINGERS[part]
+
+    # each side: cascoded pair below, cascoded load above
+    below = ((total("gm_nc", "casc_n") + total("gmbs_nc", "casc_n")) / total("gds_nc", "casc_n")
+             / (total("gds_in", "pair_in") + total("gds_aux", "pair_aux")))
+    above = ((total("gm_pc", "casc_p") + total("gmbs_pc", "casc_p")) / total("gds_pc", "casc_p")
+             / total("gds_pl", "load_p"))
+    output = below * above / (below + above)
+    hand_db = 20 * math.log10(total("gm_in", "pair_in") * output)
+    assert abs(hand_db - values["gain_db"]) < 20 * math.log10(2), (hand_db, values["gain_db"])
+
+
+# ---------------------------------------------------------------- residue ---
+
+def test_nulled_output_matches_offset_over_auxiliary_gain(schematic):
+    folder, path = schematic
+    corner = find_corner("tt")
+
+    # offset, main gain and auxiliary gain of one mismatch sample
+    circuit = bench_circuit("ota_ac", corner, path)
+    control = ["op",
+               "let null_v = v(inp) - v(inn)",
+               "print null_v",
+               "ac lin 1 1 1",
+               "let main_gain = real(-(v(outp) - v(outn)) / (v(inp) - v(inn)))",
+               "print main_gain",
+               "alter @vdrvp[acmag] = 0",
+               "alter @vdrvn[acmag] = 0",
+               "alter @vauxp[acmag] = 0.5",
+               "alter @vauxn[acmag] = -0.5",
+               "ac lin 1 1 1",
+               "let aux_gain = real(-(v(outp) - v(outn)) / (v(auxp) - v(auxn)))",
+               "print aux_gain"]
+    open_loop = spice.simulate(folder / "open", corner, "ota offset and gains", circuit,
+                               control, ["null_v", "main_gain", "aux_gain"], mismatch=True,
+                               seed=SEED)
+
+    # the same sample nulled by its auxiliary loop during rst
+    circuit = bench_circuit("ota_null", corner, path)
+    control = ["tran 20n 104u",
+               "let vod = v(outp) - v(outn)",
+               "let vd = v(inp) - v(inn)",
+               "meas tran held_vod find vod at=3.9u",
+               "meas tran residue_v find vd at=104u",
+               "print held_vod residue_v"]
+    nulled = spice.simulate(folder / "nulled", corner, "ota nulled", circuit, control,
+                            ["held_vod", "residue_v"], mismatch=True, seed=SEED)
+
+    expected = open_loop["null_v"] / (1 + open_loop["aux_gain"])
+    held = nulled["held_vod"] / open_loop["main_gain"]
+    assert open_loop["aux_gain"] > 10 ** (36 / 20)
+    assert abs(open_loop["null_v"]) > 1e-4, "the sample has too little offset to compare"
+    assert 0.5 < held / expected < 2.0, (held, expected)
+    # the release adds its injection, which stays within the row's bound
+    assert abs(nulled["residue_v"]) < 2e-4
+
+
+def test_bench_reader_refuses_a_deck_without_control(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        bench_circuit("no_such_bench", find_corner("tt"), tmp_path / "x.spice")
+    assert re.search(r"Xdut", "\n".join(bench_circuit("ota_ac", find_corner("tt"),
+                                                      tmp_path / "x.spice")))

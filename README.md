@@ -11,7 +11,7 @@ The library builds the fully differential analog core of the tracking converter 
 | fe_input_pair | nfet_01v8_lvt | 2.0 um | 0.5 um | 16 | ABBA/BAAB | 1 each side of each row | ptap |
 | fe_load_pair | pfet_01v8_lvt | 4.0 um | 2.0 um | 64 | ABBA/BAAB | 1 each side of each row | ntap |
 
-The capacitor array `fe_caps` holds, on each side (p and n), C1 of 32 units and Cf, C2a and C2b of one unit each, all `cap_mim_m3_1` units of 5 um by 5 um. It is described in section 4.
+The capacitor array `fe_caps` holds, on each side (p and n), C1 of 32 units and Cf, C2a and C2b of one unit each, all `cap_mim_m3_1` units of 5 um by 5 um. It is described in section 4. The OTA `fe_ota` is placed from the primitives and wired by the project's router, and it is described in section 9.
 
 A pair has the ports `da`, `db`, `ga`, `gb`, `s` and `b`. Drains and gates of A sit on met3 rails on the left, those of B on the right, and the common source on both sides. The body `b` is the guard ring, labelled on met1.
 
@@ -50,6 +50,8 @@ The devices that the generators accept are given below with the L range of their
 | pfet_01v8_lvt | sky130_fd_pr__pfet_01v8_lvt | 0.35 to 8 um | 0.42 to 100 um |
 | nfet_03v3_nvt | sky130_fd_pr__nfet_03v3_nvt | 0.5 to 0.9 um | 0.42 to 100 um |
 
+Beside the pair and the mirror, `rc.primitives` draws a cascode pair on one gate (`cascode_pair`, ports `da`, `db`, `g`, `sa`, `sb`), a mirror with several outputs (`mirror`, a reference and any number of output nets), a single device (`single`) and the two devices of a transmission gate (`transmission_gate`, whose PMOS must have L of 0.35 um or more). All of them are cases of `matched_group`, which draws devices of one type and size from a map of letter to drain, gate, source and fingers, with a rail for every net. Rails and ring bands sit on the router's 0.8 um grid, and every primitive lists them in `pins` for the router.
+
 A pattern has one row per `/` and one letter per slot, and `D` is a dummy. `fingers` is the number of gate fingers of each device and `w` the width of one finger. Each letter places an equal share of its device's fingers, so ABBA/BAAB with 8 fingers places 2 fingers per letter. Odd rows are mirrored so that the gates of two rows face each other across their gate buses. Dummies share the end strip of their row and are shorted onto it, with their gates tied to the ring, and they appear in the netlist as such.
 
 ## 4. Capacitor arrays
@@ -68,6 +70,16 @@ The placement is rejected when centroid matching was asked for and any error exc
 
 For a capacitor array the report judges each capacitor with both sides together, and each side of a group that has more than one unit per side. Rows are not judged there, because the point symmetry of the array is two-dimensional. The single units of each side are listed with the place of their twin.
 
+Every report also states in `asked` what the marker check must find in the cell. Its entries are given below, with boxes in um in the coordinates of the cell.
+
+| Entry | Content |
+|---|---|
+| rings | kind (ptap or ntap) and outer box of every guard ring |
+| dummies | number of dummy gates, or of dummy units in a capacitor array |
+| shields | layer, net and box of every shield |
+
+A cell built from primitives gets its report from `rc.place.compose(name, parts)`, where each part is an instance name, the report of the primitive and the offset at which it is placed. The composite report lists the parts, joins what they asked for with their boxes moved by the offsets, and is rejected when any part is rejected, with each reason prefixed by the instance name.
+
 ## 6. Marker and placement checks
 
 An extraction with R and C cannot show a missing guard ring or a floating dummy, so the layout carries markers on GDS layer 240 and two checks read them. The commands are given below.
@@ -77,7 +89,7 @@ python -m retrack.check markers build/gds/fe_caps.gds
 python -m retrack.check placement build/reports/fe_caps.placement.json
 ```
 
-The marker check proves that every ring marker is a closed loop covered by tap, li and met1 with contacts on every side, that every dummy marker holds a gate, or an MIM unit with both plates, on the net of a ring or a shield, and that every shield marker is covered by met2 on a labelled net. The placement check fails on a rejected report, and also on a report whose drawn pattern or errors contradict its own verdict. Both print each failure with its place in um and exit with 1, and a missing or unreadable input is a failure. `make test` runs both on every built cell.
+The marker check proves that every ring marker is a closed loop covered by tap, li and met1 with contacts on every side, that every dummy marker holds a gate, or an MIM unit with both plates, on the net of a ring or a shield, and that every shield marker is covered by met2 on a labelled net. The markers are then compared with `asked` in the placement report of the cell, which is read from the `reports` folder beside the folder of the GDS file (build/reports/CELL.placement.json for build/gds/CELL.gds) unless `--reports DIR` is given. The number of ring loops and of dummy markers must equal the numbers asked, every asked ring box must contain a closed ring marker and every asked shield box a shield marker. The placement check fails on a rejected report, and also on a report whose drawn pattern or errors contradict its own verdict. A composite report is checked part by part, and a failure names the instance. Both print each failure with its place in um and exit with 1, and a missing or unreadable input, the report beside a GDS file included, is a failure. `make test` runs both on every built cell.
 
 ## 7. Sizing and the loop model
 
@@ -113,3 +125,29 @@ The report also gives the OTA DC gain at every corner from the tables, beside th
 ## 8. Layers and rules
 
 Layer numbers and the design rules used by the generators live in `retrack/tech/sky130.py`. Each rule value is the one stated in the kit's KLayout deck (`libs.tech/klayout/drc/sky130A_mr.drc`) or Magic technology file (`libs.tech/magic/sky130A.tech`), and a unit test reads both decks to confirm every value. Guard rings, dummies and shields carry markers on GDS layer 240 (datatype 1 for rings, 2 for dummies, 3 for shields), which the kit's layer map leaves unused. An unknown kit name fails with a clear error.
+
+## 9. OTA
+
+`fe_ota` is the fully differential telescopic cascode of the front end, with an NMOS lvt input pair, NMOS cascodes and PMOS lvt cascodes and loads of L 2 um. Its sizes are read from `specs/fe_1v2.sizes.toml`. An auxiliary NMOS pair shares the cascodes and loads, and its gates hold the null voltage on MIM storage capacitors of 12 units per side (the sizing asks for 11, and the common-centroid array needs an even count). While `rst` is high, transmission gates feed each output back to the auxiliary gate of its own side, which closes a negative loop. The cascode gates are generated on the cell so that they track the corner: the n cascode gate is a long NMOS diode (0.42/8) standing on the tail node, and the p cascode gate a long PMOS diode (0.42/3) from `vdd`. The loads mirror a PMOS reference at a tenth of their current. The common-mode feedback senses the outputs with two NMOS pairs against `vcm` and steers part of the tail current (up to 4 uA beside a fixed 3 uA), so that the output common mode equals `vcm`. Every bias copies `ibias` through one NMOS mirror of L 2 um. With `en` low every branch is off: `ibias` is disconnected, the NMOS bias gates are pulled to `vss` and the PMOS bias gates to `vdd`. The logic PMOS devices have L of 1 um.
+
+The ports are listed in the following table. The output `outp` falls when `inp` rises, so the feedback capacitor of each side runs from `outp` to `inp` and from `outn` to `inn`.
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.2 V supply and ground |
+| inp, inn | input | summing nodes, inverting toward outp and outn |
+| outp, outn | output | differential output, common mode at vcm |
+| vcm | input | output common-mode reference (0.74 V) |
+| ibias | input | 250 nA bias current into the cell |
+| en | input | enable, active high |
+| rst | input | closes the nulling loop while high |
+| auxp, auxn | analog | auxiliary gates on their storage capacitors, for testbenches that hold them |
+
+The parts are stacked on the cell's axis (bias mirror, input pair, auxiliary pair, NMOS cascodes, PMOS cascodes, loads), with the bias and common-mode parts on the left and the switches, logic and storage capacitors on the right. Each matched group has its own guard ring, and the placement report of the cell lists every part. The router joins the parts. The drains of the input pair and the nodes between loads and PMOS cascodes are routed first as mirrored pairs, and so are the inputs from their port pins.
+
+Two benches run on the extracted netlist. `benches/ota_ac.sp` holds the DC point by feeding the outputs back to the inputs through 1 GH and drives the inputs through 1 GF, with Cf, C1, C2, the summing-node wiring and both comparator couplings as loads. It prints `gain_db` at 1 Hz, the unity-gain frequency of the loop gain at the network node (`ugf_mhz`) and its phase margin (`pm_deg`), which the row ota_dc_gain reads. `benches/ota_null.sp` holds the summing nodes at `vcm` while `rst` is high, releases them and the auxiliary gates at 4 us, and prints the summing-node residue 100 us later (`residue_mv`). The project row ota_null_residue runs it on 40 mismatch samples against ±0.2 mV at 3 sigma.
+
+## 10. Router
+
+`retrack.route.Router` is a grid router with A* search on met1 to met4 at a pitch of 0.8 um. Preferred directions alternate (met1 and met3 horizontal, met2 and met4 vertical), and a layer change is a via at a grid node. Every shape of the cell is an obstacle grown by the layer's spacing, with the wide-metal spacing for metal of 3 um or more and 1.2 um from a MIM bottom plate, and no metal is placed on met2 inside a shield marker. Each routed net becomes an obstacle for the next. Matched nets are routed first as pairs, the second net as the mirror image of the first about the cell's axis, so both have the same length. A net that cannot be routed fails with an error that names it, and nothing is drawn for any net of that call.
+
