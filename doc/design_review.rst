@@ -122,7 +122,7 @@ The design review records a further review of the changed plan. Its findings 9 t
      - An NMOS release switch cannot pass the summing-node common mode at ss_cold, where the 1.14 V supply leaves it almost no gate drive, so the nulling loop does not settle within the 4 us of ``rst`` and the offset stays un-nulled.
      - high
      - Transmission gates with a pfet_01v8_lvt of L of 0.35 um or more, whose junction leakage partly cancels that of the NMOS.
-     - The sizing report (``make sizing``, section 6) gives a gate of an nfet_01v8_lvt of 0.42/0.15 beside a pfet_01v8_lvt of 6/0.35, with 12.2 kOhm at ss_cold, a nulling loop time constant of 13.7 to 14.1 ns, settling to a tenth of the residue bound within 0.08 us at every corner, and a gate leakage of -0.008 pA at ff_hot. Section 14 lists two bounds missed, the on-resistance above the 5.9 kOhm that keeps the nulling loop damped and the release injection of 251 uV against 100 uV (row ``unbuilt:study:hand_sizing``). fe_ota and a bench of the null are not built yet (row ``unbuilt:cell:fe_ota``).
+     - The sizing report (``make sizing``, section 6) gives a gate of an nfet_01v8_lvt of 0.42/0.15 beside a pfet_01v8_lvt of 6/0.35, with 12.2 kOhm at ss_cold, a nulling loop time constant of 13.7 to 14.1 ns, settling to a tenth of the residue bound within 0.08 us at every corner, and a gate leakage of -0.008 pA at ff_hot. Section 14 lists two bounds missed, the on-resistance above the 5.9 kOhm that keeps the nulling loop damped and the release injection of 251 uV against 100 uV (row ``unbuilt:study:hand_sizing``). fe_ota draws these gates, and ``signoff run signoff/tracking_frontend.toml`` gives a summing-node residue on the extracted netlist of -0.063 mV mean and 0.042 mV sigma over 40 samples 100 us after the release (row ota_null_residue, ±0.2 mV at 3 sigma, met). ``test_nulled_output_matches_offset_over_auxiliary_gain`` in ``tests/test_ota_benches.py`` holds the nulled output of one sample against its offset over one plus its auxiliary gain (9.88 uV against 9.80 uV at seed 7).
    * - 15
      - The step bench read a doubled and gain-dependent asymmetry. With one up-down pair per capacitor, half the sum of the residues is twice the per-event charge, and the second event of each pair starts one step off the centre, so finite OTA gain adds a term that the loop does not have.
      - high
@@ -138,3 +138,34 @@ The design review records a further review of the changed plan. Its findings 9 t
      - high
      - The readout fits a straight line together with the tone, prints the drift over the record as its own figure, and computes the SFDR and SQNR with the line removed and DC excluded. It also prints the raw SFDR, and the datasheet states which figure the row uses. The step_asymmetry row bounds the per-event charge.
      - The loop model at the design point over 4096 samples (``python3 -m retrack.model --samples 4096 --offset-mv X``) gives 63.9, 59.8 and 53.6 dB with the line removed, 63.9, 19.3 and 13.2 dB raw, and a drift of 0.03, 43.32 and 86.59 LSB at 0, 0.5 and 1 mV. At the sized offset residue ``model_cases.py`` gives 60.9 dB, 20.2 dB raw and 38.80 LSB. ``test_ramp_given_back_from_a_pure_tone``, ``test_ramp_given_back_and_removed``, ``test_ramp_in_the_first_bin_spur_of_the_raw_figure`` and ``test_ramp_removed_from_a_record_off_the_bins`` in ``tests/test_spectrum.py`` and ``test_drift_of_per_event_charge_against_hand_figures`` in ``tests/test_loop.py`` hold the treatment. ``benches/sfdr_post.py``, the sfdr bench and the datasheet are not built yet (rows ``tracking_frontend:spec:sfdr`` and ``unbuilt:doc:datasheet``).
+
+5. Review of the OTA
+====================
+
+Drawing fe_ota and running its benches on the extracted netlist found three cases that the sizing report does not cover. They are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - The off channel of the release PMOS conducts in proportion to the voltage across it, so the auxiliary gate follows the OTA output while it should hold. The sized pfet_01v8_lvt of 6/0.35 has an off conductance of 2.0 pS at ff_hot, which with 584 fF of storage gives a hold time constant of 0.29 s, against a wake-up of 100 ms. A mean output error of 30 mV held for most of a wake-up would move the auxiliary gates by about 9 mV and the summing nodes by about 2 mV, four times the whole per-event budget.
+     - high
+     - A release PMOS of L of 1 um or more (16.7 fS and 35 s for 6/1 at ff_hot), with the width that the on-resistance at ss_cold then needs. The sizing code must take the hold time constant as a bound beside the droop. Not done yet.
+     - ``PYTHONPATH=. python3 doc/runs/release_hold.py`` gives the conductances and time constants of 6/0.35, 6/0.5, 6/1, 12/1 and the NMOS at tt and ff_hot. No bench covers a long hold yet (row ``unbuilt:study:hand_sizing``).
+   * - 19
+     - The OTA settles about four times slower than the sizing assumed. The drawn cell loads its outputs with the drain junctions of the PMOS cascodes (W 256 um), the release gates, the common-mode feedback and about 130 fF of wiring, so the loop gain with the block's feedback factor crosses unity at 0.65 MHz on the extracted netlist (1.22 MHz on the schematic), a time constant of 245 ns against the 63 ns of the sizing report. Settling to 1 % then takes about 1.1 us, beyond the 440 ns repeat wait and close to the 1.24 us between events at 0 dBFS.
+     - high
+     - The sizing must take the output capacitance of the drawn devices and the wiring, and the OTA needs less of it (narrower PMOS cascodes at the same gm/gds, or a split of the cascode) or more input transconductance. The repeat wait must follow the settling. Not done yet.
+     - The ota_ac bench (``signoff run signoff/tracking_frontend.toml``) prints ``ugf_mhz`` and ``pm_deg`` at every corner, 0.65 MHz and 91 degrees on the extracted netlist. The phase generator and the loop benches are not built yet (row ``unbuilt:cell:tracking_frontend``).
+   * - 20
+     - The PMOS loads mirror a diode whose VSD is its VSG, while the loads see about 0.25 V, so their current moves with the corner (2.25 to 2.94 uA a side against 2.5 uA) and the common-mode feedback must steer the tail to match. The OTA draws 6.05, 6.96 and 7.74 uA at ss_cold, tt and ff_hot on the schematic, which leaves about 2 uA of the 10 uA static row at ff_hot for two comparators, the divider and leakage, where the plan allows 2.5 uA for the comparators alone.
+     - medium
+     - The load reference sets the loads near 2.6 uA at tt, and the tail is split into a fixed 3 uA and up to 4 uA under the common-mode feedback. A reference whose VSD follows the loads would remove the spread. The static bench must confirm the total.
+     - The currents come from the ``ota_ac`` operating point printed by ``signoff sim signoff/tracking_frontend.toml ota_ac --schematic`` at each corner. The static bench is not built yet (row ``tracking_frontend:spec:static_current``).
+

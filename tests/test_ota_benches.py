@@ -72,6 +72,8 @@ def test_ota_ac_gain_matches_gm_over_output_conductance(schematic):
              / total("gds_pl", "load_p"))
     output = below * above / (below + above)
     hand_db = 20 * math.log10(total("gm_in", "pair_in") * output)
+    print(f"gain at tt: bench {values['gain_db']:.2f} dB, gm over output conductance "
+          f"{hand_db:.2f} dB")
     assert abs(hand_db - values["gain_db"]) < 20 * math.log10(2), (hand_db, values["gain_db"])
 
 
@@ -113,6 +115,10 @@ def test_nulled_output_matches_offset_over_auxiliary_gain(schematic):
 
     expected = open_loop["null_v"] / (1 + open_loop["aux_gain"])
     held = nulled["held_vod"] / open_loop["main_gain"]
+    print(f"seed {SEED}: offset {open_loop['null_v'] * 1e3:.3f} mV, auxiliary gain "
+          f"{open_loop['aux_gain']:.1f}, offset over 1 + gain {expected * 1e6:.2f} uV, "
+          f"held during rst {held * 1e6:.2f} uV, residue after release "
+          f"{nulled['residue_v'] * 1e6:.2f} uV")
     assert open_loop["aux_gain"] > 10 ** (36 / 20)
     assert abs(open_loop["null_v"]) > 1e-4, "the sample has too little offset to compare"
     assert 0.5 < held / expected < 2.0, (held, expected)
