@@ -327,7 +327,7 @@ MISMATCHES = [
     ("fe_caps",        dummies_fewer,  ["42 dummy markers found, 41 asked (1 not asked for)"]),
     ("fe_caps",        shield_none,    ["shield marker at (0.000, 0.000): no shield was asked"
                                         " there"]),
-    ("fe_caps",        shield_on_m3,   ["m3 shield asked at (-54.000, -36.980) to (54.000, 36.980)"
+    ("fe_caps",        shield_on_m3,   ["m3 shield asked at (-59.600, -36.980) to (59.600, 36.980)"
                                         " um: m3 does not cover its shield marker"]),
 ]
 

@@ -2,6 +2,8 @@
 # __init__.py   cells of the tracking front end
 # ----------------------------------------------------------------------------
 from .frontend import CELLS, build, fe_caps, fe_input_pair, fe_load_pair
+from .comparator import fe_comparator
 from .ota import fe_ota
 
-__all__ = ["CELLS", "build", "fe_caps", "fe_input_pair", "fe_load_pair", "fe_ota"]
+__all__ = ["CELLS", "build", "fe_caps", "fe_comparator", "fe_input_pair", "fe_load_pair",
+           "fe_ota"]

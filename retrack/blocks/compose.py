@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # compose.py   cells placed from primitives and routed
 # ----------------------------------------------------------------------------
+import math
 from copy import copy
 from dataclasses import dataclass
 
@@ -10,6 +11,7 @@ from ..devices import Canvas
 from ..netlist import Netlist, NetlistError, _number
 from ..place import compose as compose_report
 from ..primitives import Built
+from ..primitives.caps import passive_line
 from ..route import Router
 from ..tech import load
 
@@ -38,6 +40,12 @@ class Part:
             raise ComposeError(f"part {self.name}: port {port} of {self.built.name} is not "
                                "wired") from None
 
+    def inner(self, net):
+        """Cell net of a device terminal, with nets inside the part kept apart."""
+        if net in self.built.netlist.ports:
+            return self.net(net)
+        return f"{self.name}_{net}"
+
 
 class CompositeNetlist(Netlist):
     """Flat netlist of MOS fingers and MIM units from every part."""
@@ -58,8 +66,7 @@ class CompositeNetlist(Netlist):
                              f"ps={_number(finger.source_perimeter)}")
                     lines.append(f"X{name} {pins} {device.model} {size} {areas}")
             else:
-                lines.append(f"X{device.name} {device.d} {device.s} {device.model} "
-                             f"W={device.w:g} L={device.l:g} m={device.m}")
+                lines.append(passive_line(device))
         lines.append(f".ends {self.name}")
         return "\n".join(lines) + "\n"
 
@@ -90,6 +97,36 @@ class Composite:
     def size(self, built):
         box = built.cell.dbbox()
         return box.left, box.bottom, box.right, box.top
+
+    def stack(self, centre, left, right, gap):
+        """Parts in three columns from y = 0 up: centre on the axis, left and right beside it."""
+        by_name = {part.name: part for part in self.parts}
+        y, widest = 0.0, 0.0
+        for name in centre:
+            part = by_name[name]
+            x0, y0, x1, y1 = self.size(part.built)
+            part.offset = (0.0, on_pitch(y - y0, math.ceil))
+            y = part.offset[1] + y1 + gap
+            widest = max(widest, x1, -x0)
+        for names, sign in ((left, -1), (right, 1)):
+            y = 0.0
+            for name in names:
+                part = by_name[name]
+                x0, y0, x1, y1 = self.size(part.built)
+                if sign < 0:
+                    x = on_pitch(-widest - gap - x1, math.floor)
+                else:
+                    x = on_pitch(widest + gap - x0, math.ceil)
+                part.offset = (x, on_pitch(y - y0, math.ceil))
+                y = part.offset[1] + y1 + gap
+
+    def bottom_ports(self, nets, below, spacing):
+        """Port pins on met3 in a row below every part, symmetric about the axis."""
+        low = min(part.offset[1] + self.size(part.built)[1] for part in self.parts)
+        y = on_pitch(low - below, math.floor)
+        for index, net in enumerate(nets):
+            x = round((index - (len(nets) - 1) / 2) * spacing, 6)
+            self.port(net, "m3", (x - 0.2, y - 0.4, x + 0.2, y + 0.4))
 
     def port(self, net, layer, box):
         if net not in self.ports:
@@ -124,10 +161,14 @@ class Composite:
             for device in part.built.netlist.devices:
                 copy = _copy(device, f"{part.name}_{device.name}")
                 if hasattr(copy, "diffusion"):
-                    copy.d, copy.g, copy.s, copy.b = (part.net(device.d), part.net(device.g),
-                                                      part.net(device.s), part.net(device.b))
+                    copy.d, copy.g, copy.s, copy.b = (part.inner(device.d), part.inner(device.g),
+                                                      part.inner(device.s), part.inner(device.b))
+                elif getattr(copy, "kind", "") == "resistor":
+                    copy.d, copy.s, copy.b = (part.inner(device.d), part.inner(device.s),
+                                              part.inner(device.b))
+                    copy.g = copy.d
                 else:
-                    copy.d, copy.s = part.net(device.d), part.net(device.s)
+                    copy.d, copy.s = part.inner(device.d), part.inner(device.s)
                     copy.g, copy.b = copy.d, copy.s
                 netlist.devices.append(copy)
         used = {net for device in netlist.devices for net in (device.d, device.g, device.s,
@@ -147,6 +188,8 @@ class Composite:
                 nets.add(net)
                 for layer, (x0, y0, x1, y1) in shapes:
                     router.pin(net, layer, (x0 + dx, y0 + dy, x1 + dx, y1 + dy))
+            for layer, (x0, y0, x1, y1) in part.built.keepouts:
+                router.keepout(layer, (x0 + dx, y0 + dy, x1 + dx, y1 + dy))
         for net, shapes in self.port_pins.items():
             nets.add(net)
             for layer, box in shapes:
@@ -157,6 +200,12 @@ class Composite:
         if missing:
             raise ComposeError(f"{self.name}: no routing order for {', '.join(missing)}")
         return router.route(rest, pairs=pairs, axis=axis)
+
+    def wire(self, order, pairs=(), axis=0.0):
+        """Draw the parts, route them and label the ports."""
+        self.draw_parts()
+        self.route(order, pairs=pairs, axis=axis)
+        self.label_ports()
 
     def label_ports(self):
         for net, shapes in self.port_pins.items():
@@ -169,6 +218,11 @@ class Composite:
         parts = [(part.name, part.built.report, part.offset) for part in self.parts]
         report = compose_report(self.name, parts)
         return Built(self.name, self.canvas.cell, self.canvas.layout, self.netlist(), report)
+
+
+def on_pitch(value, rounding):
+    """value rounded down or up to the routing grid."""
+    return round(rounding(round(value / PITCH, 6)) * PITCH, 6)
 
 
 def _copy(device, name):

@@ -2,6 +2,7 @@
 # frontend.py   front-end cells built from the primitives
 # ----------------------------------------------------------------------------
 from ..primitives import cap_array, diff_pair
+from .comparator import fe_comparator
 from .ota import fe_ota
 
 
@@ -33,6 +34,7 @@ def fe_caps():
 
 CELLS = {
     "fe_caps":       fe_caps,
+    "fe_comparator": fe_comparator,
     "fe_ota":        fe_ota,
     "fe_input_pair": fe_input_pair,
     "fe_load_pair":  fe_load_pair,

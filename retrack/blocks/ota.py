@@ -1,7 +1,6 @@
 # ----------------------------------------------------------------------------
 # ota.py   telescopic OTA with auxiliary nulling pair
 # ----------------------------------------------------------------------------
-import math
 
 from ..primitives import cap_array, cascode_pair, diff_pair, matched_group, single
 from .compose import PITCH, Composite
@@ -156,9 +155,7 @@ def fe_ota(sizes=None, route=True):
         cell.add(name, part, nets)
     floorplan(cell)
     if route:
-        cell.draw_parts()
-        cell.route(ORDER, pairs=PAIRS, axis=0.0)
-        cell.label_ports()
+        cell.wire(ORDER, PAIRS)
     return cell.built()
 
 
@@ -174,38 +171,7 @@ BOTTOM = ["vss", "ibias", "en", "rst", "vcm", "inp", "inn", "outp", "outn", "aux
 
 def floorplan(cell):
     """Core stacked on the axis, bias on the left, switches and storage on the right."""
-    by_name = {part.name: part for part in cell.parts}
-    centre = ["bias_n", "pair_in", "pair_aux", "casc_n", "casc_p", "load_p"]
-    left = ["vnc_diode", "cmfb", "cmfb_p", "vpc_diode", "bias_p"]
-    right = ["enable", "logic_n", "release_n", "release_p", "logic_p", "storage"]
-    y = 0.0
-    widest = 0.0
-    for name in centre:
-        part = by_name[name]
-        x0, y0, x1, y1 = cell.size(part.built)
-        part.offset = (0.0, _grid(y - y0, math.ceil))
-        y = part.offset[1] + y1 + GAP
-        widest = max(widest, x1, -x0)
-    for names, sign in ((left, -1), (right, 1)):
-        y = 0.0
-        for name in names:
-            part = by_name[name]
-            x0, y0, x1, y1 = cell.size(part.built)
-            if sign < 0:
-                x = _grid(-widest - GAP - x1, math.floor)
-            else:
-                x = _grid(widest + GAP - x0, math.ceil)
-            part.offset = (x, _grid(y - y0, math.ceil))
-            y = part.offset[1] + y1 + GAP
-
-    # port pins on m3 below everything, four pitches apart
-    low = min(part.offset[1] + cell.size(part.built)[1] for part in cell.parts)
-    y = _grid(low - 2 * GAP, math.floor)
-    count = len(BOTTOM)
-    for index, net in enumerate(BOTTOM):
-        x = round((index - (count - 1) / 2) * 4 * PITCH, 6)
-        cell.port(net, "m3", (x - 0.2, y - 0.4, x + 0.2, y + 0.4))
-
-
-def _grid(value, rounding):
-    return round(rounding(round(value / PITCH, 6)) * PITCH, 6)
+    cell.stack(["bias_n", "pair_in", "pair_aux", "casc_n", "casc_p", "load_p"],
+               ["vnc_diode", "cmfb", "cmfb_p", "vpc_diode", "bias_p"],
+               ["enable", "logic_n", "release_n", "release_p", "logic_p", "storage"], GAP)
+    cell.bottom_ports(BOTTOM, 2 * GAP, 4 * PITCH)

@@ -16,7 +16,7 @@ CLEARANCE  = 1.25       # plate to track, over the 1.2 um of capm.2b
 TRACK      = 0.34
 TRACK_PITCH = 0.64
 RAIL       = 0.40
-RAIL_PITCH = 0.80
+RAIL_PITCH = 1.60       # a free routing column between rails
 RAIL_CLEAR = 2.00       # a via on a rail keeps 1.2 um from the plates (capm.2b)
 SHIELD_EDGE = 1.0
 TAB        = 0.80
@@ -27,14 +27,22 @@ class CapArrayError(ValueError):
 
 
 class CapNetlist(Netlist):
+    """Netlist of passive devices, MIM units and poly resistors."""
+
     def spice(self):
         self.check()
         lines = [f".subckt {self.name} {' '.join(self.ports)}"]
-        for device in self.devices:
-            lines.append(f"X{device.name} {device.d} {device.s} {device.model} "
-                         f"W={device.w:g} L={device.l:g} m={device.m}")
+        lines += [passive_line(device) for device in self.devices]
         lines.append(f".ends {self.name}")
         return "\n".join(lines) + "\n"
+
+
+def passive_line(device):
+    if getattr(device, "kind", "") == "resistor":
+        return (f"X{device.name} {device.d} {device.s} {device.b} {device.model} "
+                f"L={device.l:g}")
+    return (f"X{device.name} {device.d} {device.s} {device.model} W={device.w:g} "
+            f"L={device.l:g} m={device.m}")
 
 
 class _Unit:
@@ -251,10 +259,14 @@ def cap_array(device="cap_mim_m3_1", units=None, centroid=True, shield="m2", uni
         canvas.box("m3", min(xs_net) - reach, y - TRACK / 2, max(xs_net) + reach, y + TRACK / 2)
         x = rail_x[net]
         canvas.box("via3", x - via3 / 2, y - via3 / 2, x + via3 / 2, y + via3 / 2)
+    # A rail spans only its own tracks, so that it adds no overlap to another
+    # capacitor, and reaches at least one grid node for the router above.
     pins = {}
     for net, x in rail_x.items():
         ys_net = [y for (pair, other), y in track_y.items() if other == net]
         low, high = min(ys_net) - 0.3, max(ys_net) + 0.3
+        if on_grid(low, math.ceil) > high:
+            high = tech.snap(on_grid(low, math.ceil) + 0.3)
         pins[net] = [("m4", (x - RAIL / 2, low, x + RAIL / 2, high))]
         canvas.box("m4", x - RAIL / 2, low, x + RAIL / 2, high)
         canvas.box("m4.pin", x - RAIL / 2, low, x + RAIL / 2, high)
@@ -288,7 +300,11 @@ def cap_array(device="cap_mim_m3_1", units=None, centroid=True, shield="m2", uni
     report.update({"cell": name, "device": model, "unit_um": unit_um, "legend": legend,
                    "grid": [rows, columns], "dummies": dummies, "shield": shield_net,
                    "asked": asked_markers})
-    return Built(name, canvas.cell, canvas.layout, netlist, report, pins)
+    # the router keeps its met3 and met4 off the units and their channels
+    x0, y0, x1, y1 = canvas.bbox()
+    inside = (tech.snap(xs[0] - half - 1.0), y0, tech.snap(xs[-1] + half + 1.0), y1)
+    keepouts = [("m3", inside), ("m4", inside)]
+    return Built(name, canvas.cell, canvas.layout, netlist, report, pins, keepouts)
 
 
 def _cap_report(base, placed, legend, units, sides, centroid, grid):

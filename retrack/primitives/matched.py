@@ -30,6 +30,7 @@ class Built:
     netlist: object
     report: dict
     pins: dict = field(default_factory=dict)
+    keepouts: list = field(default_factory=list)
 
     @property
     def spice(self):

@@ -11,7 +11,7 @@ The library builds the fully differential analog core of the tracking converter 
 | fe_input_pair | nfet_01v8_lvt | 2.0 um | 0.5 um | 16 | ABBA/BAAB | 1 each side of each row | ptap |
 | fe_load_pair | pfet_01v8_lvt | 4.0 um | 2.0 um | 64 | ABBA/BAAB | 1 each side of each row | ntap |
 
-The capacitor array `fe_caps` holds, on each side (p and n), C1 of 32 units and Cf, C2a and C2b of one unit each, all `cap_mim_m3_1` units of 5 um by 5 um. It is described in section 4. The OTA `fe_ota` is placed from the primitives and wired by the project's router, and it is described in section 9.
+The capacitor array `fe_caps` holds, on each side (p and n), C1 of 32 units and Cf, C2a and C2b of one unit each, all `cap_mim_m3_1` units of 5 um by 5 um. It is described in section 4. The OTA `fe_ota` is placed from the primitives and wired by the project's router, and it is described in section 9. The comparator `fe_comparator`, with its coupling network and threshold divider, is described in section 11.
 
 A pair has the ports `da`, `db`, `ga`, `gb`, `s` and `b`. Drains and gates of A sit on met3 rails on the left, those of B on the right, and the common source on both sides. The body `b` is the guard ring, labelled on met1.
 
@@ -50,7 +50,7 @@ The devices that the generators accept are given below with the L range of their
 | pfet_01v8_lvt | sky130_fd_pr__pfet_01v8_lvt | 0.35 to 8 um | 0.42 to 100 um |
 | nfet_03v3_nvt | sky130_fd_pr__nfet_03v3_nvt | 0.5 to 0.9 um | 0.42 to 100 um |
 
-Beside the pair and the mirror, `rc.primitives` draws a cascode pair on one gate (`cascode_pair`, ports `da`, `db`, `g`, `sa`, `sb`), a mirror with several outputs (`mirror`, a reference and any number of output nets), a single device (`single`) and the two devices of a transmission gate (`transmission_gate`, whose PMOS must have L of 0.35 um or more). All of them are cases of `matched_group`, which draws devices of one type and size from a map of letter to drain, gate, source and fingers, with a rail for every net. Rails and ring bands sit on the router's 0.8 um grid, and every primitive lists them in `pins` for the router.
+Beside the pair and the mirror, `rc.primitives` draws a cascode pair on one gate (`cascode_pair`, ports `da`, `db`, `g`, `sa`, `sb`), a mirror with several outputs (`mirror`, a reference and any number of output nets), a single device (`single`) and the two devices of a transmission gate (`transmission_gate`, whose PMOS must have L of 0.35 um or more). `rc.primitives.divider.divider` draws a chain of equal `res_xhigh_po_0p35` units (2 kOhm per square, W 0.35 um) joined head to head on met1, with shorted dummy units at both ends, taps brought out by node number and a ptap ring. All the MOS primitives are cases of `matched_group`, which draws devices of one type and size from a map of letter to drain, gate, source and fingers, with a rail for every net. Rails and ring bands sit on the router's 0.8 um grid, and every primitive lists them in `pins` for the router.
 
 A pattern has one row per `/` and one letter per slot, and `D` is a dummy. `fingers` is the number of gate fingers of each device and `w` the width of one finger. Each letter places an equal share of its device's fingers, so ABBA/BAAB with 8 fingers places 2 fingers per letter. Odd rows are mirrored so that the gates of two rows face each other across their gate buses. Dummies share the end strip of their row and are shorted onto it, with their gates tied to the ring, and they appear in the netlist as such.
 
@@ -150,4 +150,24 @@ Two benches run on the extracted netlist. `benches/ota_ac.sp` holds the DC point
 ## 10. Router
 
 `retrack.route.Router` is a grid router with A* search on met1 to met4 at a pitch of 0.8 um. Preferred directions alternate (met1 and met3 horizontal, met2 and met4 vertical), and a layer change is a via at a grid node. Every shape of the cell is an obstacle grown by the layer's spacing, with the wide-metal spacing for metal of 3 um or more and 1.2 um from a MIM bottom plate, and no metal is placed on met2 inside a shield marker. Each routed net becomes an obstacle for the next. Matched nets are routed first as pairs, the second net as the mirror image of the first about the cell's axis, so both have the same length. A net that cannot be routed fails with an error that names it, and nothing is drawn for any net of that call.
+
+## 11. Comparator
+
+`fe_comparator` is a continuous-time two-stage comparator with its highpass coupling network. The first stage is an NMOS lvt pair (W 16 um, L 0.5 um, eight fingers a side, ABBA/BAAB) with a PMOS mirror load of W 4 um and L 1 um. The second stage is a copy of that load driven by both first-stage outputs, whose currents meet at the output through an NMOS mirror, so the output trips where the two first-stage outputs are equal at every corner and its current never exceeds that of the reference branch. The first stage takes 0.5 uA from `ibias` (250 nA). With `en` low, `ibias` is disconnected, the first-stage outputs are pulled to `vdd` and the output to `vss`.
+
+Each input is coupled from an OTA output through Chp and returned through an NMOS pseudo-resistor pair (0.42/1) to its bias point. The bias points are the taps of a divider of 39 equal `res_xhigh_po_0p35` units (about 25 kOhm each) between `vrefp` and `vrefn`, 23 units apart, which places them ±28.9 mV around the common mode with 100 mV of reference through 10 kOhm, so the threshold follows the reference. The divider draws about 0.1 uA from the references. While `rst` is high each input is tied to its bias point by a transmission gate. Half-size PMOS devices on `rst`, shorted across each input, take back the channel charge of the gate's PMOS at the release. The gate's PMOS (W 6 um, L 0.5 um) and those devices (W 3 um) together cancel the junction leakage of the NMOS devices on the node. The offset is not stored, so the pair is drawn wider than the sizing's W of 4 um, and the drawn input then carries about 55 fF, so Chp is 16 units (849 fF) rather than the 6 units that the sizing derives from the pair alone.
+
+The generator's `pol` choice gives the INC cell (`fe_comparator`, output high when `outp - outn` exceeds +65 mV) and the DEC cell (`fe_comparator_dec`, output high below -65 mV), which differ only in which OTA output each coupling capacitor takes. The DEC cell is the INC cell with `outp` and `outn` exchanged, and the benches instantiate the INC cell twice in that way. The ports are listed in the following table.
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.2 V supply and ground |
+| outp, outn | input | OTA outputs, through the coupling capacitors |
+| vrefp, vrefn | input | references, 100 mV apart around vcm |
+| ibias | input | 250 nA bias current into the cell |
+| en | input | enable, active high |
+| rst | input | ties the comparator inputs to their bias points while high |
+| out | output | high past the threshold |
+
+`benches/comp_offset.sp` ramps the differential OTA output up to +100 mV, down to -100 mV and back at 5 mV/us after `rst`, with both comparators on it. Each trip point is the mean of the crossings in both directions, which cancels the delay, and `inc_offset_lsb` and `dec_offset_lsb` are its error from ±65 mV in output LSB (100 mV). `benches/comp_delay.sp` steps the output from 0 to 75 mV, 10 mV past the threshold, and prints the delay to the output crossing mid-supply (`delay_ns`) and the current of one comparator with its bias (`idd_ua`), which the project rows comparator_delay (150 ns) and comparator_current (1.25 uA) read. The delay row is missed on the extracted netlist (312, 330 and 234 ns at tt, ss_cold and ff_hot against 62 to 98 ns on the schematic). The locked pending list takes no new row, so the delay row is printed as a stretch row, and the design review (finding 22) gives the reason and the attempts.
 
