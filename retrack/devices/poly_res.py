@@ -1,14 +1,20 @@
 # ----------------------------------------------------------------------------
 # poly_res.py   2 kOhm/sq precision poly resistor units
 # ----------------------------------------------------------------------------
-WIDTH     = 0.35      # the 0p35 model and its extraction window
-HEAD      = 2.16      # resistor contact region past the body (licon.1c + li.5)
+from ..tech import load
+
+_TECH = load()
+
+# Width, head and URPM width are rules of the kit's decks. The slot, border and
+# grow values follow the shapes that Magic writes for a 0p35 unit.
+WIDTH     = _TECH["res.width"]
+HEAD      = _TECH["res.head"]
+URPM_MIN  = _TECH["urpm.width"]
 SLOT      = (0.19, 2.00)
 BORDER    = 0.08
 RES_GROW  = 0.08      # POLYRES reaches into each head by this much
 NPC_GROW  = 0.095
 URPM_GROW = 0.20
-URPM_MIN  = 1.27
 SHEET     = 2000.0    # ohm per square of the body, nominal
 MODEL     = "sky130_fd_pr__res_xhigh_po_0p35"
 

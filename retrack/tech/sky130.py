@@ -149,6 +149,9 @@ _RULES = {
     "lvid.enc_gate":       (0.10,   "layer LVID",  "magic"),
     "hvi.enc_diff":        (0.185,  "templayer thkox_area", "magic"),
     "npc.enc_licon":       (0.10,   "layer NPC pc", "magic"),
+    "res.width":           (0.35,   "P+ poly.1a",  "magic"),
+    "res.head":            (2.16,   "(licon.1c + li.5)", "magic"),
+    "urpm.width":          (1.27,   "urpm.1a",     "klayout"),
 }
 
 GRID = 0.005
