@@ -98,15 +98,21 @@ class Netlist:
         self.check_diffusion()
         lines = [f".subckt {self.name} {' '.join(self.ports)}"]
         for device in self.devices:
-            pins = " ".join((device.d, device.g, device.s, device.b))
-            size = f"W={_number(device.w)} L={_number(device.l)}"
-            for name, finger in zip(device.finger_names(), device.diffusion):
-                areas = (f"ad={_number(finger.drain_area)} as={_number(finger.source_area)} "
-                         f"pd={_number(finger.drain_perimeter)} "
-                         f"ps={_number(finger.source_perimeter)}")
-                lines.append(f"X{name} {pins} {device.model} {size} {areas}")
+            lines += finger_lines(device)
         lines.append(f".ends {self.name}")
         return "\n".join(lines) + "\n"
+
+
+def finger_lines(device):
+    """One instance line a finger, with the finger's drawn diffusion."""
+    pins = " ".join((device.d, device.g, device.s, device.b))
+    size = f"W={_number(device.w)} L={_number(device.l)}"
+    lines = []
+    for name, finger in zip(device.finger_names(), device.diffusion):
+        areas = (f"ad={_number(finger.drain_area)} as={_number(finger.source_area)} "
+                 f"pd={_number(finger.drain_perimeter)} ps={_number(finger.source_perimeter)}")
+        lines.append(f"X{name} {pins} {device.model} {size} {areas}")
+    return lines
 
 
 def _count(value):

@@ -59,8 +59,8 @@ def test_ota_ac_gain_matches_gm_over_output_conductance(schematic):
     control += ["ac lin 1 1 1",
                 "let gain_db = db(-(v(outp) - v(outn)) / (v(inp) - v(inn)))",
                 "print gain_db"]
-    values = spice.simulate(folder / "gain", corner, "ota gain by hand", circuit, control,
-                            [*parameters, "gain_db"])
+    values = spice.simulate(folder / "gain", corner, "ota operating point and gain", circuit,
+                            control, [*parameters, "gain_db"])
 
     def total(name, part):
         return values[name] * FINGERS[part]

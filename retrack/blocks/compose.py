@@ -8,14 +8,13 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from ..devices import Canvas
-from ..netlist import Netlist, NetlistError, _number
+from ..netlist import Netlist, NetlistError, finger_lines
 from ..place import compose as compose_report
 from ..primitives import Built
 from ..primitives.caps import passive_line
+from ..primitives.matched import GRID_PITCH as PITCH, on_grid
 from ..route import Router
 from ..tech import load
-
-PITCH = 0.80
 
 # text and pin shapes of a part are left behind, so that only the top cell names nets
 DROPPED = {"li.pin", "li.text", "m1.pin", "m1.text", "m2.pin", "m2.text", "m3.pin", "m3.text",
@@ -54,17 +53,10 @@ class CompositeNetlist(Netlist):
         lines = [f".subckt {self.name} {' '.join(self.ports)}"]
         for device in self.devices:
             if hasattr(device, "diffusion"):
-                pins = " ".join((device.d, device.g, device.s, device.b))
-                size = f"W={_number(device.w)} L={_number(device.l)}"
                 if len(device.diffusion) != device.m:
                     raise NetlistError(f"{self.name}: {device.name} has drawn diffusion for "
                                        f"{len(device.diffusion)} of its {device.m} fingers")
-                for name, finger in zip(device.finger_names(), device.diffusion):
-                    areas = (f"ad={_number(finger.drain_area)} "
-                             f"as={_number(finger.source_area)} "
-                             f"pd={_number(finger.drain_perimeter)} "
-                             f"ps={_number(finger.source_perimeter)}")
-                    lines.append(f"X{name} {pins} {device.model} {size} {areas}")
+                lines += finger_lines(device)
             else:
                 lines.append(passive_line(device))
         lines.append(f".ends {self.name}")
@@ -105,7 +97,7 @@ class Composite:
         for name in centre:
             part = by_name[name]
             x0, y0, x1, y1 = self.size(part.built)
-            part.offset = (0.0, on_pitch(y - y0, math.ceil))
+            part.offset = (0.0, on_grid(y - y0, math.ceil))
             y = part.offset[1] + y1 + gap
             widest = max(widest, x1, -x0)
         for names, sign in ((left, -1), (right, 1)):
@@ -114,16 +106,16 @@ class Composite:
                 part = by_name[name]
                 x0, y0, x1, y1 = self.size(part.built)
                 if sign < 0:
-                    x = on_pitch(-widest - gap - x1, math.floor)
+                    x = on_grid(-widest - gap - x1, math.floor)
                 else:
-                    x = on_pitch(widest + gap - x0, math.ceil)
-                part.offset = (x, on_pitch(y - y0, math.ceil))
+                    x = on_grid(widest + gap - x0, math.ceil)
+                part.offset = (x, on_grid(y - y0, math.ceil))
                 y = part.offset[1] + y1 + gap
 
     def bottom_ports(self, nets, below, spacing):
         """Port pins on met3 in a row below every part, symmetric about the axis."""
         low = min(part.offset[1] + self.size(part.built)[1] for part in self.parts)
-        y = on_pitch(low - below, math.floor)
+        y = on_grid(low - below, math.floor)
         for index, net in enumerate(nets):
             x = round((index - (len(nets) - 1) / 2) * spacing, 6)
             self.port(net, "m3", (x - 0.2, y - 0.4, x + 0.2, y + 0.4))
@@ -218,11 +210,6 @@ class Composite:
         parts = [(part.name, part.built.report, part.offset) for part in self.parts]
         report = compose_report(self.name, parts)
         return Built(self.name, self.canvas.cell, self.canvas.layout, self.netlist(), report)
-
-
-def on_pitch(value, rounding):
-    """value rounded down or up to the routing grid."""
-    return round(rounding(round(value / PITCH, 6)) * PITCH, 6)
 
 
 def _copy(device, name):

@@ -1,7 +1,6 @@
 # ----------------------------------------------------------------------------
 # divider.py   resistor divider of equal precision poly units
 # ----------------------------------------------------------------------------
-import math
 from dataclasses import dataclass, field
 
 from ..devices import Canvas, guard_ring
@@ -9,7 +8,7 @@ from ..devices.contacts import via_stack
 from ..devices.poly_res import HEAD, MODEL, implants, resistor, unit_length
 from ..tech import load
 from .caps import CapNetlist
-from .matched import GRID_PITCH, RING_GAP, Built, on_grid
+from .matched import GRID_PITCH, Built, ring_inner, ring_pins
 
 
 @dataclass
@@ -107,15 +106,9 @@ def divider(units, taps, body=4.24, dummies=1, name="divider", kit="sky130"):
         pins[net] = [("m1", (x - 0.115, y - 0.2, x + 0.115, y + 0.2))]
 
     # ring on the routing grid
-    x_low, y_low, x_high, y_high = canvas.bbox()
-    half = 0.205
-    inner = (tech.snap(on_grid(x_low - RING_GAP - half, math.floor) + half),
-             tech.snap(on_grid(y_low - RING_GAP - half, math.floor) + half),
-             tech.snap(on_grid(x_high + RING_GAP + half, math.ceil) - half),
-             tech.snap(on_grid(y_high + RING_GAP + half, math.ceil) - half))
+    inner = ring_inner(canvas)
     outer = guard_ring(canvas, "ptap", inner)
-    pins["b"] = [("m1", (outer[0], outer[1], outer[2], inner[1])),
-                 ("m1", (outer[0], inner[3], outer[2], outer[3]))]
+    pins["b"] = ring_pins(inner, outer)
 
     report = {"cell": name, "pattern_asked": "R" * units, "pattern_drawn": "R" * units,
               "centroid_required": False, "groups": {}, "rows": [], "rejected": False,

@@ -1,9 +1,9 @@
 # ----------------------------------------------------------------------------
 # matched.py   common-centroid MOS arrays with buses and rails
 # ----------------------------------------------------------------------------
+import math
 from collections import Counter
 from dataclasses import dataclass, field
-import math
 from pathlib import Path
 
 from ..netlist import Device, Diffusion
@@ -205,20 +205,14 @@ def matched_array(netlist, dev, w, l, fingers, pattern, dummies, ring, sides,
             canvas.label("m3.text", net, x, tech.snap((low + high) / 2))
 
     # guard ring, dummy ties and well
-    x_low, y_low, x_high, y_high = canvas.bbox()
-    half = RING_WIDTH / 2
-    inner = (tech.snap(on_grid(x_low - RING_GAP - half, math.floor) + half),
-             tech.snap(on_grid(y_low - RING_GAP - half, math.floor) + half),
-             tech.snap(on_grid(x_high + RING_GAP + half, math.ceil) - half),
-             tech.snap(on_grid(y_high + RING_GAP + half, math.ceil) - half))
+    inner = ring_inner(canvas)
     pins = {}
     for net, xs in rails.items():
         low, high = span[net]
         pins[net] = [("m3", (x - RAIL_WIDTH / 2, low, x + RAIL_WIDTH / 2, high)) for x in xs]
     if ring:
         outer = guard_ring(canvas, ring, inner)
-        pins[tie] = [("m1", (outer[0], outer[1], outer[2], inner[1])),
-                     ("m1", (outer[0], inner[3], outer[2], outer[3]))]
+        pins[tie] = ring_pins(inner, outer)
         canvas.box("m1.pin", outer[0], outer[1], outer[2], inner[1])
         canvas.label("m1.text", tie, (outer[0] + outer[2]) / 2, (outer[1] + inner[1]) / 2)
         for gate_x, y, net in array.dummy_gates:
@@ -252,3 +246,21 @@ def matched_array(netlist, dev, w, l, fingers, pattern, dummies, ring, sides,
 
 def on_grid(value, rounding):
     return round(rounding(round(value / GRID_PITCH, 6)) * GRID_PITCH, 6)
+
+
+def ring_inner(canvas):
+    """Inner box of a guard ring round everything drawn, with its bands on the grid."""
+    tech = canvas.tech
+    x_low, y_low, x_high, y_high = canvas.bbox()
+    half = RING_WIDTH / 2
+    return (tech.snap(on_grid(x_low - RING_GAP - half, math.floor) + half),
+            tech.snap(on_grid(y_low - RING_GAP - half, math.floor) + half),
+            tech.snap(on_grid(x_high + RING_GAP + half, math.ceil) - half),
+            tech.snap(on_grid(y_high + RING_GAP + half, math.ceil) - half))
+
+
+def ring_pins(inner, outer):
+    """The bottom and top bands of a ring, where the router may land on met1."""
+    return [("m1", (outer[0], outer[1], outer[2], inner[1])),
+            ("m1", (outer[0], inner[3], outer[2], outer[3]))]
+
