@@ -37,7 +37,7 @@ The findings of the first review are listed in the table below.
      - Halving the OTA input pair W cannot fail the gain row, because the pair runs in weak inversion.
      - medium
      - None. The fault stays in the list, the sizing report predicts its effect, and its miss will be listed in ``signoff/pending``. The OTA is never sized toward 40 dB to catch it.
-     - The sizing report (``make sizing``, section 13) predicts a gain change of -0.13 to -0.21 dB across the corners. fe_ota and its fault are not built yet.
+     - The sizing report (``make sizing``, section 14) predicts a gain change of -0.13 to -0.21 dB across the corners. The fault runs in ``signoff run signoff/tracking_frontend.toml`` on the extracted fe_ota, and its row ``tracking_frontend:faults:ota_input_pair_half_width`` gives the figures.
    * - 4
      - ABAB/BABA has a zero centroid error over the array, so a rule on the whole array accepts it.
      - high
@@ -52,7 +52,7 @@ The findings of the first review are listed in the table below.
      - PMOS leakage at ff_hot uses up the static current margin.
      - high
      - Every logic, driver and power-down PMOS is drawn at L of 1 um or more, and drivers are shared per phase.
-     - The leakage line of the sizing report (``make sizing``, section 12, 0.066 uA at ff_hot for 13 um of each type) and ``tests/test_sizing.py``. The static row is not built yet.
+     - The leakage line of the sizing report (``make sizing``, section 13, 0.066 uA at ff_hot for 13 um of each type) and ``tests/test_sizing.py``. The static row is not built yet.
    * - 7
      - Forced up steps walk the output out of the window, so finite gain reads as C2 mismatch.
      - medium
@@ -82,22 +82,22 @@ The second review found four cases by reading the plan, and the plan was changed
      - The comparator window equals one step. With INC at +40 mV and DEC at -40 mV against a 100 mV step, a still input near a trip point makes the loop toggle between INC and DEC without end. ``second_review.py`` gives 425 events in 2 ms for the ±40 mV case and 1 event at ±50 mV. The same command gave 739 events before the model held every transfer for the 500 ns wait of the changed phase generator, and the edge and level rules give the same count.
      - high
      - Thresholds at ±65 mV, a window of 1.3 output LSB, with comparators designed for 0.1 LSB of residual offset at 3 sigma. Finding 13 sets the value.
-     - The sizing report (``make sizing``, section 11) gives trip points of ±64.7 to ±65.0 mV and a limit-cycle margin of +7.9 to +8.6 mV across the corners. ``model_cases.py`` gives no event after settling in all eight idle runs, with the comparator errors at ±0.1 LSB in both orders, and 4546 events at trip points of ±40 mV with the old ±50 mV thresholds and no offset residue. ``test_idle_input_still_with_thresholds_at_65_mv``, ``test_idle_input_toggles_with_trip_points_at_40_mv`` and ``test_idle_window_limit_against_hand_value`` in ``tests/test_loop.py`` hold both cases. fe_comparator and the idle_window bench are not built yet (row ``unbuilt:cell:fe_comparator``).
+     - The sizing report (``make sizing``, section 12) gives trip points of ±64.7 to ±65.4 mV and a limit-cycle margin of +7.9 to +9.3 mV across the corners. ``model_cases.py`` gives no event after settling in all eight idle runs, with the comparator errors at ±0.1 LSB in both orders, and 1017 events at trip points of ±40 mV with the old ±50 mV thresholds and no offset residue. ``test_idle_input_still_with_thresholds_at_65_mv``, ``test_idle_input_toggles_with_trip_points_at_40_mv`` and ``test_idle_window_limit_against_hand_value`` in ``tests/test_loop.py`` hold both cases. The idle_window bench is not built yet (row ``unbuilt:cell:tracking_frontend``).
    * - 10
      - Slow signals are lost through the leak across Cf. At the old 10 GOhm a 5 V/s ramp held for 20 ms, the peak slope of a full-scale 2 Hz tone, gives 27 of its 32 events (``second_review.py``).
      - high
      - The lowest signal frequency is 10 Hz and a wake-up tracks for at most 100 ms, both design inputs. R times Cf must be at least 60 ms and the coupling time constant at least 300 ms at every corner. Finding 16 sets the values.
-     - The sizing report (``make sizing``, section 7) gives R times Cf of 4294.1, 3214940.0 and 309.3 ms and coupling time constants of 25764.7, 19289639.8 and 1855.8 ms at tt, ss_cold and ff_hot. ``model_cases.py`` gives 0.20 LSB of loss on a full-scale 10 Hz tone over 100 ms at each corner, against 0.19 LSB with no leak and the study bound of 0.5 LSB. The slow_tone bench is not built yet (row ``unbuilt:cell:tracking_frontend``).
+     - The sizing report (``make sizing``, section 7) gives R times Cf of 4294.1, 3214940.0 and 309.3 ms and coupling time constants of 232552.4, 176814735.9 and 6655.1 ms at tt, ss_cold and ff_hot, with the off channel of the comparator's reset gate beside the pseudo-resistor. ``model_cases.py`` gives 0.20 to 0.21 LSB of loss on a full-scale 10 Hz tone over 100 ms across the corners, against 0.20 LSB with no leak and the study bound of 0.5 LSB. The slow_tone bench is not built yet (row ``unbuilt:cell:tracking_frontend``).
    * - 11
      - Offset storage in series with the OTA inputs leaves the gates without a DC path during tracking, so the stored offset and the common mode of the gates drift with leakage for as long as tracking lasts, and no bench runs long enough to see it.
      - high
      - The main input pair stays on the summing nodes, biased by the pseudo-resistors. An auxiliary nulling pair holds the null on storage capacitors that are refreshed during ``rst`` at every wake-up, and its droop reaches the summing nodes divided by gm_main / gm_aux.
-     - The sizing report (``make sizing``, sections 5 and 6) gives an auxiliary path gain of 48.0 to 48.8 dB at the null, a nulled residue of 22.9 to 25.1 uV (16.1 uV at 3 sigma over 40 ngspice samples at tt), 11 storage units (500.3 fF at ff_hot) and a droop of 73.8 uV at the summing nodes in 100 ms. The offset residue of 0.4481 mV that ``model_cases.py`` takes from the sizes also holds the frozen noise and the release injection, and the injection of 250.9 uV misses its bound (finding 14). fe_ota is not built yet (row ``unbuilt:cell:fe_ota``).
+     - The sizing report (``make sizing``, sections 5 and 6) gives an auxiliary path gain of 47.8 to 49.1 dB at the null, a nulled residue of 22.3 to 25.7 uV (16.3 uV at 3 sigma over 40 ngspice samples at tt), 30 storage units (1364.5 fF at ff_hot) and a droop of 45.7 uV at the summing nodes in 100 ms. The offset residue of 0.3887 mV that ``model_cases.py`` takes from the sizes also holds the frozen noise and the release injection, and the injection estimate of 257.8 uV misses its bound (finding 14). fe_ota draws 32 units, and the ota_null row measures the residue on its extracted netlist (finding 25).
    * - 12
      - A 3 LSB step leaves INC asserted after one packet, and a phase generator that acts only on edges sends no second packet, so the count stays 2 LSB short.
      - medium
-     - The phase generator acts on the level of INC and DEC and fires again after a wait that covers OTA settling to 1 % and the comparator delay at every corner.
-     - The sizing report (``make sizing``, section 10) gives a slowest settling to 1 % of 289.7 ns and a repeat wait of 440 ns. ``model_cases.py`` works off steps of +3 and -3 LSB in 3 events each with no count error 5 us after the step under the level rule, and leaves errors of -2 and +2 LSB under the edge rule. ``test_level_rule_works_off_a_3_lsb_step``, ``test_edge_rule_stalls_on_a_3_lsb_step`` and ``test_repeat_wait_sets_the_burst_rate`` in ``tests/test_loop.py`` hold both rules. The phase generator in ``digital/`` and the step_burst bench are not built yet (row ``unbuilt:cell:tracking_frontend``).
+     - The phase generator acts on the level of INC and DEC and fires again after a wait that covers the comparator delay and the OTA's return inside the window at every corner (finding 23).
+     - The sizing report (``make sizing``, section 10) gives a repeat wait of 370 ns (finding 23). ``model_cases.py`` works off steps of +3 and -3 LSB in 5 events each with no count error 5 us after the step under the level rule, and leaves errors of -2 and +2 LSB under the edge rule. ``test_level_rule_works_off_a_3_lsb_step``, ``test_edge_rule_stalls_on_a_3_lsb_step`` and ``test_repeat_wait_sets_the_burst_rate`` in ``tests/test_loop.py`` hold both rules. The phase generator in ``digital/`` and the step_burst bench are not built yet (row ``unbuilt:cell:tracking_frontend``).
 
 4. Review of the change
 =======================
@@ -117,12 +117,12 @@ The design review records a further review of the changed plan. Its findings 9 t
      - A wide window pushes the tracking error past the startup limit. With ±80 mV thresholds and an OTA gain of 40 to 46 dB, the peak error of the -6 dBFS startup tone exceeds 1 LSB, and a comparator offset at the row's limit of ±0.25 LSB adds to it. At that limit no half-window both avoids a limit cycle and keeps the error within 1 LSB.
      - high
      - Thresholds at ±65 mV, comparators designed for 0.1 LSB at 3 sigma, an OTA gain of 60 dB or more and a coupling division of 0.95 or more at every corner. The rows of the specification are unchanged.
-     - The sizing report (``make sizing``) gives an OTA gain of 61.4 to 63.6 dB from the tables and 61.7 to 64.1 dB from ngspice (sections 4 and 5), a division of 0.9560 to 0.9607 (section 3), and a peak tracking error of 0.839 to 0.847 LSB with a limit-cycle margin of +7.9 to +8.6 mV (section 11). ``model_cases.py`` gives 0.72 and 0.79 LSB over the first 0.25 ms of the startup tone but 3.02 and 2.81 LSB over 2 ms, because the count drift of the 0.4481 mV offset residue (finding 17) adds to the error as the events accumulate. The case stays open until the startup bench states how it treats that drift or the residue is made smaller. ``test_startup_error_of_the_design_case`` and ``test_startup_error_of_an_ideal_loop_against_hand_value`` in ``tests/test_loop.py`` cover the first 0.25 ms only. The startup bench and fe_comparator are not built yet (rows ``unbuilt:cell:tracking_frontend`` and ``unbuilt:cell:fe_comparator``).
+     - The sizing report (``make sizing``) gives an OTA gain of 61.1 to 63.8 dB from the tables and 61.6 to 64.2 dB from ngspice (sections 4 and 5), a division of 0.9505 to 0.9606 with 55 units of Chp (section 3), and a peak tracking error of 1.14 to 1.16 LSB with a limit-cycle margin of +7.9 to +9.3 mV (section 12), where the settling lag of finding 24 takes 0.30 LSB. ``model_cases.py`` gives 1.06 and 0.85 LSB over the first 0.25 ms of the startup tone and 3.19 and 2.98 LSB over 2 ms, because the count drift of the 0.3887 mV offset residue (finding 17) adds to the error as the events accumulate. The case stays open until the startup bench states how it treats that drift or the residue is made smaller. ``test_startup_error_of_the_design_case`` and ``test_startup_error_of_an_ideal_loop_against_hand_value`` in ``tests/test_loop.py`` cover the first 0.25 ms only. The startup bench is not built yet (row ``unbuilt:cell:tracking_frontend``).
    * - 14
      - An NMOS release switch cannot pass the summing-node common mode at ss_cold, where the 1.14 V supply leaves it almost no gate drive, so the nulling loop does not settle within the 4 us of ``rst`` and the offset stays un-nulled.
      - high
      - Transmission gates with a pfet_01v8_lvt of L of 0.35 um or more, whose junction leakage partly cancels that of the NMOS.
-     - The sizing report (``make sizing``, section 6) gives a gate of an nfet_01v8_lvt of 0.42/0.15 beside a pfet_01v8_lvt of 6/0.35, with 12.2 kOhm at ss_cold, a nulling loop time constant of 13.7 to 14.1 ns, settling to a tenth of the residue bound within 0.08 us at every corner, and a gate leakage of -0.008 pA at ff_hot. Section 14 lists two bounds missed, the on-resistance above the 5.9 kOhm that keeps the nulling loop damped and the release injection of 251 uV against 100 uV (row ``unbuilt:study:hand_sizing``). fe_ota draws these gates, and ``signoff run signoff/tracking_frontend.toml`` gives a summing-node residue on the extracted netlist of -0.063 mV mean and 0.042 mV sigma over 40 samples 100 us after the release (row ota_null_residue, ±0.2 mV at 3 sigma, met). ``test_nulled_output_matches_offset_over_auxiliary_gain`` in ``tests/test_ota_benches.py`` holds the nulled output of one sample against its offset over one plus its auxiliary gain (9.88 uV against 9.80 uV at seed 7).
+     - The sizing report (``make sizing``, section 6) gives a gate of an nfet_01v8_lvt of 0.42/0.15 beside a pfet_01v8_lvt of 6/1 (finding 18), with 166.0 kOhm at ss_cold, a nulling loop time constant of 316.7 to 389.5 ns, settling to a tenth of the residue bound within 2.22 us at every corner, and a gate leakage of -0.008 pA at ff_hot. Section 15 lists two bounds missed, the on-resistance above the 22.8 kOhm that keeps the nulling loop damped and the release injection estimate of 258 uV against 100 uV (row ``unbuilt:study:hand_sizing``). fe_ota draws these gates, and the ota_null row gives the summing-node residue on the extracted netlist over 40 samples 100 us after the release (finding 25). ``test_nulled_output_matches_offset_over_auxiliary_gain`` in ``tests/test_ota_benches.py`` holds the nulled output of one sample against its offset over one plus its auxiliary gain (9.88 uV against 9.80 uV at seed 7).
    * - 15
      - The step bench read a doubled and gain-dependent asymmetry. With one up-down pair per capacitor, half the sum of the residues is twice the per-event charge, and the second event of each pair starts one step off the centre, so finite OTA gain adds a term that the loop does not have.
      - high
@@ -132,17 +132,17 @@ The design review records a further review of the changed plan. Its findings 9 t
      - Two forgetting paths double the slow-tone loss. The coupling network forgets the same mean error as the path across Cf, so with both time constants at 30 ms a full-scale 10 Hz tone loses well above what the Cf path alone loses, and the old 10 GOhm floor would accept time constants far below either.
      - low
      - R times Cf of at least 60 ms and a coupling time constant of at least 300 ms at every corner. The leakage shift of each high-impedance node over 100 ms must keep the input pair in saturation at ff_hot.
-     - The sizing report (``make sizing``) gives the time constants of finding 10, all above both bounds (section 7), leakage shifts at ff_hot of +2.2 mV on the summing node, +1.6 mV on the auxiliary gate and +7.1 mV on the comparator input (section 8), and +0.108 V of input pair headroom after the shift (section 9). ``model_cases.py`` gives 0.20 LSB of loss at each corner against 0.19 LSB with no leak. Its peak error of 2.76 LSB is the same with no leak, so it comes from the count drift of finding 17 and not from the forgetting paths. ``test_slow_tone_loss_grows_with_each_forgetting_path`` and ``test_slow_tone_loss_of_an_ideal_loop_is_nil`` in ``tests/test_loop.py`` hold the trend. The slow_tone bench is not built yet (row ``unbuilt:cell:tracking_frontend``).
+     - The sizing report (``make sizing``) gives the time constants of finding 10, all above both bounds (section 7), leakage shifts at ff_hot of +2.2 mV on the summing node, +0.6 mV on the auxiliary gate and +0.8 mV on the comparator input (section 8), and +0.106 V of input pair headroom after the shift (section 9). ``model_cases.py`` gives 0.20 to 0.21 LSB of loss across the corners against 0.20 LSB with no leak. Its peak error of 2.43 to 2.44 LSB is the same with no leak, so it comes from the count drift of finding 17 and not from the forgetting paths. ``test_slow_tone_loss_grows_with_each_forgetting_path`` and ``test_slow_tone_loss_of_an_ideal_loop_is_nil`` in ``tests/test_loop.py`` hold the trend. The slow_tone bench is not built yet (row ``unbuilt:cell:tracking_frontend``).
    * - 17
      - A charge that every event adds whatever its direction makes the count drift over the record, and with a rectangular window that ramp sets the SFDR unless it is removed. Before the line fit the model read 52.5 dB at 0.5 % (0.5 mV) and 46.7 dB at 1 % over 256 samples at ±50 mV, with the drift left in (``python3 -m retrack.model --delay-ns 180 --offset-mv 0.5`` and ``--offset-mv 1`` on the model of commit 476aff8).
      - high
      - The readout fits a straight line together with the tone, prints the drift over the record as its own figure, and computes the SFDR and SQNR with the line removed and DC excluded. It also prints the raw SFDR, and the datasheet states which figure the row uses. The step_asymmetry row bounds the per-event charge.
-     - The loop model at the design point over 4096 samples (``python3 -m retrack.model --samples 4096 --offset-mv X``) gives 63.9, 59.8 and 53.6 dB with the line removed, 63.9, 19.3 and 13.2 dB raw, and a drift of 0.03, 43.32 and 86.59 LSB at 0, 0.5 and 1 mV. At the sized offset residue ``model_cases.py`` gives 60.9 dB, 20.2 dB raw and 38.80 LSB. ``test_ramp_given_back_from_a_pure_tone``, ``test_ramp_given_back_and_removed``, ``test_ramp_in_the_first_bin_spur_of_the_raw_figure`` and ``test_ramp_removed_from_a_record_off_the_bins`` in ``tests/test_spectrum.py`` and ``test_drift_of_per_event_charge_against_hand_figures`` in ``tests/test_loop.py`` hold the treatment. ``benches/sfdr_post.py``, the sfdr bench and the datasheet are not built yet (rows ``tracking_frontend:spec:sfdr`` and ``unbuilt:doc:datasheet``).
+     - The loop model at the design point over 4096 samples (``python3 -m retrack.model --samples 4096 --offset-mv X``) gives 63.9, 59.8 and 53.6 dB with the line removed, 63.9, 19.3 and 13.2 dB raw, and a drift of 0.03, 43.32 and 86.59 LSB at 0, 0.5 and 1 mV. At the sized offset residue ``model_cases.py`` gives 58.4 dB, 21.5 dB raw and 33.32 LSB. ``test_ramp_given_back_from_a_pure_tone``, ``test_ramp_given_back_and_removed``, ``test_ramp_in_the_first_bin_spur_of_the_raw_figure`` and ``test_ramp_removed_from_a_record_off_the_bins`` in ``tests/test_spectrum.py`` and ``test_drift_of_per_event_charge_against_hand_figures`` in ``tests/test_loop.py`` hold the treatment. ``benches/sfdr_post.py``, the sfdr bench and the datasheet are not built yet (rows ``tracking_frontend:spec:sfdr`` and ``unbuilt:doc:datasheet``).
 
 5. Review of the OTA
 ====================
 
-Drawing fe_ota and fe_comparator and running their benches found five cases that the sizing report does not cover. They are listed in the table below.
+Drawing fe_ota and fe_comparator and running their benches found cases that the sizing report did not cover. Findings 18 to 22 came with the two cells, and findings 23 to 25 with the sizing that takes the drawn cells into account. They are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -156,13 +156,13 @@ Drawing fe_ota and fe_comparator and running their benches found five cases that
    * - 18
      - The off channel of the release PMOS conducts in proportion to the voltage across it, so the auxiliary gate follows the OTA output while it should hold. The sized pfet_01v8_lvt of 6/0.35 has an off conductance of 2.0 pS at ff_hot, which with 584 fF of storage gives a hold time constant of 0.29 s, against a wake-up of 100 ms. A mean output error of 30 mV held for most of a wake-up would move the auxiliary gates by about 9 mV and the summing nodes by about 2 mV, four times the whole per-event budget.
      - high
-     - A release PMOS of L of 1 um or more (16.7 fS and 35 s for 6/1 at ff_hot), with the width that the on-resistance at ss_cold then needs. The sizing code must take the hold time constant as a bound beside the droop. Not done yet.
-     - ``PYTHONPATH=. python3 doc/runs/release_hold.py`` gives the conductances and time constants of 6/0.35, 6/0.5, 6/1, 12/1 and the NMOS at tt and ff_hot. No bench covers a long hold yet (row ``unbuilt:study:hand_sizing``).
+     - The sizing measures the off channel of every candidate release gate at ff_hot, and the droop that sets the storage counts the current of that channel with the output held at a threshold (65 mV) beside the net junction leakage. It picks a pfet_01v8_lvt of 6/1, which fe_ota draws.
+     - The sizing report (``make sizing``, section 6) gives 0.0168 pS for the off gate at ff_hot and a hold time constant of 81.4 s with the 30 storage units. ``test_off_conductance_against_a_held_difference`` in ``tests/test_sizing.py`` holds the off conductance of 6/0.35 against the fall of a held 1 pF node in a transient run within 20 %. ``PYTHONPATH=. python3 doc/runs/release_hold.py`` gives the conductances of 6/0.35, 6/0.5, 6/1, 12/1 and the NMOS at tt and ff_hot. No bench covers a long hold yet.
    * - 19
      - The OTA settles about four times slower than the sizing assumed. The drawn cell loads its outputs with the drain junctions of the PMOS cascodes (W 256 um), the release gates, the common-mode feedback and about 130 fF of wiring, so the loop gain with the block's feedback factor crosses unity at 0.65 MHz on the extracted netlist (1.22 MHz on the schematic), a time constant of 245 ns against the 63 ns of the sizing report. Settling to 1 % then takes about 1.1 us, beyond the 440 ns repeat wait and close to the 1.24 us between events at 0 dBFS.
      - high
-     - The sizing must take the output capacitance of the drawn devices and the wiring, and the OTA needs less of it (narrower PMOS cascodes at the same gm/gds, or a split of the cascode) or more input transconductance. The repeat wait must follow the settling. Not done yet.
-     - The ota_ac bench (``signoff run signoff/tracking_frontend.toml``) prints ``ugf_mhz`` and ``pm_deg`` at every corner, 0.65 MHz and 91 degrees on the extracted netlist. The phase generator and the loop benches are not built yet (row ``unbuilt:cell:tracking_frontend``).
+     - The sizing counts the drain capacitance of the cascodes and the release gates, measured with their drawn diffusion, an output wiring allowance of 215 fF taken from the extracted cells, and two comparators on each output. Where no core settles within 100 ns it takes the fastest, which draws the PMOS cascodes at W 128 um. The ota_ac and ota_null benches load each output with the two comparators as fe_comparator draws them. The settling bound stays missed (finding 24), and the repeat wait follows the settling (finding 23).
+     - The sizing report (``make sizing``, section 11) gives a settling time constant of 457 ns at tt with the drawn comparators. ``signoff sim signoff/tracking_frontend.toml ota_ac`` on the extracted fe_ota with those loads gives a unity-gain frequency of 0.364 MHz at tt, 437 ns, and 0.442 MHz on the schematic. ``test_settling_time_constant_against_ac`` in ``tests/test_sizing.py`` holds the sizing's time constant against an AC run within 30 %. The phase generator and the loop benches are not built yet (row ``unbuilt:cell:tracking_frontend``).
    * - 20
      - The PMOS loads mirror a diode whose VSD is its VSG, while the loads see about 0.25 V, so their current moves with the corner (2.25 to 2.94 uA a side against 2.5 uA) and the common-mode feedback must steer the tail to match. The OTA draws 6.05, 6.96 and 7.74 uA at ss_cold, tt and ff_hot on the schematic, which leaves about 2 uA of the 10 uA static row at ff_hot for two comparators, the divider and leakage, where the plan allows 2.5 uA for the comparators alone.
      - medium
@@ -172,9 +172,24 @@ Drawing fe_ota and fe_comparator and running their benches found five cases that
      - The comparator's threshold rests on the division of Chp against everything on the comparator input, but the sizing counts only the pair (7.4 fF). The reset gate's PMOS, which balances the junction leakage of the node, and the half-size devices that take back its channel charge bring the drawn input of the sized pair to about 38 fF, so with the sized Chp of 6 units the division falls to 0.88 and both trip points move to about ±73 mV (+0.08 LSB). Without the half-size devices the 61 mV between the two bias points leaves a differential injection of several mV at the release, and with the reset PMOS at L 1 um (finding 18) it reached 9 mV. A second stage that compares a copy of the load current, rather than a single PMOS against a sink, was needed to keep the trip point where both first-stage outputs are equal: a single device gave trip points from +25 to +73 mV over the corners.
      - medium
      - Chp of 16 units for the wider pair of finding 22, the reset PMOS at L 0.5 um and half the sized W with half-size devices on ``rst``, the matched second stage of README section 11, and taps 23 units apart in a divider of 39. The sizing must count the drawn input capacitance.
-     - ``signoff sim signoff/tracking_frontend.toml comp_offset --samples 0`` on the extracted netlist gives systematic errors of +0.024, +0.013 and +0.025 LSB at tt, ss_cold and ff_hot. ``PYTHONPATH=. python3 doc/runs/coupling_leakage.py`` gives a net leakage of -0.104 pA on each coupling node at ff_hot, a shift of -11.6 mV in 100 ms and, at 20 % differential, an offset term of 0.025 LSB. ``test_trip_point_of_a_known_threshold`` in ``tests/test_comparator.py`` holds the bench's arithmetic against comparators of known threshold. The sizing code does not count the input capacitance yet (row ``unbuilt:study:hand_sizing``).
+     - ``signoff sim signoff/tracking_frontend.toml comp_offset --samples 0`` on the extracted netlist gives systematic errors of +0.024, +0.013 and +0.025 LSB at tt, ss_cold and ff_hot. ``PYTHONPATH=. python3 doc/runs/coupling_leakage.py`` gives a net leakage of -0.104 pA on each coupling node at ff_hot, a shift of -11.6 mV in 100 ms and, at 20 % differential, an offset term of 0.025 LSB. ``test_trip_point_of_a_known_threshold`` in ``tests/test_comparator.py`` holds the bench's arithmetic against comparators of known threshold. The sizing report (``make sizing``, section 3) now counts the drawn input (the pair's gate, the reset gate with its half-size device, the pseudo-resistor and 55 fF of wiring) and takes the reset gate's off channel into the coupling time constant, which takes the reset PMOS to L 0.5 um (section 8). For the drawn pair it gives a division of 0.8819 at tt (section 11), so the taps of 23 in 39 units would trip at 66.9 mV. The systematic error of +0.024 LSB above gives 67.4 mV, a division of 0.875.
    * - 22
      - Without a stored offset, the pair of the sized W of 4 um gives 8 to 9 mV of offset sigma at the OTA output, so both comparator rows fail at 3 sigma (0.27 and 0.32 LSB on the schematic). A pair of W 16 um meets the rows, but not the 0.1 LSB of the plan, and its larger first stage is slow: with the input 58 mV inside the window the first stage holds x1 at the supply, and 10 mV of overdrive leaves it about 50 nA to slew 0.6 V through some 50 fF of devices and wiring. Three attempts were recorded on the extracted netlist, against 312, 330 and 234 ns at tt, ss_cold and ff_hot for the cell as drawn. A PMOS clamp from x1 to x2 gave 273 ns at tt and added 0.04 LSB of systematic error. A first-stage load that holds the gain near three, with an extra diode on x1, brought x1 to its trip level within 100 ns but left the output slewing with about 0.1 uA into some 44 fF, 333, 338 and 334 ns. The same load with the second stage at the W of the x2 diode and the output port beside the output stage gave 293, 316 and 267 ns, and a gain near five with the same output placement 338, 364 and 294 ns. None was kept.
      - high
      - Open. Storing the offset on Chp would allow the sized pair and a faster first stage, but a plain unity-gain storage leaves the comparator at its trip point, so the threshold must be stored with it. A first stage whose swing stays near the trip level is the other way.
      - ``signoff run signoff/tracking_frontend.toml`` gives, over 40 samples of the extracted netlist at tt, a mean of +0.034 LSB and a sigma of 0.046 LSB for INC (3 sigma range -0.105 to +0.173 LSB) and -0.032 and 0.065 LSB for DEC (-0.227 to +0.162 LSB), both rows met, and comparator delays of 313, 331 and 236 ns at tt, ss_cold and ff_hot (the stretch row comparator_delay of ``signoff/tracking_frontend.toml``, since the locked pending list takes no new row). With both trip points at their 3 sigma bounds toward the centre (54.5 and -48.8 mV) the window keeps 2.3 mV beyond one step and a step error of 1 mV. The peak tracking error at 3 sigma is 65 mV over an OTA closed-loop accuracy of 0.972, 0.669 LSB, plus the DEC offset of 0.227 LSB and 0.14 LSB of overshoot for the 361 ns loop delay at -6 dBFS, 1.04 LSB against 1 LSB. Neither miss has a row in ``signoff/pending``, which takes no new row.
+   * - 23
+     - A repeat wait that covers settling to 1 % blocks events once the settling time constant holds the drawn loads. With the time constant of 755 ns that the sizing then derives, 1 % takes 3.47 us and the wait 3.63 us, and ``model_cases.py`` gives an SFDR of 19.0 dB with 4510 events in the record, against 60.9 dB and 8675 events with the sizes of commit 614060b and their 440 ns wait. With a time constant of 460 ns, waits of 500 and 700 ns give 59.4 dB and a wait of 2470 ns 19.6 dB (``python3 -m retrack.model --offset-mv 0 --tau-ns 460 --repeat-wait-ns 500`` and the same with 700 and 2470, on the sizes of commit 614060b).
+     - high
+     - The wait lets the output fall back past the trip point by the comparator's rated overdrive of 10 mV after one step, started at the trip point plus the overshoot of the loop delay, and adds the comparator delay. The 1 % settling is printed beside it.
+     - The sizing report (``make sizing``, sections 10 and 11) gives a repeat wait of 370 ns for the sized design and 300 ns for the drawn comparators, against 1.24 us between events at 0 dBFS. ``model_cases.py`` gives 58.4 dB of SFDR and 54.1 dB of SQNR at 0 dBFS with 8607 events, and works off steps of +3 and -3 LSB in 5 events each with no count error after 5 us. No test holds the wait rule yet.
+   * - 24
+     - The coupling division of 0.95 cannot be kept without loading the OTA far beyond its settling bound. The drawn comparator input takes about 55 fF of wiring besides the pair, the reset gate and the pseudo-resistor, so the stored pair of W 4 um shows 71 to 80 fF, and a division of 0.95 needs 55 units of Chp. Two comparators then load each OTA output with 606 to 746 fF, and the settling time constant is 639 to 755 ns against 100 ns. fe_comparator draws 16 units beside an unstored pair of W 16 um, with 91 to 98 fF of input, a division of 0.87 to 0.90, where section 3.6 of the plan asks for 0.95 (Chp at least 19 times the input).
+     - high
+     - Open. The comparator input must lose most of its wiring (Chp drawn at the pair's gates), so that a small Chp keeps the division. The budgeted tail current leaves no room for more transconductance.
+     - The sizing report (``make sizing``, sections 3, 4 and 11) and finding 19. The peak tracking error of the sizing counts the settling lag and reaches 1.14 to 1.16 LSB (section 12). ``model_cases.py`` gives 0.85 and 1.06 LSB over the first 0.25 ms of the startup tone. The misses stand in row ``unbuilt:study:hand_sizing``.
+   * - 25
+     - The rst and rstb wiring of fe_ota couples unequally to the two auxiliary gates (0.72 and 0.93 fF from rst, 1.47 and 1.16 fF from rstb, extracted), so the release steps auxp - auxn by 0.64 mV with 16 storage units, and the nominal residue at the summing nodes moves to -0.11 mV (``signoff sim signoff/tracking_frontend.toml ota_null --samples 0``). With the release PMOS of 6/1 of finding 18 and 12 units, the ota_null row failed at 3 sigma (-0.38 mV). A copy of the extracted netlist with the couplings made equal left 0.06 mV of that step. A slower rstb edge, from a copy of the load reference, made it worse (a nominal -0.26 mV against -0.12 mV).
+     - high
+     - The sizing takes the charge difference of the release edges (0.57 fC) as a storage need against the 100 uV injection bound, which gives 30 units, drawn as 32. A layout that runs rst and rstb beside each other past both auxiliary nets would remove the cause.
+     - The sizing report (``make sizing``, section 6). ``signoff run signoff/tracking_frontend.toml`` gives the ota_null row on the extracted netlist with 32 units: a mean of -0.065 mV and a sigma of 0.019 mV over 40 samples, -0.124 to -0.007 mV at 3 sigma, met. With 16 units the same run gave -0.257 mV at 3 sigma and with 28 units -0.135 mV (``signoff sim signoff/tracking_frontend.toml ota_null --samples 40``, both with the release PMOS drawn in the order BA, which leaves the extracted couplings unchanged).

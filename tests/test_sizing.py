@@ -61,6 +61,8 @@ def test_settling_time_constant_against_ac(runs):
     design.capacitors()
     design.comparator_pair()
     design.coupling(0.0)
+    # the cascode's own drain, a few fF, is left to the simulation
+    design.own_output = {"tt": 0.0}
     found = frontend.pair_point(PAIR, "tt", MAIN, VCM)
     beta, load, expected = design.feedback("tt", found)
     unit = design.units["tt"]
@@ -232,3 +234,139 @@ def test_mim_terms_against_the_kit_values():
     assert area == pytest.approx(2e-3)        # fF per um2 is 2e-3 pF per um2
     assert grow == pytest.approx(0.15)
     assert frontend.unit_cap(5.0, "nom") == pytest.approx(2e-15 * 5.15 ** 2, rel=1e-6)
+
+
+# -------------------------------------------------------- capacitance ---
+
+def test_gate_capacitance_against_oxide(runs):
+    # a long NMOS in strong inversion shows about Cox W L at its gate
+    device = {"device": "nfet_01v8_lvt", "w": 8.0, "l": 8.0, "fingers": 1}
+    found, = spice.capacitances("tt", [(device, {"d": 0.0, "g": 1.2, "s": 0.0, "b": 0.0}, "g")],
+                                "gate", "gate_test")
+    assert found == pytest.approx(frontend.OXIDE_F * 64, rel=0.25)
+
+
+def test_drain_capacitance_against_a_ramp(runs):
+    # the same drain charged by a 1 V/us ramp carries C dV/dt
+    corner = find_corner("tt")
+    device = {"device": "pfet_01v8_lvt", "w": 4.0, "l": 2.0, "fingers": 16}
+    levels = {"d": 0.74, "g": 0.55, "s": 0.97, "b": 1.2}
+    found, = spice.capacitances(corner, [(device, levels, "d")], "drain", "drain_test")
+    circuit = ["VG g 0 0.55", "VS s 0 0.97", "VB b 0 1.2",
+               "VD d 0 pwl(0 0.70 40n 0.70 140n 0.80)",
+               spice.instance("1", "d", "g", "s", "b", device),
+               spice.instance("2", "d0", "g", "s", "b", device),
+               "VD0 d0 0 pwl(0 0.70 40n 0.70 140n 0.70)"]
+    values = spice.simulate(runs / "ramp", corner, "drain ramp", circuit,
+                            ["tran 1n 140n", "let step = -i(vd) + i(vd0)",
+                             "meas tran charging find step at=120n", "print charging"],
+                            ["charging"])
+    # the channel current moves with VDS as well, so the second device takes it out
+    # only roughly; the ramp sets 1e6 V/s
+    assert values["charging"] / 1e6 == pytest.approx(found, rel=0.3)
+
+
+def test_capacitance_item_without_a_level_fails(runs):
+    device = {"device": "nfet_01v8_lvt", "w": 1.0, "l": 1.0, "fingers": 1}
+    with pytest.raises(spice.SpiceError, match="levels"):
+        spice.capacitances("tt", [(device, {"d": 0.0, "g": 0.0, "s": 0.0}, "d")], "x", "x")
+    with pytest.raises(spice.SpiceError, match="levels"):
+        spice.capacitances("tt", [(device, {"d": 0.5, "g": 0.0, "s": 0.0, "b": 0.0}, "ds")],
+                           "x", "x")
+
+
+# ------------------------------------------------------- off channel ---
+
+def test_off_conductance_against_a_held_difference(runs):
+    # a 1 pF node 10 mV above its neighbour across the off PMOS loses the channel
+    # current on top of the junction leakage, which a twin at no difference shows
+    hot = find_corner("ff_hot")
+    pmos = {"device": "pfet_01v8_lvt", "w": 6.0, "l": 0.35, "fingers": 1}
+    conductance = spice.off_conductance(pmos, hot, VCM)
+    circuit = [f"VDD vdd 0 {hot.vdd:g}", f"VA a 0 {VCM:g}",
+               f"C1 n1 0 1p ic={VCM + 0.01:g}", f"C0 n0 0 1p ic={VCM:g}",
+               spice.instance("1", "a", "vdd", "n1", "vdd", pmos),
+               spice.instance("0", "a", "vdd", "n0", "vdd", pmos)]
+    values = spice.simulate(runs / "held", hot, "held difference", circuit,
+                            ["tran 0.1m 5m uic",
+                             "let fall = (v(n1)[0] - v(n1)[length(v(n1)) - 1]) - "
+                             "(v(n0)[0] - v(n0)[length(v(n0)) - 1])",
+                             "print fall"], ["fall"], options=[f"abstol={spice.FINE:g}"])
+    assert values["fall"] == pytest.approx(0.01 * conductance * 5e-3 / 1e-12, rel=0.2)
+
+
+class Gates(frontend.Design):
+    """Gate choice on made-up leakages and off channels."""
+
+    def __init__(self, leakage, channel):
+        self.kinds = {"release_p": "pfet_01v8_lvt"}
+        self.corners = {"ff_hot": find_corner("ff_hot")}
+        self.vcm = VCM
+        self.leakage, self.channel = leakage, channel
+
+    def prefetch(self, function, calls):
+        pass
+
+    def measure(self, function, device, *args):
+        key = (device["w"], device["l"])
+        if function is spice.junction_leakage:
+            return self.leakage.get(key, 1.0)
+        return self.channel.get(key, 1.0)
+
+
+NMOS = {"device": "nfet_01v8_lvt", "w": 0.42, "l": 0.15, "fingers": 1}
+
+
+@pytest.mark.parametrize("order", [(-1e-13, -2e-13), (-2e-13, -1e-13)])
+def test_balanced_gate_takes_the_least_net_leakage(order):
+    first, second = order
+    gates = Gates({(0.42, 0.15): 0.0, (1.0, 0.5): first, (2.0, 0.5): second},
+                  {(0.42, 0.15): 0.0, (1.0, 0.5): 1e-13, (2.0, 0.5): 1e-13})
+    pmos, net = gates.balanced_gate(NMOS, 0.0, (0.5,), 1e-12)
+    assert net == max(first, second)
+    assert pmos["w"] == (1.0 if first > second else 2.0)
+
+
+def test_balanced_gate_leaves_a_channel_just_past_its_bound():
+    gates = Gates({(0.42, 0.15): 0.0, (1.0, 0.5): -1e-15, (2.0, 0.5): -1e-13},
+                  {(0.42, 0.15): 0.0, (1.0, 0.5): 1.01e-12, (2.0, 0.5): 0.99e-12})
+    pmos, _ = gates.balanced_gate(NMOS, 0.0, (0.5,), 1e-12)
+    assert pmos["w"] == 2.0
+
+
+def test_balanced_gate_with_every_channel_past_its_bound_fails():
+    gates = Gates({}, {})
+    with pytest.raises(frontend.SizingError, match="off channel"):
+        gates.balanced_gate(NMOS, 0.0, (0.5,), 1e-12)
+
+
+# ------------------------------------------------------------ repeat wait ---
+
+def waiting_design():
+    design = frontend.Report(SPEC)
+    design.output_lsb = 0.1
+    design.loop_delay = 190e-9
+    return design
+
+
+def test_repeat_wait_against_hand_value():
+    # 0 dBFS at 1 kHz slopes 32 * 2 pi * 1e3 * 0.4 = 80.4 V/ms, so 190 ns overshoot
+    # by 15.3 mV; with 10 mV of overdrive the output must move 25.3 mV of 100 mV,
+    # 500 ns * ln(100 / 74.7) = 146 ns, and 150 ns of comparator delay
+    design = waiting_design()
+    assert design.wait_for(500e-9) == pytest.approx(300e-9)
+    assert design.wait_for(0.0) == pytest.approx(150e-9)
+
+
+def test_repeat_wait_grows_with_the_time_constant():
+    design = waiting_design()
+    assert design.wait_for(400e-9) < design.wait_for(800e-9)
+
+
+def test_repeat_wait_of_an_overshoot_past_a_step_fails():
+    design = waiting_design()
+    design.loop_delay = (0.1 - 0.010) / design.slope() + 1e-12
+    with pytest.raises(frontend.SizingError, match="whole step"):
+        design.wait_for(100e-9)
+    design.loop_delay = (0.1 - 0.010) / design.slope() - 1e-9
+    assert design.wait_for(100e-9) > 150e-9

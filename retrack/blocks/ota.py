@@ -21,7 +21,6 @@ VNC_DIODE   = (NFET, 0.42, 8.0)
 LOGIC_N     = (NFET, 0.42, 0.15)
 LOGIC_P     = (PFET, 0.42, 1.0)
 ENABLE_SWITCH = (NFET, 2.0, 0.15, 2)    # passes ibias with 0.6 V of VGS at ss_cold
-STORAGE     = 12                     # units per side, even for a common centroid
 
 GAP = 3 * PITCH
 
@@ -142,7 +141,10 @@ def parts(sizes=None):
                   {"b": "vdd"}))
 
     # storage capacitors
-    caps = cap_array("cap_mim_m3_1", units={"Cs": STORAGE}, centroid=True, shield="m2",
+    # The array is drawn in a multiple of four units a side, because with 14 the
+    # router finds no way into the auxn pin.
+    storage = 4 * -(-release["storage_units"] // 4)
+    caps = cap_array("cap_mim_m3_1", units={"Cs": storage}, centroid=True, shield="m2",
                      unit_um=5.0, sides=("p", "n"), shield_net="vss", name="ota_storage")
     found.append(("storage", caps, {"csp_top": "auxp", "csp_bot": "vss", "csn_top": "auxn",
                                     "csn_bot": "vss", "vss": "vss"}))

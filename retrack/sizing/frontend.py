@@ -2,6 +2,7 @@
 # frontend.py   hand sizing of the tracking front end
 # ----------------------------------------------------------------------------
 import argparse
+import concurrent.futures
 import itertools
 import math
 import re
@@ -22,6 +23,7 @@ KIT    = library().parent / "continuous"
 
 BOLTZMANN = 1.380649e-23
 OXIDE_F   = 8.3e-15        # F/um2 of the 4.15 nm gate oxide of the 1.8 V devices
+SHIFT_RESERVE = 0.005      # V of headroom kept for the summing nodes' leakage shift
 SAMPLES   = 40
 SEED      = 1
 
@@ -40,17 +42,20 @@ REQUIRED = {
     "operation":  {"tracking_s": NUMBER, "lowest_hz": NUMBER, "reset_s": NUMBER,
                    "source_ohm": NUMBER},
     "capacitors": {"device": str, "unit_um": NUMBER, "c1_units": int, "cf_units": int,
-                   "c2_units": int, "top_fraction": NUMBER, "bottom_fraction": NUMBER},
+                   "c2_units": int, "top_fraction": NUMBER, "bottom_fraction": NUMBER,
+                   "output_wiring_f": NUMBER, "comparator_wiring_f": NUMBER,
+                   "release_edge_c": NUMBER},
     "bias":       {"ibias_a": NUMBER, "ota_tail_a": NUMBER, "aux_tail_a": NUMBER,
                    "cmfb_a": NUMBER, "comparator_a": NUMBER, "comparator_pair_a": NUMBER,
                    "distribution_a": NUMBER, "divider_a": NUMBER},
     "levels":     {"vdd_v": NUMBER, "vcm_v": NUMBER},
     "timing":     {"comparator_s": NUMBER, "phase_s": NUMBER, "nonoverlap_s": NUMBER,
-                   "loop_delay_max_s": NUMBER, "settle_fraction": NUMBER},
+                   "loop_delay_max_s": NUMBER, "settle_fraction": NUMBER,
+                   "overdrive_v": NUMBER},
     "devices":    {role: str for role in ("input_pair", "aux_pair", "n_cascode", "p_cascode",
                                           "p_load", "tail", "release_n", "release_p",
                                           "pseudo_resistor", "comparator_pair")},
-    "comparator": {"offset_storage": bool, "stored_pair_w": NUMBER},
+    "comparator": {"offset_storage": bool, "stored_pair_w": NUMBER, "count": int},
     "leakage":    {"pmos_off_um": NUMBER, "nmos_off_um": NUMBER},
     "bounds":     {"headroom_v": NUMBER, "ota_gain_db": NUMBER, "aux_gain_db": NUMBER,
                    "settle_tau_s": NUMBER, "rcf_s": NUMBER, "coupling_tau_s": NUMBER,
@@ -215,6 +220,17 @@ class Design:
             self.runs[key] = function(*args)
         return self.runs[key]
 
+    def prefetch(self, function, calls):
+        """Run the calls of function not yet measured, on spice.WORKERS processes."""
+        missing = list({(function.__name__, repr(args)): args for args in calls
+                        if (function.__name__, repr(args)) not in self.runs}.items())
+        if not missing:
+            return
+        with concurrent.futures.ProcessPoolExecutor(min(spice.WORKERS, len(missing))) as pool:
+            results = pool.map(function, *zip(*(args for _, args in missing)))
+            for (key, _), result in zip(missing, results):
+                self.runs[key] = result
+
     # -------------------------------------------------------- report text ---
 
     def section(self, title):
@@ -301,10 +317,11 @@ class Design:
         current = self.spec["bias"]["comparator_pair_a"] / 2
         self.sizes["comparator_pair"] = entry
         self.comparator_sigma = math.sqrt(2) * coefficient / math.sqrt(total_width(entry) * length)
-        self.comparator_cin = {}
+        self.comparator_gate = {}
         for corner in self.per_corner():
             found = pair_point(entry, corner.name, current, self.vcm)
-            self.comparator_cin[corner.name] = found.cgg
+            self.comparator_gate[corner.name] = found.cgg
+        self.comparator_cin = dict(self.comparator_gate)
         self.section("3. Comparator input pair and coupling")
         if stored:
             self.say("The comparator offset is stored on Chp during rst, so the pair is drawn "
@@ -314,19 +331,53 @@ class Design:
                      f"{allowed * 1e3:.2f} mV sigma at its gates")
         self.say(f"pair                         {describe(entry)}, unstored sigma "
                  f"{self.comparator_sigma * 1e3:.2f} mV")
-        self.say("input capacitance            " + "   ".join(
-            f"{name} {value * 1e15:5.1f} fF" for name, value in self.comparator_cin.items()))
+        self.say("pair gate capacitance        " + "   ".join(
+            f"{name} {value * 1e15:5.1f} fF" for name, value in self.comparator_gate.items()))
+
+    def reset_parts(self, nmos, pmos, level):
+        """Devices of one comparator reset gate on its input node, as capacitance items.
+
+        The PMOS is drawn as two fingers of a quarter of its W with a
+        half-size device on rst shorted across the node, whose channel is on
+        while the comparator tracks.
+        """
+        vdd = {name: corner.vdd for name, corner in self.corners.items()}
+        main = dict(pmos, w=pmos["w"] / 4, fingers=2)
+        half = dict(pmos, w=pmos["w"] / 4, fingers=1)
+        return lambda name: [
+            (nmos, {"d": level, "g": 0.0, "s": level, "b": 0.0}, "d"),
+            (main, {"d": level, "g": vdd[name], "s": level, "b": vdd[name]}, "d"),
+            (half, {"d": level, "g": 0.0, "s": level, "b": vdd[name]}, "ds")]
+
+    def comparator_input(self, nmos, pmos, pseudo):
+        """Drawn input of one comparator: pair gate, reset gate, pseudo-resistor, wiring."""
+        wiring = self.spec["capacitors"]["comparator_wiring_f"]
+        parts = self.reset_parts(nmos, pmos, self.vcm)
+        for corner in self.per_corner():
+            items = parts(corner.name) + [
+                (pseudo, {"d": self.vcm, "g": self.vcm, "s": self.vcm, "b": 0.0}, "d")]
+            found = self.measure(spice.capacitances, corner.name, items, "comparator input",
+                                 f"comparator_{spice.tag(nmos)}_{spice.tag(pmos)}")
+            self.comparator_cin[corner.name] = self.comparator_gate[corner.name] + \
+                sum(found) + wiring
+        self.say("drawn input capacitance      " + "   ".join(
+            f"{name} {value * 1e15:5.1f} fF" for name, value in self.comparator_cin.items()) +
+            f"  (pair, reset gate, pseudo-resistor and {wiring * 1e15:.0f} fF of wiring)")
+
+    def division_capacitance(self, cin):
+        """Chp that keeps the division bound with cin and its own top plate."""
+        top, target = self.spec["capacitors"]["top_fraction"], self.bounds["division"]
+        if target * (1 + top) >= 1:
+            raise SizingError("the top-plate fraction leaves no division of "
+                              f"{target} at any size")
+        return target * cin / (1 - target * (1 + top))
 
     def coupling(self, leakage):
         """Chp from the division with its top-plate parasitic and from leakage."""
         caps, bounds = self.spec["capacitors"], self.bounds
         top = caps["top_fraction"]
         target = bounds["division"]
-        worst_cin = max(self.comparator_cin.values())
-        if target * (1 + top) >= 1:
-            raise SizingError("the top-plate fraction leaves no division of "
-                              f"{target} at any size")
-        division_f = target * worst_cin / (1 - target * (1 + top))
+        division_f = self.division_capacitance(max(self.comparator_cin.values()))
 
         # leakage mismatch of the two coupling nodes over one wake-up
         allowed = bounds["comparator_leakage_lsb"] * self.output_lsb * target
@@ -357,25 +408,53 @@ class Design:
 
     # ------------------------------------------------------------- OTA core ---
 
-    def ota_load(self, corner):
-        """Capacitance at each OTA output besides the feedback network."""
-        caps = self.spec["capacitors"]
-        chp = self.coupling_c[corner]
-        cin = self.comparator_cin[corner]
-        series = chp * cin / (chp + cin)
-        return series + caps["bottom_fraction"] * chp
+    def comparator_load(self, corner, chp=None, cin=None):
+        """Load of one comparator on one OTA output: Chp into its input, and the
+        bottom plate of Chp, which faces the OTA."""
+        chp = self.coupling_c[corner] if chp is None else chp
+        cin = self.comparator_cin[corner] if cin is None else cin
+        return chp * cin / (chp + cin) + self.spec["capacitors"]["bottom_fraction"] * chp
 
-    def feedback(self, corner, pair):
+    def ota_load(self, corner, own=None):
+        """Capacitance at each OTA output besides the feedback network.
+
+        own is that of the OTA's drawn devices on the output; without it the
+        sized core and release gates are taken.
+        """
+        caps = self.spec["capacitors"]
+        own = self.own_output[corner] if own is None else own
+        count = self.spec["comparator"]["count"]
+        return own + caps["output_wiring_f"] + count * self.comparator_load(corner)
+
+    def feedback(self, corner, pair, own=None, load=None):
         caps = self.spec["capacitors"]
         unit = self.units[corner]
         c1, cf, c2 = unit * caps["c1_units"], unit * caps["cf_units"], unit * caps["c2_units"]
         top = caps["top_fraction"] * (c1 + cf + c2)
         beta = cf / (cf + c1 + c2 + pair.cgg + top)
-        load = self.ota_load(corner) + (1 - beta) * cf
+        load = (self.ota_load(corner, own) if load is None else load) + (1 - beta) * cf
         return beta, load, load / (beta * pair.gm)
 
+    def drain_caps(self, entries, levels, label):
+        """Drain capacitance of each entry at each corner, from one AC run a corner.
+
+        levels(entry, name) gives the DC levels of the entry's terminals.
+        """
+        found = {}
+        for corner in self.per_corner():
+            items = [(entry, levels(entry, corner.name), "d") for entry in entries]
+            values = self.measure(spice.capacitances, corner.name, items,
+                                  f"{label} drain capacitance", label)
+            for entry, value in zip(entries, values):
+                found[(entry["l"], total_width(entry), corner.name)] = value
+        return found
+
     def ota(self):
-        """Input pair, cascodes, loads and tail from settling, headroom and gain."""
+        """Input pair, cascodes, loads and tail from settling, headroom and gain.
+
+        Settling counts the drain capacitance of the cascodes on the output, so
+        wide PMOS, which gain headroom in weak inversion, pay for it in speed.
+        """
         bias, bounds = self.spec["bias"], self.bounds
         main = bias["ota_tail_a"] / 2
         aux = bias["aux_tail_a"] / 2
@@ -388,41 +467,55 @@ class Design:
         pairs = [device(self.kinds["input_pair"], total, l)
                  for l in (0.5, 1.0) for total in (16, 24, 32, 48, 64)]
         ncascodes = [device(self.kinds["n_cascode"], total, l)
-                     for l in (0.35, 0.5, 1.0) for total in (16, 32, 64)]
+                     for l in (0.35, 0.5, 1.0) for total in (8, 16, 32, 64)]
         pmos = [device(self.kinds["p_load"], total, l)
-                for l in (1.0, 2.0, 4.0) for total in (32, 64, 128, 256)]
+                for l in (0.5, 1.0, 2.0, 4.0) for total in (16, 32, 64, 128, 256)]
         tails = [device(self.kinds["tail"], total, l)
                  for l in (1.0, 2.0, 4.0) for total in (16, 32, 64, 128)]
 
-        loads = {(entry["l"], total_width(entry), name): point(entry, name, branch)
-                 for entry in pmos for name in self.corners}
-        cascodes = {}
+        # PMOS whose current density lies within the tables at every corner
+        loads, cascodes, inside = {}, {}, []
         for entry in pmos:
-            for name, corner in self.corners.items():
-                body = min((corner.vdd - vcm) / 2, 0.6)
-                cascodes[(entry["l"], total_width(entry), name)] = point(entry, name, branch,
-                                                                         body)
+            try:
+                for name, corner in self.corners.items():
+                    key = (entry["l"], total_width(entry), name)
+                    body = min((corner.vdd - vcm) / 2, 0.6)
+                    loads[key] = point(entry, name, branch)
+                    cascodes[key] = point(entry, name, branch, body)
+            except SizingError:
+                continue
+            inside.append(entry)
+        pmos = inside
         tail_points = {(entry["l"], total_width(entry), name):
                        point(entry, name, bias["ota_tail_a"]) for entry in tails
                        for name in self.corners}
 
-        # pairs that settle in time, or every pair when none does
-        settling = {}
-        for pair in pairs:
-            points = {name: pair_point(pair, name, main, vcm) for name in self.corners}
-            taus = {name: self.feedback(name, points[name])[2] for name in self.corners}
-            settling[id(pair)] = (points, taus)
-        fast = [pair for pair in pairs
-                if max(settling[id(pair)][1].values()) <= bounds["settle_tau_s"]]
+        # drain capacitance of the cascodes near their drawn levels
+        def p_levels(entry, name):
+            vdd = self.corners[name].vdd
+            source = vdd - (vdd - vcm) / 2
+            gate = source - cascodes[(entry["l"], total_width(entry), name)].vgs
+            return {"d": vcm, "g": gate, "s": source, "b": vdd}
 
+        n_source = vcm - 0.25
+
+        def n_levels(entry, name):
+            gate = n_source + point(entry, name, branch, n_source).vgs
+            return {"d": vcm, "g": gate, "s": n_source, "b": 0.0}
+
+        p_caps = self.drain_caps(pmos, p_levels, "p_cascodes")
+        n_caps = self.drain_caps(ncascodes, n_levels, "n_cascodes")
+
+        points = {id(pair): {name: pair_point(pair, name, main, vcm) for name in self.corners}
+                  for pair in pairs}
         best = None
-        for pair in fast or pairs:
-            points, taus = settling[id(pair)]
-            sources = {name: vcm - points[name].vgs for name in self.corners}
+        for pair in pairs:
+            pair_points = points[id(pair)]
+            sources = {name: vcm - pair_points[name].vgs for name in self.corners}
             for ncas in ncascodes:
                 ncas_points = {}
                 for name in self.corners:
-                    drain = sources[name] + points[name].vdsat + headroom
+                    drain = sources[name] + pair_points[name].vdsat + headroom
                     ncas_points[name] = point(ncas, name, branch, drain)
                 for load, cascode in itertools.product(pmos, pmos):
                     load_points = {name: loads[(load["l"], total_width(load), name)]
@@ -431,17 +524,24 @@ class Design:
                                       for name in self.corners}
                     gains = {}
                     for name in self.corners:
-                        p, n = points[name], ncas_points[name]
+                        p, n = pair_points[name], ncas_points[name]
                         conductance = p.gds / n.gm_gds + \
                             load_points[name].gds / cascode_points[name].gm_gds
                         gains[name] = p.gm / conductance
                     if min(gains.values()) < target:
                         continue
+                    taus = {}
+                    for name in self.corners:
+                        own = p_caps[(cascode["l"], total_width(cascode), name)] + \
+                            n_caps[(ncas["l"], total_width(ncas), name)]
+                        taus[name] = self.feedback(name, pair_points[name], own)[2]
+                    slowest = max(taus.values())
+                    fast = slowest <= bounds["settle_tau_s"]
                     for tail in tails:
                         margins = []
                         for name, corner in self.corners.items():
                             t = tail_points[(tail["l"], total_width(tail), name)]
-                            n_slack = (vcm - sources[name]) - points[name].vdsat - \
+                            n_slack = (vcm - sources[name]) - pair_points[name].vdsat - \
                                 ncas_points[name].vdsat - 2 * headroom
                             p_slack = (corner.vdd - vcm) - load_points[name].vdsat - \
                                 cascode_points[name].vdsat - 2 * headroom
@@ -449,15 +549,26 @@ class Design:
                             margins += [n_slack / 2, p_slack / 2, t_slack]
                         area = sum(total_width(entry) * entry["l"] * count for entry, count in
                                    ((pair, 2), (ncas, 2), (load, 2), (cascode, 2), (tail, 1)))
-                        score = (round(min(margins), 3), -area)
+                        least = min(margins)
+                        # Headroom first, with a reserve for the leakage shift of the
+                        # summing nodes, then settling. Time constants within a tenth of
+                        # the bound count as equal, so that the larger margin and then
+                        # the smaller area decide between them.
+                        steps = math.ceil(slowest / bounds["settle_tau_s"] * 10)
+                        score = (least >= SHIFT_RESERVE, fast, 0 if fast else -steps,
+                                 round(least, 3), -area)
                         if best is None or score > best[0]:
                             best = (score, pair, ncas, load, cascode, tail, gains, taus)
         if best is None:
-            raise SizingError("no OTA candidate meets the settling and gain bounds")
+            raise SizingError("no OTA candidate reaches the gain bound")
         _, pair, ncas, load, cascode, tail, gains, taus = best
         cascode = dict(cascode, device=self.kinds["p_cascode"])
         self.sizes.update(input_pair=pair, n_cascode=ncas, p_load=load, p_cascode=cascode,
                           tail=tail)
+        self.own_output = {name: p_caps[(cascode["l"], total_width(cascode), name)] +
+                           n_caps[(ncas["l"], total_width(ncas), name)]
+                           for name in self.corners}
+        self.core_output = dict(self.own_output)
         self.gains = gains
         self.taus = taus
 
@@ -562,53 +673,96 @@ class Design:
     # ------------------------------------------------------ release switches ---
 
     def release(self):
-        """Release gate and storage capacitor of the least storage that keep the loop damped.
+        """Release gate and storage capacitor of the least storage whose nulling loop
+        is damped, or settles within rst where none is.
 
-        The PMOS width sets the net junction leakage of the gate, the leakage
-        sets the storage, and the storage sets the on-resistance that keeps the
-        nulling loop damped, so every width is carried through the whole chain.
+        The PMOS width sets the net junction leakage of the gate and its length
+        the off channel through which the held gate follows the OTA output, both
+        set the storage, and the storage sets the on-resistance that keeps the
+        nulling loop damped, so every size is carried through the whole chain.
         """
-        tracking = self.spec["operation"]["tracking_s"]
         nmos = device(self.kinds["release_n"], 0.42, 0.15)
+        candidates = list(self.gate_candidates(nmos, 0.0, (0.35, 0.5, 1.0, 2.0)))
+        self.prefetch(spice.transmission_gate_resistance,
+                      [(nmos, pmos, self.cold, self.vcm) for pmos, _ in candidates])
         best = None
-        for pmos, net in self.gate_candidates(nmos, 0.0):
-            storage = self.storage(net)
+        for pmos, net in candidates:
+            conductance = self.off_channel(nmos, pmos)
+            storage = self.storage(net, conductance)
             limit = self.release_limit(storage)
             resistance = self.measure(spice.transmission_gate_resistance, nmos, pmos,
                                       self.cold, self.vcm)
             met = resistance <= limit
-            score = (met, -storage if met else -resistance / limit)
+            settles = max(self.nulling_tau(name, resistance, storage)
+                          for name in self.corners) <= self.bounds["release_tau_s"]
+            # a loop that is not damped still settles within rst, so the least
+            # storage decides among the gates that settle
+            score = (met, settles, -storage)
             if best is None or score > best[0]:
-                best = (score, pmos, net, storage, resistance, limit)
-        _, pmos, net, storage, resistance, limit = best
+                best = (score, pmos, net, conductance, storage, resistance, limit)
+        _, pmos, net, conductance, storage, resistance, limit = best
         if resistance > limit:
             self.miss(f"the release gate has {resistance / 1e3:.1f} kOhm at ss_cold, above the "
-                      f"{limit / 1e3:.1f} kOhm that keeps the nulling loop damped: a wider "
-                      "PMOS leaks more than its NMOS, which raises the storage and lowers the "
-                      "limit again, so the loop needs more output capacitance during rst or a "
-                      "weaker auxiliary pair")
-        self.storage(net)
+                      f"{limit / 1e3:.1f} kOhm that keeps the nulling loop damped: the PMOS "
+                      f"length that the hold time needs ({pmos['l']:g} um) and the width that "
+                      "balances the NMOS junction set it, and a wider PMOS leaks more, which "
+                      "raises the storage and lowers the limit again; the loop still settles "
+                      "within rst (nulling loop time constants below)")
+        self.storage(net, conductance)
         self.sizes["release_n"], self.sizes["release_p"] = nmos, pmos
         self.release_resistance = resistance
+        self.release_conductance = conductance
         self.storage_units = storage
         self.storage_leakage = net
-        self.figures["aux_droop_v"] = abs(net) * tracking / (storage * self.units["ff_hot"])
+        tracking = self.spec["operation"]["tracking_s"]
+        capacitance = storage * self.units["ff_hot"]
+        self.figures["aux_droop_v"] = abs(net) * tracking / capacitance
+        self.figures["aux_follow_v"] = self.spec["converter"]["threshold_v"] * conductance * \
+            tracking / capacitance
+
+        # the release gates join the cascodes on the output
+        for corner in self.per_corner():
+            items = [(nmos, {"d": self.vcm, "g": 0.0, "s": self.vcm, "b": 0.0}, "d"),
+                     (pmos, {"d": self.vcm, "g": corner.vdd, "s": self.vcm, "b": corner.vdd},
+                      "d")]
+            found = self.measure(spice.capacitances, corner.name, items, "release gate",
+                                 f"release_{spice.tag(pmos)}")
+            self.own_output[corner.name] = self.core_output[corner.name] + sum(found)
         return net
 
-    def gate_candidates(self, nmos, extra):
-        """PMOS widths of a gate with the net leakage of the node at ff_hot.
+    def off_channel(self, nmos, pmos):
+        """Channel conductance of an off gate at ff_hot, both devices."""
+        return sum(self.measure(spice.off_conductance, entry, self.hot.name, self.vcm)
+                   for entry in (nmos, pmos))
+
+    def gate_candidates(self, nmos, extra, lengths=(0.35,)):
+        """PMOS sizes of a gate with the net leakage of the node at ff_hot.
 
         extra is leakage of other devices on the node (A, positive discharges).
         Each PMOS is one finger, so that its whole drain strip faces the node.
         """
+        candidates = [{"device": self.kinds["release_p"], "w": total, "l": length,
+                       "fingers": 1}
+                      for length, total in itertools.product(
+                          lengths, (0.42, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0, 10.0, 12.0,
+                                    14.0, 16.0, 20.0, 24.0))]
+        self.prefetch(spice.junction_leakage, [(entry, self.hot, self.vcm)
+                                               for entry in [nmos] + candidates])
+        self.prefetch(spice.off_conductance, [(entry, self.hot.name, self.vcm)
+                                              for entry in [nmos] + candidates])
         down = self.measure(spice.junction_leakage, nmos, self.hot, self.vcm) + extra
-        for total in (0.42, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0, 10.0, 12.0, 14.0):
-            pmos = {"device": self.kinds["release_p"], "w": total, "l": 0.35, "fingers": 1}
+        for pmos in candidates:
             yield pmos, down + self.measure(spice.junction_leakage, pmos, self.hot, self.vcm)
 
-    def balanced_gate(self, nmos, extra):
-        """The gate whose PMOS leaves the least net leakage on its node."""
-        return min(self.gate_candidates(nmos, extra), key=lambda found: abs(found[1]))
+    def balanced_gate(self, nmos, extra, lengths=(0.35,), conductance=math.inf):
+        """The gate whose PMOS leaves the least net leakage on its node, among
+        those whose off channel stays below conductance at ff_hot."""
+        found = [(pmos, net) for pmos, net in self.gate_candidates(nmos, extra, lengths)
+                 if self.off_channel(nmos, pmos) <= conductance]
+        if not found:
+            raise SizingError(f"no gate beside {describe(nmos)} has an off channel below "
+                              f"{conductance:.3g} S at ff_hot")
+        return min(found, key=lambda item: abs(item[1]))
 
     def switch_leakage(self, nmos, pmos, level=None):
         """Net current out of a node through one off gate at ff_hot (A)."""
@@ -617,17 +771,27 @@ class Design:
         up = self.measure(spice.junction_leakage, pmos, self.hot, level)
         return down + up
 
-    def storage(self, net):
+    def storage(self, net, conductance):
+        """Storage units from droop, frozen noise and the common-mode shift.
+
+        The droop counts the differential share of the net junction leakage and
+        the current of the off channel with the OTA output held at a threshold,
+        which is wholly differential.
+        """
         bounds, tracking = self.bounds, self.spec["operation"]["tracking_s"]
         ratio = self.aux_ratio()
         temperature = self.hot.temp + 273.15
-        droop = bounds["droop_differential"] * abs(net) * tracking * ratio / bounds["droop_v"]
+        held = self.spec["converter"]["threshold_v"] * conductance
+        droop = (bounds["droop_differential"] * abs(net) + held) * tracking * ratio / \
+            bounds["droop_v"]
         noise = 2 * BOLTZMANN * temperature * (3 * ratio / bounds["null_noise_v"]) ** 2
         margin = min(self.aux_tail_margin(name, self.sizes["aux_tail"])
                      for name in self.corners)
         common = abs(net) * tracking / max(margin, 1e-3)
-        self.storage_needs = {"droop": droop, "noise": noise, "common mode": common}
-        return max(1, math.ceil(max(droop, noise, common) / self.units["ff_hot"]))
+        edges = self.spec["capacitors"]["release_edge_c"] * ratio / bounds["injection_v"]
+        self.storage_needs = {"droop": droop, "noise": noise, "common mode": common,
+                              "release edges": edges}
+        return max(1, math.ceil(max(self.storage_needs.values()) / self.units["ff_hot"]))
 
     def aux_ratio(self):
         """gm_aux / gm_main at the corner where it is largest."""
@@ -650,18 +814,26 @@ class Design:
             worst = min(worst, tau / (units * self.units[name]))
         return worst
 
+    def nulling_tau(self, name, resistance, units):
+        """Time constant of the nulling loop during rst at one corner."""
+        own = pair_point(self.sizes["aux_pair"], name, self.spec["bias"]["aux_tail_a"] / 2,
+                         self.vcm)
+        return self.rst_load(name) / own.gm + resistance * units * self.units[name]
+
     def rst_load(self, name):
         unit = self.units[name]
         return self.spec["capacitors"]["cf_units"] * unit + self.ota_load(name)
 
     # ------------------------------------------------------ pseudo-resistors ---
 
-    def pseudo(self, minimum_s, capacitance, label):
+    def pseudo(self, minimum_s, capacitance, label, shunt=None):
         """NMOS pairs of the smallest gate area whose R times C meets its bound.
 
         R is the small-signal resistance at no voltage across and at 50 mV
-        across, whichever is lower, at every corner.
+        across, whichever is lower, at every corner, in parallel with the shunt
+        conductance of each corner (S) where another device bridges the pairs.
         """
+        shunt = shunt or {name: 0.0 for name in self.corners}
         kind = self.kinds["pseudo_resistor"]
         best = None
         for l, stack in itertools.product((1.0, 2.0, 4.0), (1, 2, 3, 4)):
@@ -670,7 +842,8 @@ class Design:
             for corner in self.per_corner():
                 resistance = min(self.measure(spice.pseudo_incremental, entry, stack, corner, self.vcm, across)
                                  for across in (0.0, 0.05))
-                products[corner.name] = resistance * capacitance[corner.name]
+                products[corner.name] = capacitance[corner.name] / \
+                    (1 / resistance + shunt[corner.name])
             met = min(products.values()) >= minimum_s
             area = 2 * stack * 0.42 * l
             score = (met, -area if met else min(products.values()))
@@ -690,12 +863,19 @@ class Design:
         self.capacitors()
         self.comparator_pair()
 
-        # the comparator reset gate cancels the pseudo-resistor's junction on its node
-        pseudo = self.measure(spice.junction_leakage, device(self.kinds["pseudo_resistor"], 0.42,
-                                                               1.0), self.hot, self.vcm)
+        # The comparator reset gate cancels the pseudo-resistor's junction on its
+        # node, and its off channel may take half of what the coupling time
+        # constant allows, the pseudo-resistor the rest. Chp without the gate
+        # bounds that conductance from below.
+        resistor = device(self.kinds["pseudo_resistor"], 0.42, 1.0)
+        pseudo = self.measure(spice.junction_leakage, resistor, self.hot, self.vcm)
         nmos = device(self.kinds["release_n"], 0.42, 0.15)
-        pmos, coupling_net = self.balanced_gate(nmos, pseudo)
+        first = self.division_capacitance(max(self.comparator_gate.values()) +
+                                          self.spec["capacitors"]["comparator_wiring_f"])
+        allowed = first / self.bounds["coupling_tau_s"] / 2
+        pmos, coupling_net = self.balanced_gate(nmos, pseudo, (0.35, 0.5, 1.0), allowed)
         self.sizes["comparator_reset_n"], self.sizes["comparator_reset_p"] = nmos, pmos
+        self.comparator_input(nmos, pmos, resistor)
         self.coupling(coupling_net)
 
         # Chp loads the OTA, so the core follows the coupling network
@@ -710,6 +890,7 @@ class Design:
         self.report_shifts()
         self.report_headroom()
         self.report_timing()
+        self.report_drawn()
         self.report_window()
         self.report_current()
         self.report_fault()
@@ -748,8 +929,9 @@ class Report(Design):
     def report_ota(self):
         self.section("4. OTA core")
         self.say("The input pair, cascodes, loads and tail are the set with the largest least "
-                 "headroom among those that meet the settling bound and reach 1 dB above the "
-                 "gain bound, from the tables with body effect.")
+                 "headroom among those that reach 1 dB above the gain bound and meet the "
+                 "settling bound, or settle fastest where none does, from the tables with "
+                 "body effect.")
         for role in ("input_pair", "n_cascode", "p_cascode", "p_load", "tail"):
             self.say(f"{role:<12} {describe(self.sizes[role])}")
         self.say("")
@@ -766,12 +948,27 @@ class Report(Design):
             self.say(f"{name:<8} gm {pair.gm * 1e6:5.1f} uS  gm/ID {pair.gm_id:4.1f}  "
                      f"VGS {pair.vgs:5.3f} V  beta {beta:6.4f}  load {load * 1e15:5.1f} fF  "
                      f"tau {tau * 1e9:5.1f} ns  gain {20 * math.log10(gain):5.1f} dB")
+        self.say("")
+        self.say("load of each output (fF): drawn devices (cascodes, release gates), wiring, "
+                 f"{self.spec['comparator']['count']} comparators, and Cf in series with the "
+                 "summing node")
+        for name in self.corners:
+            beta, load, _ = self.feedback(name, self.ota_points(name)[0]["input_pair"])
+            comparators = self.spec["comparator"]["count"] * self.comparator_load(name)
+            self.say(f"{name:<8} devices {self.own_output[name] * 1e15:6.1f}  wiring "
+                     f"{self.spec['capacitors']['output_wiring_f'] * 1e15:6.1f}  comparators "
+                     f"{comparators * 1e15:6.1f}  feedback "
+                     f"{(load - self.ota_load(name)) * 1e15:6.1f}")
+        for name in self.corners:
+            gain, tau = self.gain_table[name], self.taus[name]
             if 20 * math.log10(gain) < self.bounds["ota_gain_db"]:
                 self.miss(f"OTA gain {20 * math.log10(gain):.1f} dB at {name} is below "
                           f"{self.bounds['ota_gain_db']:g} dB")
             if tau > self.bounds["settle_tau_s"]:
                 self.miss(f"settling time constant {tau * 1e9:.0f} ns at {name} exceeds "
-                          f"{self.bounds['settle_tau_s'] * 1e9:.0f} ns")
+                          f"{self.bounds['settle_tau_s'] * 1e9:.0f} ns: the pair's gm is "
+                          "bound by the tail current of the budget and weak inversion, and "
+                          "the comparators' Chp and the wiring load the output")
 
     def report_aux(self, montecarlo):
         bias, bounds = self.spec["bias"], self.bounds
@@ -860,20 +1057,29 @@ class Report(Design):
                  "damped nulling loop)")
         for need, value in self.storage_needs.items():
             self.say(f"storage for {need:<17}{value * 1e15:8.1f} fF")
+        self.say(f"(the release edges put {self.spec['capacitors']['release_edge_c'] * 1e15:.2f} "
+                 "fC more on one auxiliary gate than on the other)")
         self.say(f"storage                      {self.storage_units:8d} units, "
                  f"{storage * 1e15:.1f} fF at ff_hot")
         self.say(f"gate leakage at ff_hot       {self.storage_leakage * 1e12:+8.3f} pA "
                  "(positive discharges the node)")
-        droop = bounds["droop_differential"] * self.figures["aux_droop_v"] * ratio
+        droop = (bounds["droop_differential"] * self.figures["aux_droop_v"] +
+                 self.figures["aux_follow_v"]) * ratio
         noise = 3 * math.sqrt(2 * BOLTZMANN * (self.hot.temp + 273.15) / storage) * ratio
         injection = self.injection(storage) * ratio
+        hold = storage / self.release_conductance
+        self.say(f"off channel at ff_hot        {self.release_conductance * 1e12:8.4f} pS, "
+                 f"hold time constant {hold:.3g} s")
         self.say(f"droop at the summing nodes   {droop * 1e6:8.1f} uV in "
                  f"{self.spec['operation']['tracking_s'] * 1e3:.0f} ms (common mode "
-                 f"{self.figures['aux_droop_v'] * 1e3:.2f} mV at the gates)")
+                 f"{self.figures['aux_droop_v'] * 1e3:.2f} mV at the gates, and "
+                 f"{self.figures['aux_follow_v'] * 1e3:.3f} mV toward an output held at "
+                 f"{self.spec['converter']['threshold_v'] * 1e3:.0f} mV)")
         self.say(f"frozen noise, 3 sigma        {noise * 1e6:8.1f} uV at the summing nodes")
         self.say(f"release injection            {injection * 1e6:8.1f} uV at the summing nodes")
         self.figures["held_v"] = droop + noise + injection
-        reasons = {"droop": "the gate's net leakage is not cancelled",
+        reasons = {"droop": "the gate's net leakage is not cancelled or its off channel "
+                            "conducts",
                    "frozen noise": "the storage is too small for gm_aux / gm_main",
                    "release injection": "the PMOS wide enough to cancel the NMOS junction "
                                         "leakage carries that much channel charge, and every "
@@ -887,9 +1093,7 @@ class Report(Design):
                 self.miss(f"{label} {value * 1e6:.0f} uV exceeds {bound * 1e6:.0f} uV: "
                           f"{reasons[label]}")
         for name in self.corners:
-            own = pair_point(self.sizes["aux_pair"], name, self.spec["bias"]["aux_tail_a"] / 2,
-                             self.vcm)
-            tau = self.rst_load(name) / own.gm + self.release_resistance * storage
+            tau = self.nulling_tau(name, self.release_resistance, self.storage_units)
             settle = tau * math.log(max(self.figures["offset_sigma_v"] * 3 /
                                         (0.1 * self.bounds["null_residue_v"]), 1.0))
             self.say(f"{name:<8} nulling loop tau {tau * 1e9:6.1f} ns, to a tenth of the "
@@ -916,11 +1120,16 @@ class Report(Design):
         feedback = {name: caps["cf_units"] * self.units[name] for name in self.corners}
         self.sizes["pseudo_resistor"], self.rcf = self.pseudo(bounds["rcf_s"], feedback,
                                                                "R times Cf")
+        gate = {name: self.measure(spice.off_conductance, self.sizes["comparator_reset_n"],
+                                   name, self.vcm) +
+                self.measure(spice.off_conductance, self.sizes["comparator_reset_p"], name,
+                             self.vcm) for name in self.corners}
         self.sizes["comparator_pseudo"], self.coupling_tau = self.pseudo(
-            bounds["coupling_tau_s"], self.coupling_c, "coupling time constant")
+            bounds["coupling_tau_s"], self.coupling_c, "coupling time constant", gate)
         self.section("7. Pseudo-resistors (small signal at 0 and 50 mV across, drawn areas)")
         self.say(f"across Cf                    {describe(self.sizes['pseudo_resistor'])}")
-        self.say(f"at the comparator inputs     {describe(self.sizes['comparator_pseudo'])}")
+        self.say(f"at the comparator inputs     {describe(self.sizes['comparator_pseudo'])}, "
+                 "beside the off reset gate")
         for name in self.corners:
             resistance = self.rcf[name] / feedback[name]
             self.say(f"{name:<8} R {resistance / 1e12:8.2f} TOhm  R x Cf {self.rcf[name] * 1e3:9.1f} ms"
@@ -1015,28 +1224,86 @@ class Report(Design):
         self.say(f"auxiliary gates moved by {swing * 1e3:.1f} mV (half the null swing and the "
                  "gate leakage shift)")
 
+    def slope(self, dbfs=0.0):
+        """OTA output slope in V/s of the tone at dbfs."""
+        conv = self.spec["converter"]
+        return conv["gain_k"] * 2 * math.pi * conv["tone_hz"] * conv["full_scale_vpp"] / 2 * \
+            10 ** (dbfs / 20)
+
+    def wait_for(self, tau):
+        """Repeat wait for a settling time constant, rounded up to 10 ns.
+
+        After a transfer started at the trip point plus the overshoot of the
+        loop delay, the comparator lets go once the output is back past the
+        trip point by its rated overdrive, and after its own delay.
+        """
+        timing = self.spec["timing"]
+        step = self.output_lsb
+        moved = self.slope() * self.loop_delay + timing["overdrive_v"]
+        if moved >= step:
+            raise SizingError("the overshoot and the comparator overdrive reach a whole step")
+        back = tau * math.log(step / (step - moved))
+        return math.ceil((back + timing["comparator_s"]) / 10e-9 - 1e-9) * 10e-9
+
     def report_timing(self):
-        timing, conv = self.spec["timing"], self.spec["converter"]
+        timing = self.spec["timing"]
         self.section("10. Loop delay and repeat wait")
-        slope = conv["gain_k"] * 2 * math.pi * conv["tone_hz"] * conv["full_scale_vpp"] / 2
+        slope = self.slope()
         allowed = self.output_lsb / 4 / slope
         delay = timing["comparator_s"] + timing["phase_s"] + timing["nonoverlap_s"]
         self.loop_delay = delay
         slowest = max(self.taus.values())
         settle = slowest * math.log(1 / timing["settle_fraction"])
-        wait = math.ceil((settle + timing["comparator_s"]) / 10e-9 - 1e-9) * 10e-9
-        self.repeat_wait = wait
-        self.say(f"OTA output slope at 0 dBFS   {slope * 1e-6:8.3f} V/us")
+        self.repeat_wait = self.wait_for(slowest)
+        self.interval = self.output_lsb / slope
+        self.say(f"OTA output slope at 0 dBFS   {slope * 1e-6:8.3f} V/us, an event every "
+                 f"{self.interval * 1e6:.2f} us")
         self.say(f"delay for a quarter step     {allowed * 1e9:8.1f} ns")
         self.say(f"comparator + phase + gap     {delay * 1e9:8.1f} ns  "
                  f"(budget {timing['loop_delay_max_s'] * 1e9:.0f} ns)")
         self.say(f"slowest settling to {timing['settle_fraction'] * 100:g} %     "
                  f"{settle * 1e9:8.1f} ns")
-        self.say(f"repeat wait                  {wait * 1e9:8.1f} ns  (settling and comparator "
-                 "delay, rounded up to 10 ns)")
+        self.say(f"repeat wait                  {self.repeat_wait * 1e9:8.1f} ns  (output back "
+                 f"past the trip point by {timing['overdrive_v'] * 1e3:.0f} mV, and comparator "
+                 "delay)")
         if delay > min(allowed, timing["loop_delay_max_s"]):
             self.miss(f"loop delay {delay * 1e9:.0f} ns exceeds "
                       f"{min(allowed, timing['loop_delay_max_s']) * 1e9:.0f} ns")
+
+    def report_drawn(self):
+        """Settling and repeat wait with the comparator as fe_comparator draws it."""
+        from ..blocks import comparator as drawn
+
+        kind = self.kinds["comparator_pair"]
+        sized = self.sizes["comparator_pair"]
+        pair = device(kind, max(total_width(sized), drawn.PAIR_W), sized["l"])
+        current = self.spec["bias"]["comparator_pair_a"] / 2
+        self.section("11. Drawn comparator")
+        self.say(f"fe_comparator draws {describe(pair)} and {drawn.COUPLING_UNITS} units of Chp "
+                 f"against the sized {describe(sized)} and {self.coupling_units} units.")
+        taus = {}
+        for name in self.corners:
+            gate = pair_point(pair, name, current, self.vcm).cgg
+            cin = self.comparator_cin[name] - self.comparator_gate[name] + gate
+            chp = drawn.COUPLING_UNITS * self.units[name]
+            comparators = self.spec["comparator"]["count"] * self.comparator_load(name, chp, cin)
+            load = self.own_output[name] + self.spec["capacitors"]["output_wiring_f"] + \
+                comparators
+            found = self.ota_points(name)[0]["input_pair"]
+            taus[name] = self.feedback(name, found, load=load)[2]
+            self.say(f"{name:<8} input {cin * 1e15:6.1f} fF  division "
+                     f"{chp / (chp * (1 + self.spec['capacitors']['top_fraction']) + cin):.4f}  "
+                     f"comparators {comparators * 1e15:6.1f} fF  tau {taus[name] * 1e9:6.1f} ns")
+        wait = self.wait_for(max(taus.values()))
+        self.say(f"repeat wait                  {wait * 1e9:8.1f} ns")
+        self.loop_tau = max(max(taus.values()), max(self.taus.values()))
+        if wait > self.repeat_wait:
+            self.say("The sizes file takes this wait and time constant, since the phase "
+                     "generator and the loop model must cover the block as drawn.")
+            self.repeat_wait = wait
+        if self.repeat_wait > self.interval:
+            self.miss(f"the repeat wait of {self.repeat_wait * 1e9:.0f} ns exceeds the "
+                      f"{self.interval * 1e9:.0f} ns between events at 0 dBFS")
 
     def report_window(self):
         conv, bounds = self.spec["converter"], self.bounds
@@ -1046,13 +1313,12 @@ class Report(Design):
         elements, middle = divider(ratio * nominal)
         self.divider = (elements, middle)
         total = self.reference / self.spec["bias"]["divider_a"]
-        self.section("11. Thresholds and window")
+        self.section("12. Thresholds and window")
         self.say(f"divider                      {elements} equal elements of "
                  f"{total / elements / 1e3:.1f} kOhm, {middle} between the taps "
                  f"({middle / elements:.4f} of the reference)")
-        slope = conv["gain_k"] * 2 * math.pi * conv["tone_hz"] * conv["full_scale_vpp"] / 2 \
-            * 10 ** (conv["startup_dbfs"] / 20)
-        overshoot = slope * self.loop_delay / step
+        # the output lags the input by the settling time constant as well
+        overshoot = self.slope(conv["startup_dbfs"]) * (self.loop_delay + self.loop_tau) / step
         for name in self.corners:
             trip = middle / elements * self.reference / self.division[name]
             offsets = 2 * bounds["comparator_3sigma_lsb"] * step
@@ -1074,7 +1340,7 @@ class Report(Design):
 
     def report_current(self):
         bias, leakage = self.spec["bias"], self.spec["leakage"]
-        self.section("12. Static current")
+        self.section("13. Static current")
         budget = [("ibias input", bias["ibias_a"]), ("bias distribution", bias["distribution_a"]),
                   ("OTA tail", bias["ota_tail_a"]), ("auxiliary tail", bias["aux_tail_a"]),
                   ("common-mode feedback", bias["cmfb_a"]),
@@ -1093,7 +1359,7 @@ class Report(Design):
                 self.miss(f"static current {total * 1e6:.2f} uA at {corner.name}")
 
     def report_fault(self):
-        self.section("13. Input pair at half width (planted fault)")
+        self.section("14. Input pair at half width (planted fault)")
         pair = self.sizes["input_pair"]
         half = dict(pair, fingers=max(1, pair["fingers"] // 2))
         for name in self.corners:
@@ -1110,7 +1376,7 @@ class Report(Design):
                  "generated by python3 -m retrack.sizing.frontend (make sizing) from "
                  "specs/fe_1v2.toml"]
         body = list(self.lines)
-        body += ["", "14. Bounds missed", "-" * 17]
+        body += ["", "15. Bounds missed", "-" * 17]
         body += self.misses or ["none"]
         return "\n".join(title + body) + "\n"
 
@@ -1157,7 +1423,7 @@ class Report(Design):
                   "[loop]",
                   f"loop_delay_s      = {self.loop_delay:.4g}",
                   f"repeat_wait_s     = {self.repeat_wait:.4g}",
-                  f"settling_tau_s    = {max(self.taus.values()):.4g}",
+                  f"settling_tau_s    = {self.loop_tau:.4g}",
                   f"ota_gain_vv       = {min(self.gain_table.values()):.4g}",
                   f"offset_residue_v  = {self.figures['residue_v'] + self.figures['held_v']:.4g}",
                   f"unit_cap_f        = {self.unit_nom:.4g}",

@@ -257,6 +257,66 @@ def junction_leakage(device, corner, node_v):
     return values["leakage"]
 
 
+def off_conductance(device, corner, level_v, across_v=0.01):
+    """Channel conductance in S of an off switch with across_v near level_v.
+
+    Gate and body sit at the far rail. The current is the model's channel
+    current, so the junctions, which carry no part of the held difference,
+    are left out.
+    """
+    kind = check(device)["type"]
+    corner = corner_of(corner)
+    circuit = [f"VDD vdd 0 {corner.vdd:g}",
+               f"VA a 0 {level_v:g}",
+               f"VB b 0 {level_v + across_v:g}"]
+    if kind == "p":
+        circuit.append(instance("sw", "a", "vdd", "b", "vdd", device))
+    else:
+        circuit.append(instance("sw", "b", "0", "a", "0", device))
+    control = ["op", f"let conductance = abs({inner('sw', device, 'id')}) / {across_v:g}",
+               "print conductance"]
+    folder = RUNS / f"off_{tag(device)}_{level_v:g}_{corner.name}"
+    values = simulate(folder, corner, f"off {model(device)} channel", circuit, control,
+                      ["conductance"], options=[f"abstol={FINE:g}"])
+    return values["conductance"]
+
+
+# ----------------------------------------------------------- capacitance ---
+
+def capacitances(corner, items, title, label, frequency=1e6):
+    """Small-signal capacitance in F at the terminals of each of several devices.
+
+    Each item is (device, levels, driven): levels gives the DC voltage of d, g,
+    s and b, and driven names the terminals (one or more of "dgsb", at one DC
+    level) that take an AC volt while the others stay at AC ground. The
+    capacitance is the imaginary part of that source's current over omega,
+    which far above the device's output pole leaves its conductance out.
+    """
+    corner = corner_of(corner)
+    circuit, control, names = [], [f"ac lin 1 {frequency:g} {frequency:g}"], []
+    for index, (device, levels, driven) in enumerate(items):
+        check(device)
+        if set(levels) != set("dgsb") or not driven or set(driven) - set("dgsb") or \
+                len({levels[key] for key in driven}) != 1:
+            raise SpiceError(f"capacitance item {index}: levels need d, g, s and b, and the "
+                             f"driven terminals one level, not {levels} and {driven!r}")
+        nodes = {key: (f"x{index}" if key in driven else f"{key}{index}") for key in "dgsb"}
+        circuit.append(f"Vx{index} x{index} 0 dc {levels[driven[0]]:g} ac 1")
+        for key, node in nodes.items():
+            if key not in driven:
+                circuit.append(f"V{node} {node} 0 dc {levels[key]:g}")
+        circuit.append(instance(f"c{index}", *(nodes[key] for key in "dgsb"), device))
+        control.append(f"let cap{index} = imag(-i(vx{index})) / {2 * math.pi * frequency:g}")
+        names.append(f"cap{index}")
+    control.append("print " + " ".join(names))
+    folder = RUNS / f"cap_{label}_{corner.name}"
+    values = simulate(folder, corner, title, circuit, control, names)
+    found = [values[name] for name in names]
+    if any(value <= 0 for value in found):
+        raise SpiceError(f"{folder}: a terminal capacitance came out at or below zero")
+    return found
+
+
 # -------------------------------------------------------------- resistors ---
 
 def pseudo_stack(device, stack, top, bottom):

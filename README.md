@@ -98,25 +98,28 @@ Every size, capacitor and reference of the front end is derived in code from the
 | Run | Figure |
 |---|---|
 | junction_leakage | current out of a node through one off switch, gate and body at the far rail |
+| off_conductance | channel conductance of an off switch with 10 mV across it |
+| capacitances | capacitance at chosen terminals of devices at their DC levels, from an AC run at 1 MHz |
 | pseudo_incremental | small-signal resistance of NMOS pseudo-resistor pairs, from an AC run at 1 uHz |
 | transmission_gate_resistance | on-resistance of a transmission gate at a signal level |
 | offset_montecarlo | input offset of the pair with its loads, one ngspice run a sample, mismatch switch after the `.lib` line |
 | telescopic_ota | operating point, gain and auxiliary gain of the OTA with ideal cascode biases and common-mode servo |
 | nulled_residue | offset left by the auxiliary loop, one ngspice run a sample |
 
-`make sizing` reads the design inputs in `specs/fe_1v2.toml` and writes the derived sizes to `specs/fe_1v2.sizes.toml`, whose first line names the command. The report goes to `build/sizing/fe_1v2.report.txt` and is copied to `doc/fe_1v2_sizing.txt`. The run takes about ten minutes. The derivation of each part is given in the following table.
+`make sizing` reads the design inputs in `specs/fe_1v2.toml` and writes the derived sizes to `specs/fe_1v2.sizes.toml`, whose first line names the command. The report goes to `build/sizing/fe_1v2.report.txt` and is copied to `doc/fe_1v2_sizing.txt`. The run takes about a quarter of an hour. The derivation of each part is given in the following table.
 
 | Part | Derived from |
 |---|---|
 | comparator input pair | drawn small, because its offset is stored on Chp during `rst` |
-| Chp | a division of 0.95 with the top-plate parasitic, and the leakage mismatch of the coupling nodes |
-| input pair, cascodes, loads, tail | the largest least headroom among the sets that settle within 100 ns and reach 61 dB |
+| comparator input | the pair's gate, the reset gate as drawn, the pseudo-resistor and a wiring allowance of the design inputs |
+| Chp | a division of 0.95 with that input and the top-plate parasitic, and the leakage mismatch of the coupling nodes |
+| input pair, cascodes, loads, tail | the largest least headroom among the sets that reach 61 dB and settle within 100 ns, or settle fastest where none does, with a load of the cascodes' drains, the release gates, the output wiring allowance and two comparators on each output |
 | auxiliary pair and tail | the least gm_aux/gm_main that keeps 39 dB of auxiliary gain at the null and every headroom |
-| release gates and storage | the net junction leakage, the droop, the frozen noise and a nulling loop damped to 0.7 |
+| release gates and storage | the net junction leakage and the off channel toward an output held at a threshold, the droop, the frozen noise and a nulling loop damped to 0.7 |
 | pseudo-resistors | R times Cf of 60 ms and a coupling time constant of 300 ms at every corner |
-| reset and C2 gates | the PMOS width whose junction leakage cancels the NMOS junctions of the node |
+| reset and C2 gates | the PMOS width whose junction leakage cancels the NMOS junctions of the node, and for the comparator's reset gate an off channel within half of what the coupling time constant allows |
 | threshold divider | equal elements whose taps trip at ±65 mV at the OTA output |
-| repeat wait | settling to 1 % at the slowest corner plus the comparator delay |
+| repeat wait | the time for the output to fall back past the trip point by 10 mV after one step, plus the comparator delay, at the slowest corner and with the comparator as fe_comparator draws it |
 
 The report also gives the OTA DC gain at every corner from the tables, beside the transistor-level gain, the offset from a 40-sample Monte Carlo, the nulled residue, the leakage shift of every high-impedance node over 100 ms at ff_hot, the headroom of every saturated device, the window margin and peak tracking error, the static current and the gain change of the half-width fault. It names each bound that it misses, with the reason.
 
@@ -128,7 +131,7 @@ Layer numbers and the design rules used by the generators live in `retrack/tech/
 
 ## 9. OTA
 
-`fe_ota` is the fully differential telescopic cascode of the front end, with an NMOS lvt input pair, NMOS cascodes and PMOS lvt cascodes and loads of L 2 um. Its sizes are read from `specs/fe_1v2.sizes.toml`. An auxiliary NMOS pair shares the cascodes and loads, and its gates hold the null voltage on MIM storage capacitors of 12 units per side (the sizing asks for 11, and the common-centroid array needs an even count). While `rst` is high, transmission gates feed each output back to the auxiliary gate of its own side, which closes a negative loop. The cascode gates are generated on the cell so that they track the corner: the n cascode gate is a long NMOS diode (0.42/8) standing on the tail node, and the p cascode gate a long PMOS diode (0.42/3) from `vdd`. The loads mirror a PMOS reference at a tenth of their current. The common-mode feedback senses the outputs with two NMOS pairs against `vcm` and steers part of the tail current (up to 4 uA beside a fixed 3 uA), so that the output common mode equals `vcm`. Every bias copies `ibias` through one NMOS mirror of L 2 um. With `en` low every branch is off: `ibias` is disconnected, the NMOS bias gates are pulled to `vss` and the PMOS bias gates to `vdd`. The logic PMOS devices have L of 1 um.
+`fe_ota` is the fully differential telescopic cascode of the front end, with an NMOS lvt input pair, NMOS cascodes and PMOS lvt cascodes and loads of L 2 um. Its sizes are read from `specs/fe_1v2.sizes.toml`. An auxiliary NMOS pair shares the cascodes and loads, and its gates hold the null voltage on MIM storage capacitors of the sized count per side, rounded up to an even count for the common-centroid array. While `rst` is high, transmission gates feed each output back to the auxiliary gate of its own side, which closes a negative loop. Their PMOS has L of 1 um, so that its off channel holds the auxiliary gate for tens of seconds at ff_hot while the output moves. The cascode gates are generated on the cell so that they track the corner: the n cascode gate is a long NMOS diode (0.42/8) standing on the tail node, and the p cascode gate a long PMOS diode (0.42/3) from `vdd`. The loads mirror a PMOS reference at a tenth of their current. The common-mode feedback senses the outputs with two NMOS pairs against `vcm` and steers part of the tail current (up to 4 uA beside a fixed 3 uA), so that the output common mode equals `vcm`. Every bias copies `ibias` through one NMOS mirror of L 2 um. With `en` low every branch is off: `ibias` is disconnected, the NMOS bias gates are pulled to `vss` and the PMOS bias gates to `vdd`. The logic PMOS devices have L of 1 um.
 
 The ports are listed in the following table. The output `outp` falls when `inp` rises, so the feedback capacitor of each side runs from `outp` to `inp` and from `outn` to `inn`.
 
