@@ -157,7 +157,7 @@ Drawing fe_ota and fe_comparator and running their benches found cases that the 
      - The off channel of the release PMOS conducts in proportion to the voltage across it, so the auxiliary gate follows the OTA output while it should hold. The sized pfet_01v8_lvt of 6/0.35 has an off conductance of 2.0 pS at ff_hot, which with 584 fF of storage gives a hold time constant of 0.29 s, against a wake-up of 100 ms. A mean output error of 30 mV held for most of a wake-up would move the auxiliary gates by about 9 mV and the summing nodes by about 2 mV, four times the whole per-event budget.
      - high
      - The sizing measures the off channel of every candidate release gate at ff_hot, and the droop that sets the storage counts the current of that channel with the output held at a threshold (65 mV) beside the net junction leakage. It picks a pfet_01v8_lvt of 6/1, which fe_ota draws.
-     - The sizing report (``make sizing``, section 6) gives 0.0168 pS for the off gate at ff_hot and a hold time constant of 81.4 s with the 30 storage units. ``test_off_conductance_against_a_held_difference`` in ``tests/test_sizing.py`` holds the off conductance of 6/0.35 against the fall of a held 1 pF node in a transient run within 20 %. ``PYTHONPATH=. python3 doc/runs/release_hold.py`` gives the conductances of 6/0.35, 6/0.5, 6/1, 12/1 and the NMOS at tt and ff_hot. No bench covers a long hold yet.
+     - The sizing report (``make sizing``, section 6) gives 0.0168 pS for the off gate at ff_hot and a hold time constant of 81.4 s with the 30 storage units. ``test_off_conductance_against_a_held_difference`` in ``tests/test_sizing.py`` holds the off conductance of 6/0.35 against the fall of a held 1 pF node in a transient run within 20 %. ``PYTHONPATH=. python3 doc/runs/release_hold.py`` gives the conductances of 6/0.35, 6/0.5, 6/1, 12/1 and the NMOS at tt and ff_hot. The ota_hold bench holds the output of the extracted fe_ota at the threshold for 100 ms (``signoff sim signoff/tracking_frontend.toml ota_hold``). The summing-node difference drifts by -0.36, -2.05 and +12.84 uV at tt, ss_cold and ff_hot, against the 14 uV that the sizing's channel term gives at ff_hot for 32 units and a gm ratio of 0.19. The cell of commit 614060b, with the PMOS of 6/0.35 and 12 units, drifts by 1224.5 uV at ff_hot on the same bench (row ota_hold_drift, ±100 uV).
    * - 19
      - The OTA settles about four times slower than the sizing assumed. The drawn cell loads its outputs with the drain junctions of the PMOS cascodes (W 256 um), the release gates, the common-mode feedback and about 130 fF of wiring, so the loop gain with the block's feedback factor crosses unity at 0.65 MHz on the extracted netlist (1.22 MHz on the schematic), a time constant of 245 ns against the 63 ns of the sizing report. Settling to 1 % then takes about 1.1 us, beyond the 440 ns repeat wait and close to the 1.24 us between events at 0 dBFS.
      - high

@@ -9,6 +9,7 @@ import pytest
 
 from retrack.blocks.ota import fe_ota
 from retrack.sizing import spice
+from retrack.sizing.frontend import passives, read_sizes, unit_cap
 from retrack.sizing.gmid import find_corner
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -16,7 +17,10 @@ BENCHES = ROOT / "benches"
 SEED = 7
 
 # fingers per side of the core devices, as the cell draws them
-FINGERS = {"pair_in": 16, "pair_aux": 4, "casc_n": 8, "casc_p": 64, "load_p": 64}
+SIZES = read_sizes()
+ROLES = {"pair_in": "input_pair", "pair_aux": "aux_pair", "casc_n": "n_cascode",
+         "casc_p": "p_cascode", "load_p": "p_load"}
+FINGERS = {part: SIZES["ota"][role]["fingers"] for part, role in ROLES.items()}
 
 
 @pytest.fixture(scope="module")
@@ -131,3 +135,44 @@ def test_bench_reader_refuses_a_deck_without_control(tmp_path):
         bench_circuit("no_such_bench", find_corner("tt"), tmp_path / "x.spice")
     assert re.search(r"Xdut", "\n".join(bench_circuit("ota_ac", find_corner("tt"),
                                                       tmp_path / "x.spice")))
+
+
+# ------------------------------------------------------------------- hold ---
+
+def test_hold_drift_against_the_off_channel(schematic):
+    # The held output drives the off release gates, so the auxiliary gates move
+    # by V g t / C and the summing nodes by that times gm_aux / gm_main, with the
+    # opposite sign to the held output.
+    folder, path = schematic
+    corner = find_corner("ff_hot")
+    circuit = bench_circuit("ota_ac", corner, path)
+    control = ["op",
+               f"let gm_in = abs({inner('pair_in', 'n', 'gm')})",
+               f"let gm_aux = abs({inner('pair_aux', 'n', 'gm')})",
+               "print gm_in gm_aux"]
+    point = spice.simulate(folder / "hold_op", corner, "ota gm", circuit, control,
+                           ["gm_in", "gm_aux"])
+    ratio = point["gm_aux"] * FINGERS["pair_aux"] / (point["gm_in"] * FINGERS["pair_in"])
+
+    circuit = bench_circuit("ota_hold", corner, path)
+    control = ["tran 1u 100m 0 200u",
+               "let vd = v(inp) - v(inn)",
+               "let vo = v(outp) - v(outn)",
+               "meas tran early find vd at=20u",
+               "meas tran late find vd at=100m",
+               "meas tran held find vo at=20u",
+               "let drift = late - early",
+               "print drift held"]
+    found = spice.simulate(folder / "hold", corner, "ota held", circuit, control,
+                           ["drift", "held"])
+
+    release = SIZES["release"]
+    conductance = sum(spice.off_conductance(dict(release[kind]), corner, 0.74)
+                      for kind in ("nmos", "pmos"))
+    storage = 4 * -(-release["storage_units"] // 4) * unit_cap(5.0, passives(corner.name))
+    hand = -found["held"] * conductance * 0.1 / storage * ratio
+    print(f"ff_hot: held {found['held'] * 1e3:.1f} mV, drift {found['drift'] * 1e6:.2f} uV, "
+          f"hand {hand * 1e6:.2f} uV (ratio {ratio:.3f})")
+    assert abs(found["held"]) == pytest.approx(0.065, rel=0.1)
+    assert found["drift"] * hand > 0
+    assert 0.5 < found["drift"] / hand < 2.0

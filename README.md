@@ -148,7 +148,7 @@ The ports are listed in the following table. The output `outp` falls when `inp` 
 
 The parts are stacked on the cell's axis (bias mirror, input pair, auxiliary pair, NMOS cascodes, PMOS cascodes, loads), with the bias and common-mode parts on the left and the switches, logic and storage capacitors on the right. Each matched group has its own guard ring, and the placement report of the cell lists every part. The router joins the parts. The drains of the input pair and the nodes between loads and PMOS cascodes are routed first as mirrored pairs, and so are the inputs from their port pins.
 
-Two benches run on the extracted netlist. `benches/ota_ac.sp` holds the DC point by feeding the outputs back to the inputs through 1 GH and drives the inputs through 1 GF, with Cf, C1, C2, the summing-node wiring and both comparator couplings as loads. It prints `gain_db` at 1 Hz, the unity-gain frequency of the loop gain at the network node (`ugf_mhz`) and its phase margin (`pm_deg`), which the row ota_dc_gain reads. `benches/ota_null.sp` holds the summing nodes at `vcm` while `rst` is high, releases them and the auxiliary gates at 4 us, and prints the summing-node residue 100 us later (`residue_mv`). The project row ota_null_residue runs it on 40 mismatch samples against ±0.2 mV at 3 sigma.
+Three benches run on the extracted netlist. `benches/ota_ac.sp` holds the DC point by feeding the outputs back to the inputs through 1 GH and drives the inputs through 1 GF, with Cf, C1, C2, the summing-node wiring and both comparators as fe_comparator draws them as loads. It prints `gain_db` at 1 Hz, the unity-gain frequency of the loop gain at the network node (`ugf_mhz`) and its phase margin (`pm_deg`), which the row ota_dc_gain reads. `benches/ota_null.sp` holds the summing nodes at `vcm` while `rst` is high, releases them and the auxiliary gates at 4 us, and prints the summing-node residue 100 us later (`residue_mv`). The project row ota_null_residue runs it on 40 mismatch samples against ±0.2 mV at 3 sigma. `benches/ota_hold.sp` releases the nulled OTA in the same way, moves its outputs to the 65 mV threshold with a step behind C1 at 10 us, and prints the drift of the summing-node difference from 20 us to 100 ms (`drift_uv`), which the project row ota_hold_drift holds within ±100 uV at every corner.
 
 ## 10. Router
 
