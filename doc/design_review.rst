@@ -174,7 +174,7 @@ Drawing fe_ota and fe_comparator and running their benches found cases that the 
      - Chp of 16 units for the wider pair of finding 22, the reset PMOS at L 0.5 um and half the sized W with half-size devices on ``rst``, the matched second stage of README section 11, and taps 23 units apart in a divider of 39. The sizing must count the drawn input capacitance.
      - ``signoff sim signoff/tracking_frontend.toml comp_offset --samples 0`` on the extracted netlist gives systematic errors of +0.024, +0.013 and +0.025 LSB at tt, ss_cold and ff_hot. ``PYTHONPATH=. python3 doc/runs/coupling_leakage.py`` gives a net leakage of -0.104 pA on each coupling node at ff_hot, a shift of -11.6 mV in 100 ms and, at 20 % differential, an offset term of 0.025 LSB. ``test_trip_point_of_a_known_threshold`` in ``tests/test_comparator.py`` holds the bench's arithmetic against comparators of known threshold. The sizing report (``make sizing``, section 3) now counts the drawn input (the pair's gate, the reset gate with its half-size device, the pseudo-resistor and 55 fF of wiring) and takes the reset gate's off channel into the coupling time constant, which takes the reset PMOS to L 0.5 um (section 8). For the drawn pair it gives a division of 0.8819 at tt (section 11), so the taps of 23 in 39 units would trip at 66.9 mV. The systematic error of +0.024 LSB above gives 67.4 mV, a division of 0.875.
    * - 22
-     - Without a stored offset, the pair of the sized W of 4 um gives 8 to 9 mV of offset sigma at the OTA output, so both comparator rows fail at 3 sigma (0.27 and 0.32 LSB on the schematic). A pair of W 16 um meets the rows, but not the 0.1 LSB of the plan, and its larger first stage is slow: with the input 58 mV inside the window the first stage holds x1 at the supply, and 10 mV of overdrive leaves it about 50 nA to slew 0.6 V through some 50 fF of devices and wiring. Three attempts were recorded on the extracted netlist, against 312, 330 and 234 ns at tt, ss_cold and ff_hot for the cell as drawn. A PMOS clamp from x1 to x2 gave 273 ns at tt and added 0.04 LSB of systematic error. A first-stage load that holds the gain near three, with an extra diode on x1, brought x1 to its trip level within 100 ns but left the output slewing with about 0.1 uA into some 44 fF, 333, 338 and 334 ns. The same load with the second stage at the W of the x2 diode and the output port beside the output stage gave 293, 316 and 267 ns, and a gain near five with the same output placement 338, 364 and 294 ns. None was kept.
+     - Without a stored offset, the pair of the sized W of 4 um gives 8 to 9 mV of offset sigma at the OTA output, so both comparator rows fail at 3 sigma (0.27 and 0.32 LSB on the schematic). A pair of W 16 um meets the rows, but not the 0.1 LSB of the plan, and its larger first stage is slow: with the input 58 mV inside the window the first stage holds x1 at the supply, and 10 mV of overdrive leaves it about 50 nA to slew 0.6 V through some 50 fF of devices and wiring. Six attempts were recorded on the extracted netlist, against 312, 330 and 234 ns at tt, ss_cold and ff_hot for the cell as drawn. A PMOS clamp from x1 to x2 gave 273 ns at tt and added 0.04 LSB of systematic error. A first-stage load that holds the gain near three, with an extra diode on x1, brought x1 to its trip level within 100 ns but left the output slewing with about 0.1 uA into some 44 fF, 333, 338 and 334 ns. The same load with the second stage at the W of the x2 diode and the output port beside the output stage gave 293, 316 and 267 ns, and a gain near five with the same output placement 338, 364 and 294 ns. A first-stage load and second stage of L 0.5 um in place of 1 um, which halves the gate capacitance on x1 and x2, gave 193, 227 and 138 ns but 1.26 and 1.63 uA at tt and ff_hot against the 1.25 uA row. With the second stage at a quarter of the load's W the current fell to 0.89, 0.79 and 1.12 uA and the delay rose to 223, 257 and 192 ns, and the shorter load put the 40-sample offsets at 0.079 and 0.073 LSB of sigma, -0.249 LSB at 3 sigma for DEC against the 0.25 LSB row (``signoff sim signoff/tracking_frontend.toml comp_delay`` and ``comp_offset --samples 40`` on the extracted cell). None was kept.
      - high
      - Open. Storing the offset on Chp would allow the sized pair and a faster first stage, but a plain unity-gain storage leaves the comparator at its trip point, so the threshold must be stored with it. A first stage whose swing stays near the trip level is the other way.
      - ``signoff run signoff/tracking_frontend.toml`` gives, over 40 samples of the extracted netlist at tt, a mean of +0.034 LSB and a sigma of 0.046 LSB for INC (3 sigma range -0.105 to +0.173 LSB) and -0.032 and 0.065 LSB for DEC (-0.227 to +0.162 LSB), both rows met, and comparator delays of 313, 331 and 236 ns at tt, ss_cold and ff_hot (the stretch row comparator_delay of ``signoff/tracking_frontend.toml``, since the locked pending list takes no new row). With both trip points at their 3 sigma bounds toward the centre (54.5 and -48.8 mV) the window keeps 2.3 mV beyond one step and a step error of 1 mV. The peak tracking error at 3 sigma is 65 mV over an OTA closed-loop accuracy of 0.972, 0.669 LSB, plus the DEC offset of 0.227 LSB and 0.14 LSB of overshoot for the 361 ns loop delay at -6 dBFS, 1.04 LSB against 1 LSB. Neither miss has a row in ``signoff/pending``, which takes no new row.
