@@ -82,7 +82,7 @@ The second review found four cases by reading the plan, and the plan was changed
      - The comparator window equals one step. With INC at +40 mV and DEC at -40 mV against a 100 mV step, a still input near a trip point makes the loop toggle between INC and DEC without end. ``second_review.py`` gives 425 events in 2 ms for the ±40 mV case and 1 event at ±50 mV. The same command gave 739 events before the model held every transfer for the 500 ns wait of the changed phase generator, and the edge and level rules give the same count.
      - high
      - Thresholds at ±65 mV, a window of 1.3 output LSB, with comparators designed for 0.1 LSB of residual offset at 3 sigma. Finding 13 sets the value.
-     - The sizing report (``make sizing``, section 12) gives trip points of ±64.7 to ±65.4 mV and a limit-cycle margin of +7.9 to +9.3 mV across the corners. ``model_cases.py`` gives no event after settling in all eight idle runs, with the comparator errors at ±0.1 LSB in both orders, and 1017 events at trip points of ±40 mV with the old ±50 mV thresholds and no offset residue. ``test_idle_input_still_with_thresholds_at_65_mv``, ``test_idle_input_toggles_with_trip_points_at_40_mv`` and ``test_idle_window_limit_against_hand_value`` in ``tests/test_loop.py`` hold both cases. The idle_window bench is not built yet (row ``unbuilt:cell:tracking_frontend``).
+     - The sizing report (``make sizing``, section 12) gives trip points of ±64.7 to ±65.4 mV and a limit-cycle margin of +7.9 to +9.3 mV across the corners. ``model_cases.py`` gives no event after settling in all eight idle runs, with the comparator errors at ±0.1 LSB in both orders, and 925 events at trip points of ±40 mV with the old ±50 mV thresholds and no offset residue. ``test_idle_input_still_with_thresholds_at_65_mv``, ``test_idle_input_toggles_with_trip_points_at_40_mv`` and ``test_idle_window_limit_against_hand_value`` in ``tests/test_loop.py`` hold both cases. The idle_window bench is not built yet (row ``unbuilt:cell:tracking_frontend``).
    * - 10
      - Slow signals are lost through the leak across Cf. At the old 10 GOhm a 5 V/s ramp held for 20 ms, the peak slope of a full-scale 2 Hz tone, gives 27 of its 32 events (``second_review.py``).
      - high
@@ -97,7 +97,7 @@ The second review found four cases by reading the plan, and the plan was changed
      - A 3 LSB step leaves INC asserted after one packet, and a phase generator that acts only on edges sends no second packet, so the count stays 2 LSB short.
      - medium
      - The phase generator acts on the level of INC and DEC and fires again after a wait that covers the comparator delay and the OTA's return inside the window at every corner (finding 23).
-     - The sizing report (``make sizing``, section 10) gives a repeat wait of 370 ns (finding 23). ``model_cases.py`` works off steps of +3 and -3 LSB in 5 events each with no count error 5 us after the step under the level rule, and leaves errors of -2 and +2 LSB under the edge rule. ``test_level_rule_works_off_a_3_lsb_step``, ``test_edge_rule_stalls_on_a_3_lsb_step`` and ``test_repeat_wait_sets_the_burst_rate`` in ``tests/test_loop.py`` hold both rules. The phase generator in ``digital/`` and the step_burst bench are not built yet (row ``unbuilt:cell:tracking_frontend``).
+     - The sizing report (``make sizing``, sections 10 and 11) gives a repeat wait of 590 ns (finding 23). ``model_cases.py`` works off steps of +3 and -3 LSB in 5 and 3 events with no count error 5 us after the step under the level rule, and leaves errors of -2 and +2 LSB under the edge rule. ``test_level_rule_works_off_a_3_lsb_step``, ``test_edge_rule_stalls_on_a_3_lsb_step`` and ``test_repeat_wait_sets_the_burst_rate`` in ``tests/test_loop.py`` hold both rules. The phase generator in ``digital/`` and the step_burst bench are not built yet (row ``unbuilt:cell:tracking_frontend``).
 
 4. Review of the change
 =======================
@@ -117,7 +117,7 @@ The design review records a further review of the changed plan. Its findings 9 t
      - A wide window pushes the tracking error past the startup limit. With ±80 mV thresholds and an OTA gain of 40 to 46 dB, the peak error of the -6 dBFS startup tone exceeds 1 LSB, and a comparator offset at the row's limit of ±0.25 LSB adds to it. At that limit no half-window both avoids a limit cycle and keeps the error within 1 LSB.
      - high
      - Thresholds at ±65 mV, comparators designed for 0.1 LSB at 3 sigma, an OTA gain of 60 dB or more and a coupling division of 0.95 or more at every corner. The rows of the specification are unchanged.
-     - The sizing report (``make sizing``) gives an OTA gain of 61.1 to 63.8 dB from the tables and 61.6 to 64.2 dB from ngspice (sections 4 and 5), a division of 0.9505 to 0.9606 with 55 units of Chp (section 3), and a peak tracking error of 1.14 to 1.16 LSB with a limit-cycle margin of +7.9 to +9.3 mV (section 12), where the settling lag of finding 24 takes 0.30 LSB. ``model_cases.py`` gives 1.06 and 0.85 LSB over the first 0.25 ms of the startup tone and 3.19 and 2.98 LSB over 2 ms, because the count drift of the 0.3887 mV offset residue (finding 17) adds to the error as the events accumulate. The case stays open until the startup bench states how it treats that drift or the residue is made smaller. ``test_startup_error_of_the_design_case`` and ``test_startup_error_of_an_ideal_loop_against_hand_value`` in ``tests/test_loop.py`` cover the first 0.25 ms only. The startup bench is not built yet (row ``unbuilt:cell:tracking_frontend``).
+     - The sizing report (``make sizing``) gives an OTA gain of 61.1 to 63.8 dB from the tables and 61.6 to 64.2 dB from ngspice (sections 4 and 5), a division of 0.9505 to 0.9606 with 55 units of Chp (section 3), and a peak tracking error of 1.22 to 1.23 LSB with a limit-cycle margin of +7.9 to +9.3 mV (section 12), where the settling lag of finding 24 and the loop delay of 371 ns with the drawn comparator take 0.45 LSB. ``model_cases.py`` gives 1.11 and 0.90 LSB over the first 0.25 ms of the startup tone and 3.24 and 3.02 LSB over 2 ms, because the count drift of the 0.3887 mV offset residue (finding 17) adds to the error as the events accumulate. The case stays open until the startup bench states how it treats that drift or the residue is made smaller. ``test_startup_error_of_the_design_case`` and ``test_startup_error_of_an_ideal_loop_against_hand_value`` in ``tests/test_loop.py`` cover the first 0.25 ms only. The startup bench is not built yet (row ``unbuilt:cell:tracking_frontend``).
    * - 14
      - An NMOS release switch cannot pass the summing-node common mode at ss_cold, where the 1.14 V supply leaves it almost no gate drive, so the nulling loop does not settle within the 4 us of ``rst`` and the offset stays un-nulled.
      - high
@@ -132,12 +132,12 @@ The design review records a further review of the changed plan. Its findings 9 t
      - Two forgetting paths double the slow-tone loss. The coupling network forgets the same mean error as the path across Cf, so with both time constants at 30 ms a full-scale 10 Hz tone loses well above what the Cf path alone loses, and the old 10 GOhm floor would accept time constants far below either.
      - low
      - R times Cf of at least 60 ms and a coupling time constant of at least 300 ms at every corner. The leakage shift of each high-impedance node over 100 ms must keep the input pair in saturation at ff_hot.
-     - The sizing report (``make sizing``) gives the time constants of finding 10, all above both bounds (section 7), leakage shifts at ff_hot of +2.2 mV on the summing node, +0.6 mV on the auxiliary gate and +0.8 mV on the comparator input (section 8), and +0.106 V of input pair headroom after the shift (section 9). ``model_cases.py`` gives 0.20 to 0.21 LSB of loss across the corners against 0.20 LSB with no leak. Its peak error of 2.43 to 2.44 LSB is the same with no leak, so it comes from the count drift of finding 17 and not from the forgetting paths. ``test_slow_tone_loss_grows_with_each_forgetting_path`` and ``test_slow_tone_loss_of_an_ideal_loop_is_nil`` in ``tests/test_loop.py`` hold the trend. The slow_tone bench is not built yet (row ``unbuilt:cell:tracking_frontend``).
+     - The sizing report (``make sizing``) gives the time constants of finding 10, all above both bounds (section 7), leakage shifts at ff_hot of +2.2 mV on the summing node, +0.6 mV on the auxiliary gate and +0.8 mV on the comparator input (section 8), and +0.106 V of input pair headroom after the shift (section 9). ``model_cases.py`` gives 0.20 to 0.21 LSB of loss across the corners against 0.20 LSB with no leak. Its peak error of 2.43 LSB is the same with no leak, so it comes from the count drift of finding 17 and not from the forgetting paths. ``test_slow_tone_loss_grows_with_each_forgetting_path`` and ``test_slow_tone_loss_of_an_ideal_loop_is_nil`` in ``tests/test_loop.py`` hold the trend. The slow_tone bench is not built yet (row ``unbuilt:cell:tracking_frontend``).
    * - 17
      - A charge that every event adds whatever its direction makes the count drift over the record, and with a rectangular window that ramp sets the SFDR unless it is removed. Before the line fit the model read 52.5 dB at 0.5 % (0.5 mV) and 46.7 dB at 1 % over 256 samples at ±50 mV, with the drift left in (``python3 -m retrack.model --delay-ns 180 --offset-mv 0.5`` and ``--offset-mv 1`` on the model of commit 476aff8).
      - high
      - The readout fits a straight line together with the tone, prints the drift over the record as its own figure, and computes the SFDR and SQNR with the line removed and DC excluded. It also prints the raw SFDR, and the datasheet states which figure the row uses. The step_asymmetry row bounds the per-event charge.
-     - The loop model at the design point over 4096 samples (``python3 -m retrack.model --samples 4096 --offset-mv X``) gives 63.9, 59.8 and 53.6 dB with the line removed, 63.9, 19.3 and 13.2 dB raw, and a drift of 0.03, 43.32 and 86.59 LSB at 0, 0.5 and 1 mV. At the sized offset residue ``model_cases.py`` gives 58.4 dB, 21.5 dB raw and 33.32 LSB. ``test_ramp_given_back_from_a_pure_tone``, ``test_ramp_given_back_and_removed``, ``test_ramp_in_the_first_bin_spur_of_the_raw_figure`` and ``test_ramp_removed_from_a_record_off_the_bins`` in ``tests/test_spectrum.py`` and ``test_drift_of_per_event_charge_against_hand_figures`` in ``tests/test_loop.py`` hold the treatment. ``benches/sfdr_post.py``, the sfdr bench and the datasheet are not built yet (rows ``tracking_frontend:spec:sfdr`` and ``unbuilt:doc:datasheet``).
+     - The loop model at the design point over 4096 samples (``python3 -m retrack.model --samples 4096 --offset-mv X``) gives 63.9, 59.8 and 53.6 dB with the line removed, 63.9, 19.3 and 13.2 dB raw, and a drift of 0.03, 43.32 and 86.59 LSB at 0, 0.5 and 1 mV. At the sized offset residue ``model_cases.py`` gives 59.1 dB, 21.4 dB raw and 33.76 LSB. ``test_ramp_given_back_from_a_pure_tone``, ``test_ramp_given_back_and_removed``, ``test_ramp_in_the_first_bin_spur_of_the_raw_figure`` and ``test_ramp_removed_from_a_record_off_the_bins`` in ``tests/test_spectrum.py`` and ``test_drift_of_per_event_charge_against_hand_figures`` in ``tests/test_loop.py`` hold the treatment. ``benches/sfdr_post.py``, the sfdr bench and the datasheet are not built yet (rows ``tracking_frontend:spec:sfdr`` and ``unbuilt:doc:datasheet``).
 
 5. Review of the OTA
 ====================
@@ -182,12 +182,12 @@ Drawing fe_ota and fe_comparator and running their benches found cases that the 
      - A repeat wait that covers settling to 1 % blocks events once the settling time constant holds the drawn loads. With the time constant of 755 ns that the sizing then derives, 1 % takes 3.47 us and the wait 3.63 us, and ``model_cases.py`` gives an SFDR of 19.0 dB with 4510 events in the record, against 60.9 dB and 8675 events with the sizes of commit 614060b and their 440 ns wait. With a time constant of 460 ns, waits of 500 and 700 ns give 59.4 dB and a wait of 2470 ns 19.6 dB (``python3 -m retrack.model --offset-mv 0 --tau-ns 460 --repeat-wait-ns 500`` and the same with 700 and 2470, on the sizes of commit 614060b).
      - high
      - The wait lets the output fall back past the trip point by the comparator's rated overdrive of 10 mV after one step, started at the trip point plus the overshoot of the loop delay, and adds the comparator delay. The 1 % settling is printed beside it.
-     - The sizing report (``make sizing``, sections 10 and 11) gives a repeat wait of 370 ns for the sized design and 300 ns for the drawn comparators, against 1.24 us between events at 0 dBFS. ``model_cases.py`` gives 58.4 dB of SFDR and 54.1 dB of SQNR at 0 dBFS with 8607 events, and works off steps of +3 and -3 LSB in 5 events each with no count error after 5 us. No test holds the wait rule yet.
+     - The sizing report (``make sizing``, sections 10 and 11) gives a repeat wait of 370 ns for the sized design and 590 ns for the drawn comparator, whose delay of 331 ns on the extracted cell makes a loop delay of 371 ns, against 1.24 us between events at 0 dBFS. The sizes take the longer wait and delay. ``model_cases.py`` gives 59.1 dB of SFDR and 54.0 dB of SQNR at 0 dBFS with 8601 events, and works off steps of +3 and -3 LSB in 5 and 3 events with no count error after 5 us. No test holds the wait rule yet.
    * - 24
      - The coupling division of 0.95 cannot be kept without loading the OTA far beyond its settling bound. The drawn comparator input takes about 55 fF of wiring besides the pair, the reset gate and the pseudo-resistor, so the stored pair of W 4 um shows 71 to 80 fF, and a division of 0.95 needs 55 units of Chp. Two comparators then load each OTA output with 606 to 746 fF, and the settling time constant is 639 to 755 ns against 100 ns. fe_comparator draws 16 units beside an unstored pair of W 16 um, with 91 to 98 fF of input, a division of 0.87 to 0.90, where section 3.6 of the plan asks for 0.95 (Chp at least 19 times the input).
      - high
      - Open. The comparator input must lose most of its wiring (Chp drawn at the pair's gates), so that a small Chp keeps the division. The budgeted tail current leaves no room for more transconductance.
-     - The sizing report (``make sizing``, sections 3, 4 and 11) and finding 19. The peak tracking error of the sizing counts the settling lag and reaches 1.14 to 1.16 LSB (section 12). ``model_cases.py`` gives 0.85 and 1.06 LSB over the first 0.25 ms of the startup tone. The misses stand in row ``unbuilt:study:hand_sizing``.
+     - The sizing report (``make sizing``, sections 3, 4 and 11) and finding 19. The peak tracking error of the sizing counts the settling lag and the drawn comparator's delay and reaches 1.22 to 1.23 LSB (section 12). ``model_cases.py`` gives 0.90 and 1.11 LSB over the first 0.25 ms of the startup tone. The misses stand in row ``unbuilt:study:hand_sizing``.
    * - 25
      - The rst and rstb wiring of fe_ota couples unequally to the two auxiliary gates (0.72 and 0.93 fF from rst, 1.47 and 1.16 fF from rstb, extracted), so the release steps auxp - auxn by 0.64 mV with 16 storage units, and the nominal residue at the summing nodes moves to -0.11 mV (``signoff sim signoff/tracking_frontend.toml ota_null --samples 0``). With the release PMOS of 6/1 of finding 18 and 12 units, the ota_null row failed at 3 sigma (-0.38 mV). A copy of the extracted netlist with the couplings made equal left 0.06 mV of that step. A slower rstb edge, from a copy of the load reference, made it worse (a nominal -0.26 mV against -0.12 mV).
      - high

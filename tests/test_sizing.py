@@ -356,6 +356,9 @@ def test_repeat_wait_against_hand_value():
     design = waiting_design()
     assert design.wait_for(500e-9) == pytest.approx(300e-9)
     assert design.wait_for(0.0) == pytest.approx(150e-9)
+    # a comparator of 331 ns in a loop of 371 ns: 29.8 mV of overshoot, 39.8 mV to
+    # move, 500 ns * ln(100 / 60.2) = 254 ns, and 331 ns, 585 ns rounded up
+    assert design.wait_for(500e-9, 331e-9, 371e-9) == pytest.approx(590e-9)
 
 
 def test_repeat_wait_grows_with_the_time_constant():

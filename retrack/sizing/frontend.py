@@ -51,7 +51,7 @@ REQUIRED = {
     "levels":     {"vdd_v": NUMBER, "vcm_v": NUMBER},
     "timing":     {"comparator_s": NUMBER, "phase_s": NUMBER, "nonoverlap_s": NUMBER,
                    "loop_delay_max_s": NUMBER, "settle_fraction": NUMBER,
-                   "overdrive_v": NUMBER},
+                   "overdrive_v": NUMBER, "drawn_comparator_s": NUMBER},
     "devices":    {role: str for role in ("input_pair", "aux_pair", "n_cascode", "p_cascode",
                                           "p_load", "tail", "release_n", "release_p",
                                           "pseudo_resistor", "comparator_pair")},
@@ -1230,7 +1230,7 @@ class Report(Design):
         return conv["gain_k"] * 2 * math.pi * conv["tone_hz"] * conv["full_scale_vpp"] / 2 * \
             10 ** (dbfs / 20)
 
-    def wait_for(self, tau):
+    def wait_for(self, tau, comparator=None, delay=None):
         """Repeat wait for a settling time constant, rounded up to 10 ns.
 
         After a transfer started at the trip point plus the overshoot of the
@@ -1238,12 +1238,14 @@ class Report(Design):
         trip point by its rated overdrive, and after its own delay.
         """
         timing = self.spec["timing"]
+        comparator = timing["comparator_s"] if comparator is None else comparator
+        delay = self.loop_delay if delay is None else delay
         step = self.output_lsb
-        moved = self.slope() * self.loop_delay + timing["overdrive_v"]
+        moved = self.slope() * delay + timing["overdrive_v"]
         if moved >= step:
             raise SizingError("the overshoot and the comparator overdrive reach a whole step")
         back = tau * math.log(step / (step - moved))
-        return math.ceil((back + timing["comparator_s"]) / 10e-9 - 1e-9) * 10e-9
+        return math.ceil((back + comparator) / 10e-9 - 1e-9) * 10e-9
 
     def report_timing(self):
         timing = self.spec["timing"]
@@ -1294,13 +1296,24 @@ class Report(Design):
             self.say(f"{name:<8} input {cin * 1e15:6.1f} fF  division "
                      f"{chp / (chp * (1 + self.spec['capacitors']['top_fraction']) + cin):.4f}  "
                      f"comparators {comparators * 1e15:6.1f} fF  tau {taus[name] * 1e9:6.1f} ns")
-        wait = self.wait_for(max(taus.values()))
+        timing = self.spec["timing"]
+        comparator = timing["drawn_comparator_s"]
+        delay = comparator + timing["phase_s"] + timing["nonoverlap_s"]
+        allowed = min(self.output_lsb / 4 / self.slope(), timing["loop_delay_max_s"])
+        wait = self.wait_for(max(taus.values()), comparator, delay)
+        self.say(f"comparator delay             {comparator * 1e9:8.1f} ns  (comp_delay on the "
+                 "extracted cell, slowest corner)")
+        self.say(f"loop delay                   {delay * 1e9:8.1f} ns")
         self.say(f"repeat wait                  {wait * 1e9:8.1f} ns")
+        if delay > allowed:
+            self.miss(f"the drawn comparator makes a loop delay of {delay * 1e9:.0f} ns, above "
+                      f"{allowed * 1e9:.0f} ns")
         self.loop_tau = max(max(taus.values()), max(self.taus.values()))
-        if wait > self.repeat_wait:
-            self.say("The sizes file takes this wait and time constant, since the phase "
-                     "generator and the loop model must cover the block as drawn.")
-            self.repeat_wait = wait
+        if wait > self.repeat_wait or delay > self.loop_delay:
+            self.say("The sizes file takes the longer wait, delay and time constant, since the "
+                     "phase generator and the loop model must cover the block as drawn.")
+            self.repeat_wait = max(wait, self.repeat_wait)
+            self.loop_delay = max(delay, self.loop_delay)
         if self.repeat_wait > self.interval:
             self.miss(f"the repeat wait of {self.repeat_wait * 1e9:.0f} ns exceeds the "
                       f"{self.interval * 1e9:.0f} ns between events at 0 dBFS")

@@ -119,7 +119,7 @@ Every size, capacitor and reference of the front end is derived in code from the
 | pseudo-resistors | R times Cf of 60 ms and a coupling time constant of 300 ms at every corner |
 | reset and C2 gates | the PMOS width whose junction leakage cancels the NMOS junctions of the node, and for the comparator's reset gate an off channel within half of what the coupling time constant allows |
 | threshold divider | equal elements whose taps trip at ±65 mV at the OTA output |
-| repeat wait | the time for the output to fall back past the trip point by 10 mV after one step, plus the comparator delay, at the slowest corner and with the comparator as fe_comparator draws it |
+| loop delay and repeat wait | the comparator, phase and gap delays, and the time for the output to fall back past the trip point by 10 mV after one step plus the comparator delay, at the slowest corner, with the longer of the budgeted comparator delay and that of fe_comparator on its extracted netlist |
 
 The report also gives the OTA DC gain at every corner from the tables, beside the transistor-level gain, the offset from a 40-sample Monte Carlo, the nulled residue, the leakage shift of every high-impedance node over 100 ms at ff_hot, the headroom of every saturated device, the window margin and peak tracking error, the static current and the gain change of the half-width fault. It names each bound that it misses, with the reason.
 
