@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from retrack.blocks.ota import fe_ota
+from retrack.blocks.ota import fe_ota, storage_units
 from retrack.sizing import spice
 from retrack.sizing.frontend import passives, read_sizes, unit_cap
 from retrack.sizing.gmid import find_corner
@@ -169,7 +169,7 @@ def test_hold_drift_against_the_off_channel(schematic):
     release = SIZES["release"]
     conductance = sum(spice.off_conductance(dict(release[kind]), corner, 0.74)
                       for kind in ("nmos", "pmos"))
-    storage = 4 * -(-release["storage_units"] // 4) * unit_cap(5.0, passives(corner.name))
+    storage = storage_units(SIZES) * unit_cap(5.0, passives(corner.name))
     hand = -found["held"] * conductance * 0.1 / storage * ratio
     print(f"ff_hot: held {found['held'] * 1e3:.1f} mV, drift {found['drift'] * 1e6:.2f} uV, "
           f"hand {hand * 1e6:.2f} uV (ratio {ratio:.3f})")

@@ -3,18 +3,14 @@
 # ----------------------------------------------------------------------------
 # The off channel of a release device passes a current in proportion to the
 # voltage across it, so the storage node follows the OTA output with a time
-# constant of C over that conductance. Each device carries 10 mV between two
-# nodes near the common mode, gate and body at the far rail, and the current is
-# read from the model's own drain current.
+# constant of C over that conductance, as spice.off_conductance measures it.
 import sys
 
 from retrack.sizing import spice
 from retrack.sizing.gmid import find_corner
 from retrack.sizing.frontend import read_sizes
 
-LEVEL  = 0.74
-ACROSS = 0.01
-FINE   = ("abstol=1e-22",)
+LEVEL = 0.74
 
 CANDIDATES = [("pfet_01v8_lvt", 6.0, 0.35), ("pfet_01v8_lvt", 6.0, 0.5),
               ("pfet_01v8_lvt", 6.0, 1.0), ("pfet_01v8_lvt", 12.0, 1.0),
@@ -22,22 +18,9 @@ CANDIDATES = [("pfet_01v8_lvt", 6.0, 0.35), ("pfet_01v8_lvt", 6.0, 0.5),
 
 
 def conductances(corner):
-    circuit = [f"VDD vdd 0 {corner.vdd:g}", f"VA a 0 {LEVEL:g}", f"VB b 0 {LEVEL + ACROSS:g}"]
-    control, names = ["op"], []
-    for number, (device, w, l) in enumerate(CANDIDATES, start=1):
-        entry = {"device": device, "w": w, "l": l, "fingers": 1}
-        if device.startswith("p"):
-            circuit.append(spice.instance(f"m{number}", "a", "vdd", "b", "vdd", entry))
-        else:
-            circuit.append(spice.instance(f"m{number}", "b", "0", "a", "0", entry))
-        control.append(f"let g{number} = abs({spice.inner(f'm{number}', entry, 'id')}) / "
-                       f"{ACROSS:g}")
-        names.append(f"g{number}")
-    control += [f"print {name}" for name in names]
-    folder = spice.RUNS / f"release_hold_{corner.name}"
-    values = spice.simulate(folder, corner, "release gate off conductance", circuit, control,
-                            names, options=FINE)
-    return [values[name] for name in names]
+    return [spice.off_conductance({"device": device, "w": w, "l": l, "fingers": 1}, corner,
+                                  LEVEL)
+            for device, w, l in CANDIDATES]
 
 
 def main():

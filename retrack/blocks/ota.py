@@ -141,14 +141,22 @@ def parts(sizes=None):
                   {"b": "vdd"}))
 
     # storage capacitors
-    # The array is drawn in a multiple of four units a side, because with 14 the
-    # router finds no way into the auxn pin.
-    storage = 4 * -(-release["storage_units"] // 4)
-    caps = cap_array("cap_mim_m3_1", units={"Cs": storage}, centroid=True, shield="m2",
-                     unit_um=5.0, sides=("p", "n"), shield_net="vss", name="ota_storage")
+    caps = cap_array("cap_mim_m3_1", units={"Cs": storage_units(sizes)}, centroid=True,
+                     shield="m2", unit_um=5.0, sides=("p", "n"), shield_net="vss",
+                     name="ota_storage")
     found.append(("storage", caps, {"csp_top": "auxp", "csp_bot": "vss", "csn_top": "auxn",
                                     "csn_bot": "vss", "vss": "vss"}))
     return found
+
+
+def storage_units(sizes=None):
+    """Storage units drawn a side.
+
+    The array is drawn in a multiple of four units a side, because with 14 the
+    router finds no way into the auxn pin.
+    """
+    sizes = sizes or _sizes()
+    return 4 * -(-sizes["release"]["storage_units"] // 4)
 
 
 def fe_ota(sizes=None, route=True):

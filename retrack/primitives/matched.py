@@ -263,4 +263,3 @@ def ring_pins(inner, outer):
     """The bottom and top bands of a ring, where the router may land on met1."""
     return [("m1", (outer[0], outer[1], outer[2], inner[1])),
             ("m1", (outer[0], inner[3], outer[2], outer[3]))]
-

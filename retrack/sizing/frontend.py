@@ -334,27 +334,25 @@ class Design:
         self.say("pair gate capacitance        " + "   ".join(
             f"{name} {value * 1e15:5.1f} fF" for name, value in self.comparator_gate.items()))
 
-    def reset_parts(self, nmos, pmos, level):
+    @staticmethod
+    def reset_parts(nmos, pmos, level, vdd):
         """Devices of one comparator reset gate on its input node, as capacitance items.
 
         The PMOS is drawn as two fingers of a quarter of its W with a
         half-size device on rst shorted across the node, whose channel is on
         while the comparator tracks.
         """
-        vdd = {name: corner.vdd for name, corner in self.corners.items()}
         main = dict(pmos, w=pmos["w"] / 4, fingers=2)
         half = dict(pmos, w=pmos["w"] / 4, fingers=1)
-        return lambda name: [
-            (nmos, {"d": level, "g": 0.0, "s": level, "b": 0.0}, "d"),
-            (main, {"d": level, "g": vdd[name], "s": level, "b": vdd[name]}, "d"),
-            (half, {"d": level, "g": 0.0, "s": level, "b": vdd[name]}, "ds")]
+        return [(nmos, {"d": level, "g": 0.0, "s": level, "b": 0.0}, "d"),
+                (main, {"d": level, "g": vdd, "s": level, "b": vdd}, "d"),
+                (half, {"d": level, "g": 0.0, "s": level, "b": vdd}, "ds")]
 
     def comparator_input(self, nmos, pmos, pseudo):
         """Drawn input of one comparator: pair gate, reset gate, pseudo-resistor, wiring."""
         wiring = self.spec["capacitors"]["comparator_wiring_f"]
-        parts = self.reset_parts(nmos, pmos, self.vcm)
         for corner in self.per_corner():
-            items = parts(corner.name) + [
+            items = self.reset_parts(nmos, pmos, self.vcm, corner.vdd) + [
                 (pseudo, {"d": self.vcm, "g": self.vcm, "s": self.vcm, "b": 0.0}, "d")]
             found = self.measure(spice.capacitances, corner.name, items, "comparator input",
                                  f"comparator_{spice.tag(nmos)}_{spice.tag(pmos)}")
@@ -730,9 +728,9 @@ class Design:
             self.own_output[corner.name] = self.core_output[corner.name] + sum(found)
         return net
 
-    def off_channel(self, nmos, pmos):
-        """Channel conductance of an off gate at ff_hot, both devices."""
-        return sum(self.measure(spice.off_conductance, entry, self.hot.name, self.vcm)
+    def off_channel(self, nmos, pmos, name="ff_hot"):
+        """Channel conductance of an off gate at one corner, both devices."""
+        return sum(self.measure(spice.off_conductance, entry, name, self.vcm)
                    for entry in (nmos, pmos))
 
     def gate_candidates(self, nmos, extra, lengths=(0.35,)):
@@ -1120,10 +1118,9 @@ class Report(Design):
         feedback = {name: caps["cf_units"] * self.units[name] for name in self.corners}
         self.sizes["pseudo_resistor"], self.rcf = self.pseudo(bounds["rcf_s"], feedback,
                                                                "R times Cf")
-        gate = {name: self.measure(spice.off_conductance, self.sizes["comparator_reset_n"],
-                                   name, self.vcm) +
-                self.measure(spice.off_conductance, self.sizes["comparator_reset_p"], name,
-                             self.vcm) for name in self.corners}
+        gate = {name: self.off_channel(self.sizes["comparator_reset_n"],
+                                       self.sizes["comparator_reset_p"], name)
+                for name in self.corners}
         self.sizes["comparator_pseudo"], self.coupling_tau = self.pseudo(
             bounds["coupling_tau_s"], self.coupling_c, "coupling time constant", gate)
         self.section("7. Pseudo-resistors (small signal at 0 and 50 mV across, drawn areas)")
