@@ -2,6 +2,7 @@
 # frontend.py   front-end cells built from the primitives
 # ----------------------------------------------------------------------------
 from ..primitives import cap_array, diff_pair
+from .bias import fe_bias
 from .comparator import fe_comparator
 from .ota import fe_ota
 
@@ -33,6 +34,7 @@ def fe_caps():
 
 
 CELLS = {
+    "fe_bias":       fe_bias,
     "fe_caps":       fe_caps,
     "fe_comparator": fe_comparator,
     "fe_ota":        fe_ota,
