@@ -28,8 +28,8 @@ Vdrvn   drvn  0     dc 0 ac -0.5
 * ------------------------------------------------------- loads of the block ---
 * unit 53.05 fF: Cf and C2 one unit, C1 32 units, 94.9 fF of wiring at the
 * summing node. Each output drives the Chp of two fe_comparator cells as drawn,
-* 16 units into 96.7 fF of input (pair, reset gate, pseudo-resistor, wiring),
-* with 116.4 fF on the output side (Chp bottom plate and the cell's wiring).
+* 8 units into 40 fF of gate (pair, storage gates, wiring), with 66 fF on the
+* output side (Chp bottom plate, plate switches and the cell's wiring).
 Cfp     outp  sump  53.05f
 Cfn     outn  sumn  53.05f
 C1p     sump  0     1.6976p
@@ -40,18 +40,18 @@ Cwp     sump  0     94.9f
 Cwn     sumn  0     94.9f
 Rsp     sump  vcm   1e12
 Rsn     sumn  vcm   1e12
-Chip    outp  cip   848.8f
-Chin    outn  cin   848.8f
-Cgip    cip   0     96.7f
-Cgin    cin   0     96.7f
-Cbip    outp  0     116.4f
-Cbin    outn  0     116.4f
-Chdp    outp  cdp   848.8f
-Chdn    outn  cdn   848.8f
-Cgdp    cdp   0     96.7f
-Cgdn    cdn   0     96.7f
-Cbdp    outp  0     116.4f
-Cbdn    outn  0     116.4f
+Chip    outp  cip   424.4f
+Chin    outn  cin   424.4f
+Cgip    cip   0     40f
+Cgin    cin   0     40f
+Cbip    outp  0     66f
+Cbin    outn  0     66f
+Chdp    outp  cdp   424.4f
+Chdn    outn  cdn   424.4f
+Cgdp    cdp   0     40f
+Cgdn    cdn   0     40f
+Cbdp    outp  0     66f
+Cbdn    outn  0     66f
 Rcip    cip   vcm   1e12
 Rcin    cin   vcm   1e12
 Rcdp    cdp   vcm   1e12

@@ -30,8 +30,8 @@ C2p     inp   vcm   53.05f
 C2n     inn   vcm   53.05f
 Cwp     inp   0     94.9f
 Cwn     inn   0     94.9f
-Chop    outp  0     406.4f
-Chon    outn  0     406.4f
+Chop    outp  0     205.1f
+Chon    outn  0     205.1f
 
 * start-up switches of the summing nodes, closed while rst is high
 Ssp     inp   vcm   rst   0     startup

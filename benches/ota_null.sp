@@ -17,9 +17,9 @@ Xdut vdd vss inp inn outp outn vcm ibias en rst auxp auxn fe_ota
 
 * ------------------------------------------------------- loads of the block ---
 * unit 53.05 fF: Cf and C2 one unit, C1 32 units, 94.9 fF of wiring at the
-* summing node. Each output carries two fe_comparator cells as drawn, 16 units
-* of Chp in series with 96.7 fF of input, and 116.4 fF of Chp bottom plate
-* and wiring, 406.4 fF in all.
+* summing node. Each output carries two fe_comparator cells as drawn, 8 units
+* of Chp in series with 40 fF of gate, and 66 fF of Chp bottom plate, plate
+* switches and wiring, 205.1 fF in all.
 Cfp     outp  inp   53.05f
 Cfn     outn  inn   53.05f
 C1p     inp   vcm   1.6976p
@@ -28,8 +28,8 @@ C2p     inp   vcm   53.05f
 C2n     inn   vcm   53.05f
 Cwp     inp   0     94.9f
 Cwn     inn   0     94.9f
-Chop    outp  0     406.4f
-Chon    outn  0     406.4f
+Chop    outp  0     205.1f
+Chon    outn  0     205.1f
 
 * start-up switches of the summing nodes, closed while rst is high
 Ssp     inp   vcm   rst   0     startup

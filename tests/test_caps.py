@@ -122,3 +122,34 @@ def test_shield_and_dummy_markers(caps):
     dummies = region(caps, DUMMY)
     assert dummies.count() == caps.report["dummies"]
     assert (dummies - region(caps, CAPM)).is_empty()
+
+
+# ---------------------------------------------------------------- routing ---
+
+def routed(units):
+    from retrack.blocks.compose import Composite
+    from retrack.route.router import RouteError
+    caps = rc.cap_array("cap_mim_m3_1", units={"Chp": units}, centroid=True, shield="m2",
+                     unit_um=5.0, sides=("p", "n"), shield_net="vss", name="pins")
+    cell = Composite("pins", ["gp", "gn", "pp", "pn", "vss"])
+    cell.add("coupling", caps, {"chpp_top": "gp", "chpp_bot": "pp", "chpn_top": "gn",
+                                "chpn_bot": "pn", "vss": "vss"})
+    cell.bottom_ports(["vss", "gp", "gn", "pp", "pn"], 5, 4)
+    cell.draw_parts()
+    try:
+        cell.route(["gn", "gp", "pp", "pn", "vss"])
+    except RouteError:
+        return False
+    return True
+
+
+def test_four_row_array_pins_route():
+    assert routed(8)
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "an array of two rows brings each top plate out on a stub of about 1 um between the "
+    "bottom-plate strap and its own, where the router finds no free way out; fe_comparator "
+    "draws 8 units a side for that reason"))
+def test_two_row_array_pins_route():
+    assert routed(6)

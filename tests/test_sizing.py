@@ -6,12 +6,14 @@ import re
 
 import pytest
 
+from retrack.blocks import comparator as drawn
 from retrack.sizing import frontend, gmid, spice
 from retrack.sizing.gmid import find_corner
 
 SPEC  = frontend.load_spec()
 SIZES = frontend.read_sizes()
 OTA   = SIZES["ota"]
+COMPARATOR = SIZES["comparator"]
 PAIR  = OTA["input_pair"]
 MAIN  = SPEC["bias"]["ota_tail_a"] / 2
 VCM   = SIZES["levels"]["vcm_v"]
@@ -59,8 +61,10 @@ def test_settling_time_constant_against_ac(runs):
     design = frontend.Report(SPEC)
     design.scaling()
     design.capacitors()
-    design.comparator_pair()
-    design.coupling(0.0)
+    design.preamp()
+    design.sizes.update(storage_n=COMPARATOR["storage_n"], storage_p=COMPARATOR["storage_p"])
+    design.comparator_input()
+    design.set_coupling(COMPARATOR["coupling_units"])
     # the cascode's own drain, a few fF, is left to the simulation
     design.own_output = {"tt": 0.0}
     found = frontend.pair_point(PAIR, "tt", MAIN, VCM)
@@ -170,13 +174,124 @@ def test_aux_gain_against_the_transistor_level_ota(ota_sizes):
     assert result["main_gain"] == pytest.approx(design.gain(found, own), rel=0.5)
 
 
-# ---------------------------------------------------------------- divider ---
+# ------------------------------------------------------------- comparator ---
 
-@pytest.mark.parametrize("ratio, expected", [(0.6175, (21, 13)), (0.5, (4, 2)), (0.3, (40, 12))])
-def test_divider_picks_the_nearest_ratio(ratio, expected):
-    elements, middle = frontend.divider(ratio)
-    assert abs(middle / elements - ratio) <= abs(expected[1] / expected[0] - ratio) + 1e-12
-    assert (elements - middle) % 2 == 0
+def test_sizes_hold_what_the_comparator_reads():
+    assert set(COMPARATOR) == {"input_pair", "storage_n", "storage_p", "coupling_units"}
+    assert COMPARATOR["input_pair"] == frontend.drawn_device(drawn.PAIR)
+    assert COMPARATOR["storage_p"]["l"] == 1 and COMPARATOR["storage_p"]["fingers"] == 1
+
+
+@pytest.mark.parametrize("needed, units", [(1, 8), (8, 8), (9, 12), (12, 12), (13, 16)])
+def test_chp_count_is_routable(needed, units):
+    assert frontend.routable(needed) == units
+
+
+def coupling_design(cin, net=0.0, conductance=0.0):
+    """A design with made-up gate capacitance (fF a corner) and storage gate."""
+    design = frontend.Report(SPEC)
+    design.units = {"tt": 50e-15, "ss_cold": 50e-15, "ff_hot": 50e-15}
+    design.comparator_cin = {name: value * 1e-15 for name, value in cin.items()}
+    design.storage_net = net
+    design.storage_conductance = {name: conductance for name in design.corners}
+    return design
+
+
+def cin_for(division, units=8):
+    # the gate capacitance besides Chp that gives a division at units of 50 fF
+    caps = SPEC["capacitors"]
+    chp = units * 50.0
+    return (chp + caps["comparator_plate_f"] * 1e15) / division - chp * \
+        (1 + caps["top_fraction"]) - caps["comparator_plate_f"] * 1e15
+
+
+@pytest.mark.parametrize("division, units", [(0.9005, 8), (0.8995, 12)])
+def test_chp_keeps_the_division_just_past_its_bound(division, units):
+    design = coupling_design({"tt": 1.0, "ss_cold": 1.0, "ff_hot": cin_for(division)})
+    design.coupling()
+    assert design.coupling_units == units
+    assert not design.misses
+
+
+@pytest.mark.parametrize("worst", ["tt", "ff_hot"])
+def test_chp_follows_the_corner_of_least_division(worst):
+    cin = {name: 1.0 for name in ("tt", "ss_cold", "ff_hot")}
+    cin[worst] = cin_for(0.8995)
+    design = coupling_design(cin)
+    design.coupling()
+    assert design.coupling_units == 12
+    assert min(design.division, key=design.division.get) == worst
+
+
+def test_hold_drift_against_hand_value():
+    design = coupling_design({"tt": 20.0, "ss_cold": 20.0, "ff_hot": 20.0}, -1e-14, 1e-14)
+    design.set_coupling(8)
+    common, held, drift = design.hold()
+    capacitance = 8 * 50e-15 * (1 + SPEC["capacitors"]["top_fraction"]) + \
+        SPEC["capacitors"]["comparator_plate_f"] + 20e-15
+    division = design.division["ff_hot"]
+    assert common == pytest.approx(1e-14 * 0.1 / capacitance)
+    assert held == pytest.approx(1e-14 * 0.065 * division / 2)
+    assert drift == pytest.approx((0.2 * 1e-14 + held) * 0.1 / capacitance / division)
+
+
+def leaky(drift_v):
+    # net leakage that drifts the trip point by drift_v with 8 units of 50 fF
+    design = coupling_design({"tt": 20.0, "ss_cold": 20.0, "ff_hot": 20.0})
+    design.set_coupling(8)
+    return drift_v * design.gate_c["ff_hot"] * design.division["ff_hot"] / 0.1 / 0.2
+
+
+@pytest.mark.parametrize("drift, units", [(1.99e-3, 8), (2.01e-3, 12)])
+def test_chp_keeps_the_hold_drift_just_past_its_bound(drift, units):
+    design = coupling_design({"tt": 20.0, "ss_cold": 20.0, "ff_hot": 20.0}, leaky(drift))
+    design.coupling()
+    assert design.coupling_units == units
+    assert abs(design.hold()[2]) <= 2e-3
+
+
+def test_chp_past_the_largest_count_is_a_miss():
+    design = coupling_design({"tt": 20.0, "ss_cold": 20.0, "ff_hot": 20.0}, 1e-9)
+    design.coupling()
+    assert design.coupling_units == frontend.CHP_MOST
+    assert any("no Chp" in text for text in design.misses)
+
+
+@pytest.mark.parametrize("reference, missed", [(0.1 + 0.00199 / 0.65, False),
+                                               (0.1 + 0.00201 / 0.65, True),
+                                               (0.1 - 0.00201 / 0.65, True)])
+def test_trip_point_just_past_its_tolerance(reference, missed):
+    design = frontend.Report(SPEC)
+    design.reference = reference
+    design.taps()
+    assert design.trip["ss_cold"] == pytest.approx(0.65 * reference)
+    assert bool(design.misses) == missed
+
+
+@pytest.mark.parametrize("worst", ["tt", "ff_hot"])
+def test_stored_offset_just_past_its_bound(worst):
+    design = frontend.Report(SPEC)
+    design.division = {name: 1.0 for name in design.corners}
+    design.preamp_gain = {name: 5.0 for name in design.corners}
+    design.stored_offset()
+    gates = dict(design.stored_sigma)
+    design.misses.clear()
+    design.division = {name: value / 2.49e-3 for name, value in gates.items()}
+    design.stored_offset()
+    assert not design.misses
+    design.division[worst] = gates[worst] / 2.51e-3
+    design.stored_offset()
+    assert len(design.misses) == 1 and f"at {worst} " in design.misses[0]
+
+
+@pytest.mark.parametrize("delay, missed", [(149e-9, []), (151e-9, ["comparator delay"]),
+                                           (161e-9, ["comparator delay", "loop delay"])])
+def test_comparator_delay_just_past_its_bounds(delay, missed):
+    spec = dict(SPEC, timing=dict(SPEC["timing"], drawn_comparator_s=delay))
+    design = frontend.Report(spec)
+    design.comparator_delay()
+    assert design.loop_delay == pytest.approx(delay + 40e-9)
+    assert [text.split(" ")[0] + " " + text.split(" ")[1] for text in design.misses] == missed
 
 
 # ------------------------------------------------------------- bad input ---
@@ -201,6 +316,15 @@ def test_missing_key_fails(tmp_path):
     path = tmp_path / "missing.toml"
     path.write_text(re.sub(r"^lowest_hz .*$", "", spec_text(), flags=re.M))
     with pytest.raises(frontend.SizingError, match=r"\[operation\] has no lowest_hz"):
+        frontend.load_spec(path)
+
+
+@pytest.mark.parametrize("key", ["hold_drift_v", "least_division", "comparator_plate_f",
+                                 "drawn_comparator_s"])
+def test_missing_comparator_input_fails(tmp_path, key):
+    path = tmp_path / "missing.toml"
+    path.write_text(re.sub(rf"^{key} .*$", "", spec_text(), flags=re.M))
+    with pytest.raises(frontend.SizingError, match=rf"has no {key}"):
         frontend.load_spec(path)
 
 
@@ -340,6 +464,20 @@ def test_balanced_gate_with_every_channel_past_its_bound_fails():
         gates.balanced_gate(NMOS, 0.0, (0.5,), 1e-12)
 
 
+@pytest.mark.parametrize("order", [(-1e-13, -2e-13), (-2e-13, -1e-13)])
+def test_storage_gate_takes_the_balanced_pmos_of_one_micron(order):
+    first, second = order
+    gates = Gates({(0.42, 0.15): 0.0, (5.0, 1.0): first, (6.0, 1.0): second, (5.0, 0.35): 0.0},
+                  {})
+    gates.lines, gates.sizes = [], {}
+    gates.kinds = dict(gates.kinds, release_n="nfet_01v8_lvt")
+    gates.storage_gate()
+    pmos = gates.sizes["storage_p"]
+    assert (pmos["w"], pmos["l"], pmos["fingers"]) == (5.0 if first > second else 6.0, 1.0, 1)
+    assert gates.storage_net == max(first, second)
+    assert gates.sizes["storage_n"] == NMOS
+
+
 # ------------------------------------------------------------ repeat wait ---
 
 def waiting_design():
@@ -359,6 +497,19 @@ def test_repeat_wait_against_hand_value():
     # a comparator of 331 ns in a loop of 371 ns: 29.8 mV of overshoot, 39.8 mV to
     # move, 500 ns * ln(100 / 60.2) = 254 ns, and 331 ns, 585 ns rounded up
     assert design.wait_for(500e-9, 331e-9, 371e-9) == pytest.approx(590e-9)
+
+
+@pytest.mark.parametrize("tau, missed", [(1540e-9, False), (1560e-9, True)])
+def test_repeat_wait_just_past_its_bound_is_missed(tau, missed):
+    # 190 ns of loop delay overshoots by 15.3 mV, so the output moves 25.3 mV of
+    # 100 mV: 1540 ns * ln(100 / 74.7) = 449 ns and 150 ns of comparator round
+    # to 600 ns, 1560 ns gives 455 ns and a wait of 610 ns, against 600 ns
+    design = waiting_design()
+    design.taus = {"tt": tau}
+    design.spec = dict(design.spec, timing=dict(design.spec["timing"], drawn_comparator_s=150e-9))
+    design.report_timing()
+    assert design.repeat_wait == pytest.approx(610e-9 if missed else 600e-9)
+    assert any(text.startswith("repeat wait") for text in design.misses) == missed
 
 
 def test_repeat_wait_grows_with_the_time_constant():

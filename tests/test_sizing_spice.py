@@ -134,6 +134,71 @@ def test_ota_gains_against_operating_point():
     assert hand / 2 < result["main_gain"] < 2 * hand
 
 
+# ------------------------------------------------------------- comparator ---
+
+PORTS = "vdd vss outp outn vrefp vrefn ibias en rst_cmp rst_plate out"
+
+# a comparator that trips at 65 mV and draws 1 uA from its supply and ibias into 1 MOhm
+IDEAL = f"""
+.subckt ideal {PORTS}
+Bout out vss V = v(vdd, vss) * u(v(outp, outn) - 0.065)
+Rload vdd vss 1.2meg
+Rbias ibias vss 1meg
+Rref vrefp vrefn 1meg
+.ends ideal
+"""
+
+
+def comparator_current(subcircuit, corner="tt", ibias=125e-9):
+    return spice.comparator_current(subcircuit, corner, ibias, 0.74, 0.104, 10e3, 0.075)
+
+
+def test_comparator_current_of_a_known_load():
+    found = comparator_current(IDEAL)
+    for state in ("reset", "waiting", "tripped"):
+        assert found[state] == pytest.approx(1e-6 + 125e-9, rel=1e-3)
+
+
+@pytest.mark.parametrize("threshold", ["0.07", "0.08"])
+def test_comparator_tripped_just_short_of_its_step_fails(threshold):
+    # the step takes the OTA outputs 75 mV apart, so 70 mV trips and 80 mV does not
+    text = IDEAL.replace("- 0.065", f"- {threshold}")
+    if threshold == "0.07":
+        assert comparator_current(text)["tripped"] > 0
+    else:
+        with pytest.raises(SpiceError, match="high once tripped"):
+            comparator_current(text)
+
+
+def test_comparator_that_trips_while_waiting_fails():
+    with pytest.raises(SpiceError, match="low in reset"):
+        comparator_current(IDEAL.replace("- 0.065", "+ 0.01"))
+
+
+@pytest.mark.parametrize("text, message", [
+    ("Rload vdd vss 1meg\n", "does not begin with a .subckt"),
+    (".subckt ideal vdd vss\nRload vdd vss 1meg\n", "no .ends"),
+    (IDEAL.replace(" ibias ", " bias "), "has ports"),
+    (IDEAL.replace(" out\n", "\n", 1), "has ports"),
+])
+def test_garbled_comparator_fails(text, message):
+    with pytest.raises(SpiceError, match=message):
+        comparator_current(text)
+
+
+def test_drawn_comparator_current_against_its_bias_units():
+    # in reset only the preamp's tail and CMFB units run, and while waiting the
+    # output stage's tail and the two mirrored copies of its halves join them
+    from retrack.blocks import comparator
+    from retrack.sizing.frontend import read_sizes
+    subcircuit = comparator.fe_comparator(read_sizes(), route=False).spice
+    found = comparator_current(subcircuit)
+    unit, fingers = 125e-9 / comparator.BIAS_FINGERS["nb"], comparator.BIAS_FINGERS
+    reset = (fingers["tail"] + fingers["ctail"]) * unit + 125e-9
+    assert found["reset"] == pytest.approx(reset, rel=0.1)
+    assert found["waiting"] == pytest.approx(reset + 2 * fingers["s2"] * unit, rel=0.1)
+
+
 # ---------------------------------------------------------------- errors ---
 
 def test_missing_device_key():

@@ -1,39 +1,59 @@
 # ----------------------------------------------------------------------------
-# comparator.py   continuous-time comparator with highpass coupling
+# comparator.py   comparator with stored offset and threshold
 # ----------------------------------------------------------------------------
-import math
-
 from ..primitives import cap_array, current_mirror, diff_pair, matched_group, single
 from ..primitives.divider import divider
 from .compose import PITCH, Composite
 
-PORTS = ["vdd", "vss", "outp", "outn", "vrefp", "vrefn", "ibias", "en", "rst", "out"]
+PORTS = ["vdd", "vss", "outp", "outn", "vrefp", "vrefn", "ibias", "en", "rst_cmp",
+         "rst_plate", "out"]
 
 NFET = "nfet_01v8_lvt"
 PFET = "pfet_01v8_lvt"
 
-# devices that the sizing does not set
-BIAS_UNIT    = (NFET, 1.0, 2.0)      # one finger carries a quarter of ibias
-LOAD         = (PFET, 2.0, 1.0, 2)   # first-stage mirror
-SECOND       = (PFET, 2.0, 1.0, 2)   # a copy of the load, driven by x1 and x2
-SINK         = (NFET, 1.0, 1.0, 2)
-PAIR_W       = 16.0                  # total W a side, since the offset is not stored
+# ----------------------------------------------------------------- devices ---
+
+BIAS_UNIT    = (NFET, 1.0, 2.0)       # 62.5 nA a finger from the 125 nA of fe_bias
+BIAS_FINGERS = {"nb": 2, "tail": 5, "ctail": 1, "s2": 3}
+PAIR         = (NFET, 1.0, 0.5, 4)    # preamp pair, 4 um a side
+LOAD         = (PFET, 1.0, 2.0, 5)    # preamp current-source loads, set by the CMFB
+CMFB_DIODE   = 1                      # fingers of LOAD's size on vcp
+CMFB_PAIR    = (NFET, 1.0, 1.0, 1)
+SECOND       = (NFET, 1.0, 0.5, 2)
+SECOND_P     = (PFET, 1.0, 1.0, 1)    # the three mirrors of the output stage
+SECOND_N     = (NFET, 1.0, 1.0, 1)
+SWITCH_N     = (NFET, 0.42, 0.15)
+SWITCH_P     = (PFET, 0.42, 0.35)
 LOGIC_N      = (NFET, 0.42, 0.15)
 LOGIC_P      = (PFET, 0.42, 1.0)
-ENABLE       = (NFET, 2.0, 0.15, 2)
-RESET_P_L    = 0.5                   # the off channel must not shunt the coupling node
-RESISTOR     = 4.24                  # body of one divider unit, heads on the grid
+ENABLE       = (NFET, 2.0, 0.5, 2)    # passes ibias at ss_cold with ibias below vdd
+CUT          = (NFET, 1.0, 0.15, 1)
 
-# The drawn input takes about 55 fF with the wider pair, the reset gates and
-# their half-size devices, against the 7.4 fF of the sized pair, so Chp grows
-# from 6 to 16 units to keep the division above 0.92.
-COUPLING_UNITS = 16
+# The resistor between the preamp outputs sets the gain to 8 or more and clamps
+# the swing at the tail current times half of it, so the preamp never rails.
+LOAD_RES     = (62, 10.64)            # units and body, 1.9 MOhm a half at the sheet value
+THRESHOLD    = (40, 7)                # divider units, tap distance from each end
 
-# With that division the sized taps (23 of 37 units) trip near 69 mV, so the
-# taps take 23 of 39 units, which centres the trip points on 65 mV.
-DIVIDER = (39, 23)
+GAP = 4 * PITCH
 
-GAP = 3 * PITCH
+# inverters, gates and power-down devices, each device one finger
+LOGIC = {
+    "logic_n1": {"A": ("rcb", "rst_cmp", "vss", 1), "B": ("rc", "rcb", "vss", 1),
+                 "C": ("enb", "en", "vss", 1), "E": ("nb", "enb", "vss", 1)},
+    "logic_n2": {"A": ("conn", "rst_plate", "vss", 1), "B": ("conn", "tn", "vss", 1),
+                 "C": ("connb", "conn", "vss", 1), "E": ("tn", "tp", "vss", 1),
+                 "F": ("tp", "rst_plate", "tm", 1), "G": ("tm", "connb", "vss", 1)},
+    "logic_n3": {"A": ("cut", "en", "cm", 1), "B": ("cm", "conn", "vss", 1)},
+    "logic_no": {"A": ("o1", "cut", "vss", 1), "B": ("o2", "o1", "vss", 1),
+                 "C": ("out", "o2", "vss", 1)},
+    "logic_p1": {"A": ("rcb", "rst_cmp", "vdd", 1), "B": ("rc", "rcb", "vdd", 1),
+                 "C": ("enb", "en", "vdd", 1), "E": ("vcp", "en", "vdd", 1)},
+    "logic_p2": {"A": ("pm", "rst_plate", "vdd", 1), "B": ("conn", "tn", "pm", 1),
+                 "C": ("connb", "conn", "vdd", 1), "E": ("tn", "tp", "vdd", 1),
+                 "F": ("tp", "rst_plate", "vdd", 1), "G": ("tp", "connb", "vdd", 1)},
+    "logic_p3": {"A": ("cut", "en", "vdd", 1), "B": ("cut", "conn", "vdd", 1)},
+    "logic_po": {"A": ("o2", "o1", "vdd", 1), "B": ("out", "o2", "vdd", 1)},
+}
 
 
 def _sizes():
@@ -44,98 +64,137 @@ def _sizes():
 def parts(sizes=None, pol="inc"):
     """(name, built, nets) of every part of one comparator.
 
-    pol "inc" trips when outp - outn rises past the threshold, "dec" when it
-    falls below minus the threshold; the two differ only in which OTA output
-    each coupling capacitor takes.
+    pol "inc" trips when outp - outn rises past the tap difference, "dec" when
+    it falls below minus that; the two differ only in the OTA output that each
+    plate meets after the reset.
     """
     if pol not in ("inc", "dec"):
         raise ValueError(f"pol must be inc or dec, not {pol!r}")
     sizes = sizes or _sizes()
     comparator = sizes["comparator"]
-    pair = comparator["input_pair"]
     near, far = ("outp", "outn") if pol == "inc" else ("outn", "outp")
     found = []
 
-    # first stage: the plus input pulls x1 down, which turns the output device on
-    width, fingers = _split(max(pair["w"] * pair["fingers"], PAIR_W))
-    built = diff_pair(pair["device"], width, pair["l"], fingers, "ABBA/BAAB", name="cmp_pair")
-    found.append(("pair", built, {"da": "x2", "db": "x1", "ga": "cm", "gb": "cp",
-                                  "s": "tail", "b": "vss"}))
-    built = current_mirror(*LOAD[:3], LOAD[3], "ABBA", ring="ntap", name="cmp_load")
-    found.append(("load", built, {"ref": "x2", "out": "x1", "s": "vdd", "b": "vdd"}))
+    def wired(built, **fixed):
+        nets = {net: net for net in built.netlist.ports[:-1]}
+        nets.update(fixed)
+        return nets
 
-    # Second stage: x1 and x2 drive a matched PMOS pair whose currents meet at
-    # the output through an NMOS mirror, so the output trips where x1 equals x2
-    # at every corner, and the output current never exceeds the reference branch.
-    built = diff_pair(*SECOND[:3], SECOND[3], "ABBA", ring="ntap", name="cmp_second")
-    found.append(("second", built, {"da": "y", "db": "out", "ga": "x2", "gb": "x1",
-                                    "s": "vdd", "b": "vdd"}))
-    built = current_mirror(*SINK[:3], SINK[3], "ABBA", name="cmp_sink")
-    found.append(("sink", built, {"ref": "y", "out": "out", "s": "vss", "b": "vss"}))
-
-    # bias of the first stage from ibias
-    mirror = matched_group({"A": ("nb", "nb", "vss", 1), "B": ("tail", "nb", "vss", 2)},
-                           *BIAS_UNIT, "BAB", name="cmp_bias", centroid=False,
-                           sides={"nb": "left", "tail": "right", "vss": "both"})
-    found.append(("bias", mirror, {"nb": "nb", "tail": "tail", "vss": "vss", "b": "vss"}))
-
-    # coupling: Chp from the OTA outputs, pseudo-resistors to the divider taps
-    caps = cap_array("cap_mim_m3_1", units={"Chp": COUPLING_UNITS},
-                     centroid=True, shield="m2", unit_um=5.0, sides=("p", "n"),
-                     shield_net="vss", name="cmp_coupling")
-    found.append(("coupling", caps, {"chpp_top": "cp", "chpp_bot": near, "chpn_top": "cm",
-                                     "chpn_bot": far, "vss": "vss"}))
-    pseudo = sizes["pseudo_resistor"]["comparator"]
-    built = matched_group({"A": ("cp", "mp", "mp", 1), "B": ("lo", "mp", "mp", 1),
-                           "C": ("cm", "mm", "mm", 1), "E": ("hi", "mm", "mm", 1)},
-                          pseudo["device"], pseudo["w"], pseudo["l"], "ABCE", dummies=0,
-                          name="cmp_pseudo", centroid=False,
-                          sides={"cp": "left", "mp": "left", "lo": "left", "cm": "right",
-                                 "mm": "right", "hi": "right"})
-    found.append(("pseudo", built, {net: net for net in built.netlist.ports[:-1]} |
-                  {"b": "vss"}))
-    elements, middle = DIVIDER
-    low_tap = (elements - middle) // 2
-    built = divider(elements, {"lo": low_tap, "hi": low_tap + middle}, RESISTOR,
-                    name="cmp_divider")
-    found.append(("divider", built, {"top": "vrefp", "bottom": "vrefn", "lo": "lo",
-                                     "hi": "hi", "b": "vss"}))
-
-    # reset gates tie each input to its bias point while rst is high
-    nmos, pmos = comparator["reset_n"], comparator["reset_p"]
-    gate = matched_group({"A": ("cp", "rst", "lo", 1), "B": ("cm", "rst", "hi", 1)},
-                         nmos["device"], nmos["w"], nmos["l"], "AB", dummies=1,
-                         name="cmp_reset_n", centroid=False)
-    found.append(("reset_n", gate, {net: net for net in gate.netlist.ports[:-1]} |
-                  {"b": "vss"}))
-    # Half-size devices on rst, shorted across each input, take back the channel
-    # charge of the PMOS as it turns off. Without them the 61 mV between the two
-    # bias points leaves a differential injection of several mV. Their two
-    # strips leak like the PMOS, so the PMOS takes half the sized W and the node
-    # keeps the junction balance that the sizing set.
-    gate = matched_group({"A": ("cp", "rstb", "lo", 2), "B": ("cm", "rstb", "hi", 2),
-                          "C": ("cp", "rst", "cp", 1), "E": ("cm", "rst", "cm", 1)},
-                         pmos["device"], pmos["w"] / 4, max(pmos["l"], RESET_P_L), "CAABBE",
-                         dummies=1, ring="ntap", name="cmp_reset_p", centroid=False,
-                         sides={"cp": "left", "lo": "left", "rstb": "both", "rst": "both",
-                                "cm": "right", "hi": "right"})
-    found.append(("reset_p", gate, {net: net for net in gate.netlist.ports[:-1]} |
-                  {"b": "vdd"}))
-
-    # enable and reset logic; with en low the output is held low
+    # bias from fe_bias
+    units = BIAS_FINGERS
+    bias = matched_group({"A": ("nb", "nb", "vss", units["nb"]),
+                          "B": ("tail", "nb", "vss", units["tail"]),
+                          "C": ("ctail", "nb", "vss", units["ctail"]),
+                          "E": ("s2", "nb", "vss", units["s2"])},
+                         *BIAS_UNIT, "BEBACAEBEBB", name="cmp_bias", centroid=False,
+                         sides={"nb": "left", "ctail": "left", "tail": "right", "s2": "right",
+                                "vss": "both"})
+    found.append(("bias", bias, wired(bias, b="vss")))
     switch = single(*ENABLE, ring="ptap", name="cmp_enable")
     found.append(("enable", switch, {"d": "ibias", "g": "en", "s": "nb", "b": "vss"}))
-    logic = matched_group({"A": ("enb", "en", "vss", 1), "B": ("rstb", "rst", "vss", 1),
-                           "C": ("nb", "enb", "vss", 1), "E": ("out", "enb", "vss", 1)},
-                          *LOGIC_N, "ABCE", dummies=0, name="cmp_logic_n", centroid=False)
-    found.append(("logic_n", logic, {net: net for net in logic.netlist.ports[:-1]} |
-                  {"b": "vss"}))
-    logic = matched_group({"A": ("enb", "en", "vdd", 1), "B": ("rstb", "rst", "vdd", 1),
-                           "C": ("x1", "en", "vdd", 1), "E": ("x2", "en", "vdd", 1)},
-                          *LOGIC_P, "ABCE", dummies=0, ring="ntap", name="cmp_logic_p",
+
+    # preamp: pair, CMFB loads and the clamping resistor
+    built = diff_pair(*PAIR[:3], PAIR[3], "ABBA/BAAB", name="cmp_pair")
+    found.append(("pair", built, {"da": "xa", "db": "xb", "ga": "gp", "gb": "gn", "s": "tail",
+                                  "b": "vss"}))
+    loads = matched_group({"A": ("xa", "vcp", "vdd", LOAD[3]), "B": ("xb", "vcp", "vdd", LOAD[3]),
+                           "C": ("vcp", "vcp", "vdd", CMFB_DIODE)},
+                          *LOAD[:3], "ABABACBABAB", ring="ntap", name="cmp_load",
+                          centroid=False,
+                          sides={"xa": "left", "xb": "right", "vcp": "both", "vdd": "both"})
+    found.append(("load", loads, wired(loads, b="vdd")))
+    cmfb = matched_group({"A": ("vdd", "xc", "ctail", 1), "B": ("vcp", "vmid", "ctail", 1)},
+                         *CMFB_PAIR[:3], "AB", name="cmp_cmfb", centroid=False,
+                         sides={"vdd": "left", "xc": "left", "vcp": "right", "vmid": "right",
+                                "ctail": "both"})
+    found.append(("cmfb", cmfb, wired(cmfb, b="vss")))
+    count, body = LOAD_RES
+    resistor = divider(count, {"xc": count // 2}, body, name="cmp_clamp")
+    found.append(("clamp", resistor, {"top": "xa", "bottom": "xb", "xc": "xc", "b": "vss"}))
+
+    # coupling capacitors, top plates on the gates
+    caps = cap_array("cap_mim_m3_1", units={"Chp": comparator["coupling_units"]},
+                     centroid=True, shield="m2", unit_um=5.0, sides=("p", "n"),
+                     shield_net="vss", name="cmp_coupling")
+    found.append(("coupling", caps, {"chpp_top": "gp", "chpp_bot": "pp", "chpn_top": "gn",
+                                     "chpn_bot": "pn", "vss": "vss"}))
+
+    # Storage: each gate reaches its preamp output through two gates in series.
+    # After the release the middle node sits at vmid, so the gate-side gate
+    # holds only the signal across it and its PMOS sees half a supply of
+    # reverse drive, which keeps its channel off at ff_hot.
+    nmos, pmos = comparator["storage_n"], comparator["storage_p"]
+    gate = matched_group({"A": ("gp", "rc", "ma", 1), "B": ("gn", "rc", "mb", 1)},
+                         nmos["device"], nmos["w"], nmos["l"], "AB", dummies=1,
+                         name="cmp_store_n", centroid=False)
+    found.append(("store_n", gate, wired(gate, b="vss")))
+    gate = matched_group({"A": ("gp", "rcb", "ma", 1), "B": ("gn", "rcb", "mb", 1)},
+                         pmos["device"], pmos["w"], pmos["l"], "AB", dummies=1, ring="ntap",
+                         name="cmp_store_p", centroid=False)
+    found.append(("store_p", gate, wired(gate, b="vdd")))
+    middle = {"A": ("ma", "rc", "xa", 1), "B": ("ma", "rcb", "vmid", 1),
+              "C": ("mb", "rcb", "vmid", 1), "E": ("mb", "rc", "xb", 1)}
+    sides = {"xa": "left", "ma": "left", "vmid": "both", "rc": "both", "rcb": "both",
+             "mb": "right", "xb": "right"}
+    gate = matched_group(middle, *SWITCH_N, "ABCE", dummies=1, name="cmp_middle_n",
+                         centroid=False, sides=sides)
+    found.append(("middle_n", gate, wired(gate, b="vss")))
+    middle = {"A": ("ma", "rcb", "xa", 1), "B": ("ma", "rc", "vmid", 1),
+              "C": ("mb", "rc", "vmid", 1), "E": ("mb", "rcb", "xb", 1)}
+    gate = matched_group(middle, *SWITCH_P, "ABCE", dummies=1, ring="ntap",
+                         name="cmp_middle_p", centroid=False, sides=sides)
+    found.append(("middle_p", gate, wired(gate, b="vdd")))
+
+    # plates: at the taps during rst_plate, then on the OTA outputs
+    plates = {"A": ("pp", "tn", "thi", 1), "B": ("pp", "conn", near, 1),
+              "C": ("pn", "conn", far, 1), "E": ("pn", "tn", "tlo", 1)}
+    sides = {"pp": "left", "thi": "left", near: "left", "tn": "both", "conn": "both",
+             "pn": "right", far: "right", "tlo": "right"}
+    gate = matched_group(plates, *SWITCH_N, "ABCE", dummies=1, name="cmp_plate_n",
+                         centroid=False, sides=sides)
+    found.append(("plate_n", gate, wired(gate, b="vss")))
+    plates = {"A": ("pp", "tp", "thi", 1), "B": ("pp", "connb", near, 1),
+              "C": ("pn", "connb", far, 1), "E": ("pn", "tp", "tlo", 1)}
+    sides = dict(sides, tp="both", connb="both")
+    del sides["tn"], sides["conn"]
+    gate = matched_group(plates, *SWITCH_P, "ABCE", dummies=1, ring="ntap",
+                         name="cmp_plate_p", centroid=False, sides=sides)
+    found.append(("plate_p", gate, wired(gate, b="vdd")))
+    count, tap = THRESHOLD
+    taps = divider(count, {"tlo": tap, "vmid": count // 2, "thi": count - tap},
+                   name="cmp_taps")
+    found.append(("taps", taps, {"top": "vrefp", "bottom": "vrefn", "tlo": "tlo",
+                                 "vmid": "vmid", "thi": "thi", "b": "vss"}))
+
+    # output stage: current-starved, cut off while the plates are off the OTA
+    built = diff_pair(*SECOND[:3], SECOND[3], "ABBA", name="cmp_second")
+    found.append(("second", built, {"da": "ya", "db": "yb", "ga": "xa", "gb": "xb", "s": "st",
+                                    "b": "vss"}))
+    fingers = SECOND_P[3]
+    mirrors = matched_group({"A": ("ya", "ya", "vdd", fingers), "B": ("yb", "yb", "vdd", fingers),
+                             "C": ("z", "ya", "vdd", fingers), "E": ("o1", "yb", "vdd", fingers)},
+                            *SECOND_P[:3], "CABE", ring="ntap", name="cmp_mirror_p",
+                            centroid=False,
+                            sides={"ya": "left", "z": "left", "yb": "right", "o1": "right",
+                                   "vdd": "both"})
+    found.append(("mirror_p", mirrors, wired(mirrors, b="vdd")))
+    sink = current_mirror(*SECOND_N[:3], SECOND_N[3], "AB", name="cmp_sink",
                           centroid=False)
-    found.append(("logic_p", logic, {net: net for net in logic.netlist.ports[:-1]} |
-                  {"b": "vdd"}))
+    found.append(("sink", sink, {"ref": "z", "out": "o1", "s": "vss", "b": "vss"}))
+    switch = single(*CUT, ring="ptap", name="cmp_cut")
+    found.append(("cut", switch, {"d": "st", "g": "conn", "s": "s2", "b": "vss"}))
+
+    # Logic. conn rises only after tn has fallen, and tp falls only after
+    # connb has risen, so the plates never touch a tap and an OTA output at once.
+    # Supply rails face the axis and signal rails the outer edge.
+    for name, devices in LOGIC.items():
+        kind, supply, ring = (LOGIC_N, "vss", "ptap") if name[6] == "n" else (LOGIC_P, "vdd", "ntap")
+        nets = {net for drain, gate, source, _ in devices.values()
+                for net in (drain, gate, source)}
+        sides = {net: "left" if net == supply else "right" for net in nets}
+        logic = matched_group(devices, *kind, "".join(devices), dummies=0, ring=ring,
+                              name=f"cmp_{name}", centroid=False, sides=sides)
+        found.append((name, logic, wired(logic, b=supply)))
     return found
 
 
@@ -151,19 +210,21 @@ def fe_comparator(sizes=None, pol="inc", route=True):
 
 
 PAIRS = []
-ORDER = ["cp", "cm", "outp", "outn", "vrefp", "vrefn", "x1", "x2", "y", "lo", "hi", "mp", "mm",
-         "tail", "out", "nb", "rst", "rstb", "en", "enb", "ibias", "vss", "vdd"]
-BOTTOM = ["vss", "ibias", "en", "rst", "outp", "outn", "vrefp", "vrefn", "out", "vdd"]
+ORDER = ["gp", "gn", "ma", "mb", "xa", "xb", "pp", "pn", "outp", "outn", "thi", "tlo", "vmid",
+         "xc", "vcp", "ya", "yb", "z", "o1", "o2", "st", "s2", "tail", "ctail", "nb", "vrefp",
+         "vrefn", "rc", "rcb", "tn", "tp", "conn", "connb", "tm", "cm", "pm", "cut", "enb",
+         "rst_cmp", "rst_plate", "en", "ibias", "out", "vss", "vdd"]
+BOTTOM = ["vss", "ibias", "en", "rst_cmp", "rst_plate", "outp", "outn", "vrefp", "vrefn", "out",
+          "vdd"]
 
 
 def floorplan(cell):
-    """Amplifier on the axis, coupling and divider on the left, switches on the right."""
-    cell.stack(["bias", "pair", "load", "second", "sink"], ["pseudo", "divider", "coupling"],
-               ["logic_p", "enable", "logic_n", "reset_n", "reset_p"], GAP)
+    """Preamp on the axis with the coupling and storage on the left, plates,
+    taps and logic on the right."""
+    cell.stack(["bias", "plate_n", "plate_p", "coupling", "store_n", "store_p", "pair",
+                "middle_n", "middle_p", "load", "cmfb", "clamp", "second", "mirror_p", "sink",
+                "logic_no", "logic_po"],
+               ["taps"],
+               ["enable", "cut", "logic_n1", "logic_n2", "logic_n3", "logic_p1", "logic_p2",
+                "logic_p3"], GAP, centred=["clamp"])
     cell.bottom_ports(BOTTOM, 3 * GAP, 6 * PITCH)
-
-
-def _split(total, widest=2.0):
-    """Finger width and count of a device of total W, four fingers or a multiple."""
-    fingers = 4 * math.ceil(round(total / (4 * widest), 6))
-    return round(round(total / fingers / 0.005) * 0.005, 6), fingers

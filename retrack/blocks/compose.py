@@ -90,16 +90,21 @@ class Composite:
         box = built.cell.dbbox()
         return box.left, box.bottom, box.right, box.top
 
-    def stack(self, centre, left, right, gap):
-        """Parts in three columns from y = 0 up: centre on the axis, left and right beside it."""
+    def stack(self, centre, left, right, gap, centred=()):
+        """Parts in three columns from y = 0 up: centre on the axis, left and right beside it.
+
+        A centre part named in centred is shifted so that its box straddles the
+        axis, for parts such as a divider whose origin is at one end.
+        """
         by_name = {part.name: part for part in self.parts}
         y, widest = 0.0, 0.0
         for name in centre:
             part = by_name[name]
             x0, y0, x1, y1 = self.size(part.built)
-            part.offset = (0.0, on_grid(y - y0, math.ceil))
+            x = on_grid(-(x0 + x1) / 2, round) if name in centred else 0.0
+            part.offset = (x, on_grid(y - y0, math.ceil))
             y = part.offset[1] + y1 + gap
-            widest = max(widest, x1, -x0)
+            widest = max(widest, x + x1, -(x + x0))
         for names, sign in ((left, -1), (right, 1)):
             y = 0.0
             for name in names:

@@ -12,6 +12,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import spice
+from ..blocks import bias as bias_cell
+from ..blocks import comparator as drawn
+from ..devices.poly_res import nominal_ohm
 from .gmid import DEVICES, ROOT, GmidError, corners, library, sweep
 
 SPEC   = ROOT / "specs" / "fe_1v2.toml"
@@ -26,6 +29,12 @@ OXIDE_F   = 8.3e-15        # F/um2 of the 4.15 nm gate oxide of the 1.8 V device
 SHIFT_RESERVE = 0.005      # V of headroom kept for the summing nodes' leakage shift
 SAMPLES   = 40
 SEED      = 1
+
+# cap_array draws Chp in two rows, and the router reaches the top-plate pins
+# only at 8, 12, 16 and more units a side in steps of 4
+CHP_STEP  = 4
+CHP_LEAST = 8
+CHP_MOST  = 64
 
 
 class SizingError(ValueError):
@@ -44,23 +53,25 @@ REQUIRED = {
     "capacitors": {"device": str, "unit_um": NUMBER, "c1_units": int, "cf_units": int,
                    "c2_units": int, "top_fraction": NUMBER, "bottom_fraction": NUMBER,
                    "output_wiring_f": NUMBER, "comparator_wiring_f": NUMBER,
-                   "release_edge_c": NUMBER},
+                   "comparator_plate_f": NUMBER, "release_edge_c": NUMBER},
     "bias":       {"ibias_a": NUMBER, "ota_tail_a": NUMBER, "aux_tail_a": NUMBER,
-                   "cmfb_a": NUMBER, "comparator_a": NUMBER, "comparator_pair_a": NUMBER,
-                   "distribution_a": NUMBER, "divider_a": NUMBER},
+                   "cmfb_a": NUMBER, "comparator_a": NUMBER, "distribution_a": NUMBER,
+                   "divider_a": NUMBER},
     "levels":     {"vdd_v": NUMBER, "vcm_v": NUMBER},
     "timing":     {"comparator_s": NUMBER, "phase_s": NUMBER, "nonoverlap_s": NUMBER,
-                   "loop_delay_max_s": NUMBER, "settle_fraction": NUMBER,
+                   "loop_delay_max_s": NUMBER, "repeat_wait_max_s": NUMBER,
+                   "settle_fraction": NUMBER,
                    "overdrive_v": NUMBER, "drawn_comparator_s": NUMBER},
     "devices":    {role: str for role in ("input_pair", "aux_pair", "n_cascode", "p_cascode",
                                           "p_load", "tail", "release_n", "release_p",
-                                          "pseudo_resistor", "comparator_pair")},
-    "comparator": {"offset_storage": bool, "stored_pair_w": NUMBER, "count": int},
+                                          "pseudo_resistor")},
+    "comparator": {"count": int},
     "leakage":    {"pmos_off_um": NUMBER, "nmos_off_um": NUMBER},
     "bounds":     {"headroom_v": NUMBER, "ota_gain_db": NUMBER, "aux_gain_db": NUMBER,
-                   "settle_tau_s": NUMBER, "rcf_s": NUMBER, "coupling_tau_s": NUMBER,
-                   "division": NUMBER, "comparator_3sigma_lsb": NUMBER,
-                   "comparator_leakage_lsb": NUMBER, "step_error": NUMBER,
+                   "settle_tau_s": NUMBER, "rcf_s": NUMBER, "least_division": NUMBER,
+                   "comparator_3sigma_lsb": NUMBER, "stored_sigma_v": NUMBER,
+                   "hold_drift_v": NUMBER, "threshold_tolerance_v": NUMBER,
+                   "step_error": NUMBER,
                    "null_residue_v": NUMBER, "injection_v": NUMBER, "droop_v": NUMBER,
                    "droop_differential": NUMBER, "null_noise_v": NUMBER,
                    "release_tau_s": NUMBER, "tracking_error_lsb": NUMBER, "static_a": NUMBER},
@@ -129,6 +140,17 @@ def passives(name):
         if entry["name"] == name:
             return entry.get("cap", "nom")
     raise SizingError(f"corner {name} is not in the limits")
+
+
+def pelgrom(entry):
+    """VT mismatch sigma in V of one device dict, by its gate area."""
+    return vt_mismatch(entry["device"]) / math.sqrt(total_width(entry) * entry["l"])
+
+
+def drawn_device(entry, fingers=1):
+    """Device dict of a (device, W, L[, fingers]) entry of a cell."""
+    kind, w, l, *rest = entry
+    return {"device": kind, "w": w, "l": l, "fingers": rest[0] if rest else fingers}
 
 
 # ------------------------------------------------------------------ tables ---
@@ -266,6 +288,7 @@ class Design:
         plates = lsb / ratio
         drop = 2 * bias["divider_a"] * source
         self.reference = plates
+        self.applied = plates + drop
         self.output_lsb = plates * caps["c2_units"] / caps["cf_units"]
         self.section("1. Scaling")
         self.say(f"input LSB                    {lsb * 1e3:8.3f} mV")
@@ -293,125 +316,277 @@ class Design:
 
     # --------------------------------------------------------- comparator ---
 
-    def comparator_pair(self):
-        """Input pair of a comparator, from its offset share or its input capacitance.
+    def comparator(self):
+        """fe_comparator as drawn, with the storage gate and Chp that it reads."""
+        self.section("3. Comparator")
+        self.say("fe_comparator stores the preamp's offset and the threshold on Chp during the "
+                 "reset, so the trip point is the tap difference, and the division sets only "
+                 "the referred offset, the drift and the delay.")
+        self.preamp()
+        self.storage_gate()
+        self.comparator_input()
+        self.coupling()
+        self.stored_offset()
+        self.taps()
+        self.comparator_current()
+        self.comparator_delay()
 
-        With the offset stored on Chp during rst, matching no longer sets the
-        pair, so it is drawn small to keep Chp, and the OTA load through it, small.
-        """
-        bounds = self.bounds
-        kind = self.kinds["comparator_pair"]
-        stored = self.spec["comparator"]["offset_storage"]
-        share = bounds["comparator_3sigma_lsb"] - bounds["comparator_leakage_lsb"]
-        sigma = share * self.output_lsb * bounds["division"] / 3
-        # the pair takes three quarters of the variance, its loads the rest
-        allowed = sigma * math.sqrt(0.75)
-        coefficient = vt_mismatch(kind)
-        length = 0.5
-        if stored:
-            total = self.spec["comparator"]["stored_pair_w"]
-        else:
-            area = 2 * coefficient ** 2 / allowed ** 2
-            total = math.ceil(area / length / 2.0) * 2.0
-        entry = device(kind, total, length)
-        current = self.spec["bias"]["comparator_pair_a"] / 2
-        self.sizes["comparator_pair"] = entry
-        self.comparator_sigma = math.sqrt(2) * coefficient / math.sqrt(total_width(entry) * length)
-        self.comparator_gate = {}
+    def comparator_bias(self):
+        """Current into the comparator's ibias and that of one of its bias units."""
+        current = self.spec["bias"]["ibias_a"] / bias_cell.REFERENCE_N * \
+            bias_cell.OUTPUTS["ib_inc"]
+        return current, current / drawn.BIAS_FINGERS["nb"]
+
+    def preamp(self):
+        """Pair, gain and clamp of the preamp at every corner."""
+        pair = drawn_device(drawn.PAIR)
+        count, body = drawn.LOAD_RES
+        ibias, unit = self.comparator_bias()
+        tail = unit * drawn.BIAS_FINGERS["tail"]
+        self.clamp_ohm = count // 2 * nominal_ohm(body)
+        self.sizes["comparator_pair"] = pair
+        self.say(f"pair                         {describe(pair)}, unstored sigma "
+                 f"{math.sqrt(2) * pelgrom(pair) * 1e3:.2f} mV")
+        self.say(f"tail                         {tail * 1e9:8.1f} nA  "
+                 f"({drawn.BIAS_FINGERS['tail']} units of {unit * 1e9:.1f} nA, "
+                 f"{ibias * 1e9:.0f} nA from fe_bias)")
+        self.say(f"clamp resistor               {self.clamp_ohm / 1e6:8.3f} MOhm a half "
+                 f"({count} units of {nominal_ohm(body) / 1e3:.1f} kOhm)")
+        self.preamp_gain, self.comparator_gate = {}, {}
         for corner in self.per_corner():
-            found = pair_point(entry, corner.name, current, self.vcm)
+            found = pair_point(pair, corner.name, tail / 2, self.vcm)
+            self.preamp_gain[corner.name] = found.gm * self.clamp_ohm
             self.comparator_gate[corner.name] = found.cgg
-        self.comparator_cin = dict(self.comparator_gate)
-        self.section("3. Comparator input pair and coupling")
-        if stored:
-            self.say("The comparator offset is stored on Chp during rst, so the pair is drawn "
-                     "small and matching does not size it.")
-        else:
-            self.say(f"offset share of the pair     {share:8.3f} LSB at 3 sigma, "
-                     f"{allowed * 1e3:.2f} mV sigma at its gates")
-        self.say(f"pair                         {describe(entry)}, unstored sigma "
-                 f"{self.comparator_sigma * 1e3:.2f} mV")
-        self.say("pair gate capacitance        " + "   ".join(
-            f"{name} {value * 1e15:5.1f} fF" for name, value in self.comparator_gate.items()))
+            self.say(f"{corner.name:<8} gm {found.gm * 1e6:5.2f} uS  gm/ID {found.gm_id:4.1f}  "
+                     f"gain gm R {self.preamp_gain[corner.name]:5.2f}  clamp "
+                     f"{tail * self.clamp_ohm * 1e3:5.0f} mV")
 
-    @staticmethod
-    def reset_parts(nmos, pmos, level, vdd):
-        """Devices of one comparator reset gate on its input node, as capacitance items.
+    def storage_gate(self):
+        """Gate-side storage gate whose PMOS junction balances the NMOS junction."""
+        nmos = device(self.kinds["release_n"], 0.42, 0.15)
+        pmos, net = self.balanced_gate(nmos, 0.0, (1.0,))
+        down = self.measure(spice.junction_leakage, nmos, self.hot, self.vcm)
+        self.sizes["storage_n"], self.sizes["storage_p"] = nmos, pmos
+        self.storage_net = net
+        self.prefetch(spice.off_conductance, [(entry, name, self.vcm) for entry in (nmos, pmos)
+                                              for name in self.corners])
+        self.storage_conductance = {name: self.off_channel(nmos, pmos, name)
+                                    for name in self.corners}
+        self.say("")
+        self.say(f"storage NMOS                 {describe(nmos)}")
+        self.say(f"storage PMOS                 {describe(pmos)}")
+        self.say(f"junctions at ff_hot          NMOS {down * 1e12:+.3f} pA, PMOS "
+                 f"{(net - down) * 1e12:+.3f} pA, net {net * 1e12:+.3f} pA at "
+                 f"{self.vcm:g} V (positive discharges the gate)")
 
-        The PMOS is drawn as two fingers of a quarter of its W with a
-        half-size device on rst shorted across the node, whose channel is on
-        while the comparator tracks.
-        """
-        main = dict(pmos, w=pmos["w"] / 4, fingers=2)
-        half = dict(pmos, w=pmos["w"] / 4, fingers=1)
-        return [(nmos, {"d": level, "g": 0.0, "s": level, "b": 0.0}, "d"),
-                (main, {"d": level, "g": vdd, "s": level, "b": vdd}, "d"),
-                (half, {"d": level, "g": 0.0, "s": level, "b": vdd}, "ds")]
-
-    def comparator_input(self, nmos, pmos, pseudo):
-        """Drawn input of one comparator: pair gate, reset gate, pseudo-resistor, wiring."""
+    def comparator_input(self):
+        """Drawn capacitance of one gate besides Chp: pair, storage gate, wiring."""
+        nmos, pmos = self.sizes["storage_n"], self.sizes["storage_p"]
         wiring = self.spec["capacitors"]["comparator_wiring_f"]
+        self.comparator_cin = {}
+        self.say("")
+        self.say("gate capacitance besides Chp (fF): pair, storage gate drains, wiring")
         for corner in self.per_corner():
-            items = self.reset_parts(nmos, pmos, self.vcm, corner.vdd) + [
-                (pseudo, {"d": self.vcm, "g": self.vcm, "s": self.vcm, "b": 0.0}, "d")]
-            found = self.measure(spice.capacitances, corner.name, items, "comparator input",
-                                 f"comparator_{spice.tag(nmos)}_{spice.tag(pmos)}")
-            self.comparator_cin[corner.name] = self.comparator_gate[corner.name] + \
-                sum(found) + wiring
-        self.say("drawn input capacitance      " + "   ".join(
-            f"{name} {value * 1e15:5.1f} fF" for name, value in self.comparator_cin.items()) +
-            f"  (pair, reset gate, pseudo-resistor and {wiring * 1e15:.0f} fF of wiring)")
+            items = [(nmos, {"d": self.vcm, "g": 0.0, "s": self.vcm, "b": 0.0}, "d"),
+                     (pmos, {"d": self.vcm, "g": corner.vdd, "s": self.vcm, "b": corner.vdd},
+                      "d")]
+            drains = sum(self.measure(spice.capacitances, corner.name, items, "storage gate",
+                                      f"storage_{spice.tag(pmos)}"))
+            gate = self.comparator_gate[corner.name]
+            self.comparator_cin[corner.name] = gate + drains + wiring
+            self.say(f"{corner.name:<8} pair {gate * 1e15:5.2f}  drains {drains * 1e15:5.2f}  "
+                     f"wiring {wiring * 1e15:5.1f}  total "
+                     f"{self.comparator_cin[corner.name] * 1e15:6.2f}")
 
-    def division_capacitance(self, cin):
-        """Chp that keeps the division bound with cin and its own top plate."""
-        top, target = self.spec["capacitors"]["top_fraction"], self.bounds["division"]
-        if target * (1 + top) >= 1:
-            raise SizingError("the top-plate fraction leaves no division of "
-                              f"{target} at any size")
-        return target * cin / (1 - target * (1 + top))
-
-    def coupling(self, leakage):
-        """Chp from the division with its top-plate parasitic and from leakage."""
-        caps, bounds = self.spec["capacitors"], self.bounds
-        top = caps["top_fraction"]
-        target = bounds["division"]
-        division_f = self.division_capacitance(max(self.comparator_cin.values()))
-
-        # leakage mismatch of the two coupling nodes over one wake-up
-        allowed = bounds["comparator_leakage_lsb"] * self.output_lsb * target
-        tracking = self.spec["operation"]["tracking_s"]
-        leakage_f = bounds["droop_differential"] * abs(leakage) * tracking / allowed
-        needed = max(division_f, leakage_f)
-        units = math.ceil(needed / self.units["ff_hot"])
+    def set_coupling(self, units):
+        """Chp of units a side, with its division and gate capacitance at every corner."""
+        caps = self.spec["capacitors"]
+        top, plate = caps["top_fraction"], caps["comparator_plate_f"]
         self.coupling_units = units
-        self.division = {}
-        self.coupling_c = {}
-        for corner in self.per_corner():
-            chp = units * self.units[corner.name]
-            cin = self.comparator_cin[corner.name]
-            self.coupling_c[corner.name] = chp
-            self.division[corner.name] = chp / (chp * (1 + top) + cin)
-        self.say(f"Chp for the division         {division_f * 1e15:8.1f} fF  "
-                 f"(top plate {top * 100:.0f} % of Chp at the comparator input)")
-        self.say(f"Chp for leakage mismatch     {leakage_f * 1e15:8.1f} fF  "
-                 f"(net {leakage * 1e12:+.3f} pA, {bounds['droop_differential'] * 100:.0f} % "
-                 "differential)")
-        self.say(f"Chp                          {units:8d} units")
-        for corner in self.per_corner():
-            self.say(f"{corner.name:<8} Chp {self.coupling_c[corner.name] * 1e15:7.1f} fF   "
-                     f"division {self.division[corner.name]:.4f}")
-            if self.division[corner.name] < target:
-                self.miss(f"coupling division {self.division[corner.name]:.4f} at "
-                          f"{corner.name} is below {target}")
+        self.coupling_c, self.gate_c, self.division = {}, {}, {}
+        for name in self.corners:
+            chp = units * self.units[name]
+            self.coupling_c[name] = chp
+            self.gate_c[name] = chp * (1 + top) + plate + self.comparator_cin[name]
+            self.division[name] = (chp + plate) / self.gate_c[name]
+
+    def hold(self, name="ff_hot"):
+        """Common-mode droop of the gates and the drift of the trip point over one
+        wake-up at one corner, the drift referred to the OTA output.
+
+        While waiting, each gate-side gate holds half the threshold, shrunk by the
+        division, across its off channel, and that current is wholly differential.
+        """
+        tracking = self.spec["operation"]["tracking_s"]
+        held = self.storage_conductance[name] * self.spec["converter"]["threshold_v"] * \
+            self.division[name] / 2
+        common = -self.storage_net * tracking / self.gate_c[name]
+        drift = (self.bounds["droop_differential"] * abs(self.storage_net) + held) * \
+            tracking / self.gate_c[name] / self.division[name]
+        return common, held, drift
+
+    def coupling(self):
+        """Least Chp that keeps the division and the hold drift, in routable counts."""
+        bounds = self.bounds
+        least, most = bounds["least_division"], bounds["hold_drift_v"]
+        division_units = drift_units = None
+        for units in range(1, CHP_MOST + 1):
+            self.set_coupling(units)
+            if division_units is None and min(self.division.values()) >= least:
+                division_units = units
+            if drift_units is None and abs(self.hold()[2]) <= most:
+                drift_units = units
+            if division_units and drift_units:
+                break
+        if division_units is None or drift_units is None:
+            self.miss(f"no Chp of up to {CHP_MOST} units a side keeps a division of {least} "
+                      f"and a hold drift of {most * 1e3:g} mV")
+        units = routable(max(division_units or CHP_MOST, drift_units or CHP_MOST))
+        self.set_coupling(units)
+        common, held, drift = self.hold()
+        tracking = self.spec["operation"]["tracking_s"]
+        self.coupling_tau = {name: self.gate_c[name] / self.storage_conductance[name]
+                             if self.storage_conductance[name] > 0 else math.inf
+                             for name in self.corners}
+        caps = self.spec["capacitors"]
+        spare = min((self.coupling_c[name] + caps["comparator_plate_f"]) / least -
+                    self.gate_c[name] for name in self.corners)
+        self.say("")
+        self.say(f"{f'Chp for a division of {least:g}':<29}{division_units or '-':>8} units  "
+                 f"(with {caps['comparator_plate_f'] * 1e15:.0f} fF from each gate to its own "
+                 "bottom plate)")
+        self.say(f"Chp for the hold drift       {drift_units or '-':>8} units")
+        self.say(f"Chp                          {units:8d} units a side  (least {CHP_LEAST}, "
+                 f"in steps of {CHP_STEP})")
+        for name in self.corners:
+            self.say(f"{name:<8} Chp {self.coupling_c[name] * 1e15:6.1f} fF  gate "
+                     f"{self.gate_c[name] * 1e15:6.1f} fF  division {self.division[name]:.4f}  "
+                     f"hold time constant {self.coupling_tau[name]:.3g} s")
+            if self.division[name] < least:
+                self.miss(f"Chp division {self.division[name]:.4f} at {name} is below {least}")
+        self.say(f"gate capacitance to spare    {spare * 1e15:+8.1f} fF  (more wiring than this "
+                 f"takes the division below {least:g})")
+        self.say(f"common-mode droop            {common * 1e3:+8.2f} mV at the gates in "
+                 f"{tracking * 1e3:.0f} ms at ff_hot")
+        self.say(f"off channel at ff_hot        {self.storage_conductance['ff_hot'] * 1e12:8.4f} "
+                 f"pS, {held * 1e15:.2f} fA with the waiting signal across")
+        self.say(f"trip-point drift             {drift * 1e3:8.2f} mV at the OTA output  "
+                 f"({self.bounds['droop_differential'] * 100:.0f} % of the droop and the off "
+                 f"channel, bound {most * 1e3:g} mV)")
+        if abs(drift) > most:
+            self.miss(f"comparator hold drift {drift * 1e3:.2f} mV exceeds {most * 1e3:g} mV")
+
+    def stored_offset(self):
+        """Residual offset sigma after the storage at every corner.
+
+        The preamp's own offset is left over one plus its gain, and the output
+        stage's (pair, two PMOS mirrors, NMOS sink) is divided by the gain.
+        """
+        _, unit = self.comparator_bias()
+        tail = unit * drawn.BIAS_FINGERS["tail"]
+        stage = unit * drawn.BIAS_FINGERS["s2"]
+        pair, load = drawn_device(drawn.PAIR), drawn_device(drawn.LOAD)
+        second, mirror, sink = (drawn_device(drawn.SECOND), drawn_device(drawn.SECOND_P),
+                                drawn_device(drawn.SECOND_N))
+        bound = self.bounds["stored_sigma_v"]
+        self.stored_sigma = {}
+        self.say("")
+        self.say("offset sigma (mV): preamp and output stage unstored, residual at the gates "
+                 "and at the OTA output")
+        for name in self.corners:
+            p = pair_point(pair, name, tail / 2, self.vcm)
+            l = point(load, name, tail / 2)
+            s = pair_point(second, name, stage / 2, self.vcm)
+            m = point(mirror, name, stage / 2)
+            k = point(sink, name, stage / 2)
+            preamp = math.sqrt(2 * pelgrom(pair) ** 2 + 2 * (l.gm / p.gm * pelgrom(load)) ** 2)
+            output = math.sqrt(2 * pelgrom(second) ** 2 +
+                               4 * (m.gm / s.gm * pelgrom(mirror)) ** 2 +
+                               2 * (k.gm / s.gm * pelgrom(sink)) ** 2)
+            gain = self.preamp_gain[name]
+            gates = math.hypot(preamp / (1 + gain), output / gain)
+            self.stored_sigma[name] = gates / self.division[name]
+            self.say(f"{name:<8} preamp {preamp * 1e3:5.2f}  output stage {output * 1e3:5.2f}  "
+                     f"gates {gates * 1e3:5.2f}  OTA output {self.stored_sigma[name] * 1e3:5.2f}")
+        worst = max(self.stored_sigma, key=self.stored_sigma.get)
+        if self.stored_sigma[worst] > bound:
+            self.miss(f"stored comparator offset sigma {self.stored_sigma[worst] * 1e3:.2f} mV "
+                      f"at the OTA output at {worst} exceeds {bound * 1e3:g} mV: the output "
+                      "stage's offset over the preamp gain dominates")
+
+    def taps(self):
+        """Trip point of the tap difference, the same at every corner."""
+        count, tap = drawn.THRESHOLD
+        share = (count - 2 * tap) / count
+        target = self.spec["converter"]["threshold_v"]
+        tolerance = self.bounds["threshold_tolerance_v"]
+        self.trip = {name: share * self.reference for name in self.corners}
+        self.say("")
+        self.say(f"taps                         {tap} of {count} units from each end, "
+                 f"{share:.4f} of the {self.reference * 1e3:.2f} mV at the cell")
+        self.say("trip points                  " + "   ".join(
+            f"{name} +/-{value * 1e3:5.2f} mV" for name, value in self.trip.items()))
+        for name, value in self.trip.items():
+            if abs(value - target) > tolerance:
+                self.miss(f"trip point {value * 1e3:.2f} mV at {name} is more than "
+                          f"{tolerance * 1e3:g} mV from {target * 1e3:g} mV")
+
+    def comparator_sizes(self):
+        return {"comparator": {"input_pair": self.sizes["comparator_pair"],
+                               "storage_n": self.sizes["storage_n"],
+                               "storage_p": self.sizes["storage_p"],
+                               "coupling_units": self.coupling_units}}
+
+    def comparator_current(self):
+        """Current of one comparator with its bias in each state, from its schematic."""
+        subcircuit = drawn.fe_comparator(self.comparator_sizes(), route=False).spice
+        ibias, _ = self.comparator_bias()
+        step = self.spec["converter"]["threshold_v"] + self.spec["timing"]["overdrive_v"]
+        source = self.spec["operation"]["source_ohm"]
+        calls = [(subcircuit, name, ibias, self.vcm, self.applied, source, step)
+                 for name in self.corners]
+        self.prefetch(spice.comparator_current, calls)
+        bound = self.spec["bias"]["comparator_a"]
+        self.comparator_amps = {}
+        self.say("")
+        self.say(f"current with its bias (ngspice on the schematic, ideal {ibias * 1e9:.0f} nA "
+                 f"into ibias, {step * 1e3:.0f} mV to trip)")
+        for call in calls:
+            name = call[1]
+            found = self.measure(spice.comparator_current, *call)
+            self.comparator_amps[name] = found
+            self.say(f"{name:<8} " + "  ".join(f"{state} {value * 1e9:6.0f} nA"
+                                               for state, value in found.items()))
+            for state, value in found.items():
+                if value > bound:
+                    self.miss(f"one comparator draws {value * 1e9:.0f} nA {state} at {name}, "
+                              f"above {bound * 1e9:.0f} nA")
+
+    def comparator_delay(self):
+        timing = self.spec["timing"]
+        comparator = timing["drawn_comparator_s"]
+        self.loop_delay = comparator + timing["phase_s"] + timing["nonoverlap_s"]
+        self.say("")
+        self.say(f"comparator delay             {comparator * 1e9:8.1f} ns  (slowest corner, "
+                 f"bound {timing['comparator_s'] * 1e9:.0f} ns)")
+        self.say(f"loop delay                   {self.loop_delay * 1e9:8.1f} ns  (with the "
+                 f"phase generator and gap, bound {timing['loop_delay_max_s'] * 1e9:.0f} ns)")
+        if comparator > timing["comparator_s"]:
+            self.miss(f"comparator delay {comparator * 1e9:.0f} ns exceeds "
+                      f"{timing['comparator_s'] * 1e9:.0f} ns")
+        if self.loop_delay > timing["loop_delay_max_s"]:
+            self.miss(f"loop delay {self.loop_delay * 1e9:.0f} ns exceeds "
+                      f"{timing['loop_delay_max_s'] * 1e9:.0f} ns")
 
     # ------------------------------------------------------------- OTA core ---
 
-    def comparator_load(self, corner, chp=None, cin=None):
-        """Load of one comparator on one OTA output: Chp into its input, and the
-        bottom plate of Chp, which faces the OTA."""
-        chp = self.coupling_c[corner] if chp is None else chp
-        cin = self.comparator_cin[corner] if cin is None else cin
-        return chp * cin / (chp + cin) + self.spec["capacitors"]["bottom_fraction"] * chp
+    def comparator_load(self, corner):
+        """Load of one comparator on one OTA output: Chp in series with the rest of
+        its gate, and the bottom plate of Chp, which faces the OTA."""
+        caps = self.spec["capacitors"]
+        chp = self.coupling_c[corner] + caps["comparator_plate_f"]
+        rest = self.gate_c[corner] - chp
+        return chp * rest / (chp + rest) + caps["bottom_fraction"] * self.coupling_c[corner]
 
     def ota_load(self, corner, own=None):
         """Capacitance at each OTA output besides the feedback network.
@@ -859,24 +1034,9 @@ class Design:
     def run(self, montecarlo=True):
         self.scaling()
         self.capacitors()
-        self.comparator_pair()
+        self.comparator()
 
-        # The comparator reset gate cancels the pseudo-resistor's junction on its
-        # node, and its off channel may take half of what the coupling time
-        # constant allows, the pseudo-resistor the rest. Chp without the gate
-        # bounds that conductance from below.
-        resistor = device(self.kinds["pseudo_resistor"], 0.42, 1.0)
-        pseudo = self.measure(spice.junction_leakage, resistor, self.hot, self.vcm)
-        nmos = device(self.kinds["release_n"], 0.42, 0.15)
-        first = self.division_capacitance(max(self.comparator_gate.values()) +
-                                          self.spec["capacitors"]["comparator_wiring_f"])
-        allowed = first / self.bounds["coupling_tau_s"] / 2
-        pmos, coupling_net = self.balanced_gate(nmos, pseudo, (0.35, 0.5, 1.0), allowed)
-        self.sizes["comparator_reset_n"], self.sizes["comparator_reset_p"] = nmos, pmos
-        self.comparator_input(nmos, pmos, resistor)
-        self.coupling(coupling_net)
-
-        # Chp loads the OTA, so the core follows the coupling network
+        # Chp loads the OTA, so the core follows the comparator
         self.ota()
         self.aux_pair(3 * self.pelgrom_offset())
         self.release()
@@ -888,7 +1048,6 @@ class Design:
         self.report_shifts()
         self.report_headroom()
         self.report_timing()
-        self.report_drawn()
         self.report_window()
         self.report_current()
         self.report_fault()
@@ -901,6 +1060,11 @@ class Design:
         found, _, _ = self.ota_points("tt")
         ratio = found["p_load"].gm / found["input_pair"].gm
         return math.sqrt(2 * n ** 2 + 2 * (p * ratio) ** 2)
+
+
+def routable(units):
+    """Chp count a side that cap_array can draw and the router can reach."""
+    return max(CHP_LEAST, math.ceil(units / CHP_STEP) * CHP_STEP)
 
 
 def describe(entry):
@@ -1118,25 +1282,15 @@ class Report(Design):
         feedback = {name: caps["cf_units"] * self.units[name] for name in self.corners}
         self.sizes["pseudo_resistor"], self.rcf = self.pseudo(bounds["rcf_s"], feedback,
                                                                "R times Cf")
-        gate = {name: self.off_channel(self.sizes["comparator_reset_n"],
-                                       self.sizes["comparator_reset_p"], name)
-                for name in self.corners}
-        self.sizes["comparator_pseudo"], self.coupling_tau = self.pseudo(
-            bounds["coupling_tau_s"], self.coupling_c, "coupling time constant", gate)
         self.section("7. Pseudo-resistors (small signal at 0 and 50 mV across, drawn areas)")
         self.say(f"across Cf                    {describe(self.sizes['pseudo_resistor'])}")
-        self.say(f"at the comparator inputs     {describe(self.sizes['comparator_pseudo'])}, "
-                 "beside the off reset gate")
         for name in self.corners:
             resistance = self.rcf[name] / feedback[name]
-            self.say(f"{name:<8} R {resistance / 1e12:8.2f} TOhm  R x Cf {self.rcf[name] * 1e3:9.1f} ms"
-                     f"   coupling tau {self.coupling_tau[name] * 1e3:9.1f} ms")
+            self.say(f"{name:<8} R {resistance / 1e12:8.2f} TOhm  R x Cf "
+                     f"{self.rcf[name] * 1e3:9.1f} ms")
             if self.rcf[name] < bounds["rcf_s"]:
                 self.miss(f"R times Cf {self.rcf[name] * 1e3:.1f} ms at {name} is below "
                           f"{bounds['rcf_s'] * 1e3:.0f} ms")
-            if self.coupling_tau[name] < bounds["coupling_tau_s"]:
-                self.miss(f"coupling time constant {self.coupling_tau[name] * 1e3:.0f} ms at "
-                          f"{name} is below {bounds['coupling_tau_s'] * 1e3:.0f} ms")
 
     def report_shifts(self):
         caps, tracking = self.spec["capacitors"], self.spec["operation"]["tracking_s"]
@@ -1144,27 +1298,22 @@ class Report(Design):
         gate = self.switch_leakage(self.sizes["release_n"], self.sizes["release_p"])
         summing_pseudo = self.measure(spice.junction_leakage, self.sizes["pseudo_resistor"], hot,
                                       self.vcm)
-        coupling_pseudo = self.measure(spice.junction_leakage, self.sizes["comparator_pseudo"],
-                                       hot, self.vcm)
 
         # the reset gate and the two C2 gates of a summing node share its pseudo-resistor
         nmos = device(self.kinds["release_n"], 0.42, 0.15)
         summing, summing_gate = self.balanced_gate(nmos, summing_pseudo / 3)
         self.sizes["summing_gate_n"], self.sizes["summing_gate_p"] = nmos, summing
-        coupling_gate = self.switch_leakage(self.sizes["comparator_reset_n"],
-                                            self.sizes["comparator_reset_p"])
         unit = self.units[hot.name]
         pair = self.ota_points(hot.name)[0]["input_pair"]
         summing_c = unit * (caps["c1_units"] + caps["cf_units"] + caps["c2_units"]) + pair.cgg
-        coupling_c = self.coupling_c[hot.name] + self.comparator_cin[hot.name]
         storage_c = self.storage_units * unit
 
         # the reset gate and the two C2 gates sit on each summing node
         nodes = [("summing node", 3 * summing_gate, summing_c,
                   "reset gate, two C2 gates, pseudo-resistor"),
                  ("auxiliary gate", gate, storage_c, "release gate"),
-                 ("comparator input", coupling_gate + coupling_pseudo, coupling_c,
-                  "reset gate, pseudo-resistor")]
+                 ("comparator gate", self.storage_net, self.gate_c[hot.name],
+                  "storage gate")]
         self.section(f"8. Leakage shift of the high-impedance nodes over "
                      f"{tracking * 1e3:.0f} ms at ff_hot")
         self.shifts = {}
@@ -1173,21 +1322,8 @@ class Report(Design):
             self.shifts[label] = shift
             self.say(f"{label:<18} {current * 1e12:+7.3f} pA on {capacitance * 1e15:7.1f} fF  "
                      f"shift {shift * 1e3:+7.1f} mV  ({parts})")
-        self.figures["coupling_leakage_v"] = abs(self.shifts["comparator input"]) * \
-            self.bounds["droop_differential"]
         self.say(f"summing node gates           {describe(self.sizes['summing_gate_p'])} beside "
                  f"{describe(self.sizes['summing_gate_n'])}")
-        self.say(f"comparator reset gates       {describe(self.sizes['comparator_reset_p'])} "
-                 f"beside {describe(self.sizes['comparator_reset_n'])}")
-        leak = self.figures["coupling_leakage_v"]
-        allowed = self.bounds["comparator_leakage_lsb"] * self.output_lsb * \
-            self.division[hot.name]
-        self.say(f"comparator offset from leakage mismatch {leak * 1e3:.2f} mV at its inputs "
-                 f"({self.bounds['droop_differential'] * 100:.0f} % of the shift, "
-                 f"{allowed * 1e3:.2f} mV allowed)")
-        if leak > allowed:
-            self.miss(f"leakage mismatch of the comparator inputs gives {leak * 1e3:.2f} mV, "
-                      f"above {allowed * 1e3:.2f} mV")
 
     def report_headroom(self):
         headroom = self.bounds["headroom_v"]
@@ -1249,68 +1385,27 @@ class Report(Design):
         self.section("10. Loop delay and repeat wait")
         slope = self.slope()
         allowed = self.output_lsb / 4 / slope
-        delay = timing["comparator_s"] + timing["phase_s"] + timing["nonoverlap_s"]
-        self.loop_delay = delay
         slowest = max(self.taus.values())
         settle = slowest * math.log(1 / timing["settle_fraction"])
-        self.repeat_wait = self.wait_for(slowest)
+        self.loop_tau = slowest
+        self.repeat_wait = self.wait_for(slowest, timing["drawn_comparator_s"])
         self.interval = self.output_lsb / slope
         self.say(f"OTA output slope at 0 dBFS   {slope * 1e-6:8.3f} V/us, an event every "
                  f"{self.interval * 1e6:.2f} us")
         self.say(f"delay for a quarter step     {allowed * 1e9:8.1f} ns")
-        self.say(f"comparator + phase + gap     {delay * 1e9:8.1f} ns  "
-                 f"(budget {timing['loop_delay_max_s'] * 1e9:.0f} ns)")
+        self.say(f"loop delay                   {self.loop_delay * 1e9:8.1f} ns  (drawn "
+                 "comparator, phase generator and gap)")
         self.say(f"slowest settling to {timing['settle_fraction'] * 100:g} %     "
                  f"{settle * 1e9:8.1f} ns")
         self.say(f"repeat wait                  {self.repeat_wait * 1e9:8.1f} ns  (output back "
                  f"past the trip point by {timing['overdrive_v'] * 1e3:.0f} mV, and comparator "
                  "delay)")
-        if delay > min(allowed, timing["loop_delay_max_s"]):
-            self.miss(f"loop delay {delay * 1e9:.0f} ns exceeds "
-                      f"{min(allowed, timing['loop_delay_max_s']) * 1e9:.0f} ns")
-
-    def report_drawn(self):
-        """Settling and repeat wait with the comparator as fe_comparator draws it."""
-        from ..blocks import comparator as drawn
-
-        kind = self.kinds["comparator_pair"]
-        sized = self.sizes["comparator_pair"]
-        pair = device(kind, max(total_width(sized), drawn.PAIR_W), sized["l"])
-        current = self.spec["bias"]["comparator_pair_a"] / 2
-        self.section("11. Drawn comparator")
-        self.say(f"fe_comparator draws {describe(pair)} and {drawn.COUPLING_UNITS} units of Chp "
-                 f"against the sized {describe(sized)} and {self.coupling_units} units.")
-        taus = {}
-        for name in self.corners:
-            gate = pair_point(pair, name, current, self.vcm).cgg
-            cin = self.comparator_cin[name] - self.comparator_gate[name] + gate
-            chp = drawn.COUPLING_UNITS * self.units[name]
-            comparators = self.spec["comparator"]["count"] * self.comparator_load(name, chp, cin)
-            load = self.own_output[name] + self.spec["capacitors"]["output_wiring_f"] + \
-                comparators
-            found = self.ota_points(name)[0]["input_pair"]
-            taus[name] = self.feedback(name, found, load=load)[2]
-            self.say(f"{name:<8} input {cin * 1e15:6.1f} fF  division "
-                     f"{chp / (chp * (1 + self.spec['capacitors']['top_fraction']) + cin):.4f}  "
-                     f"comparators {comparators * 1e15:6.1f} fF  tau {taus[name] * 1e9:6.1f} ns")
-        timing = self.spec["timing"]
-        comparator = timing["drawn_comparator_s"]
-        delay = comparator + timing["phase_s"] + timing["nonoverlap_s"]
-        allowed = min(self.output_lsb / 4 / self.slope(), timing["loop_delay_max_s"])
-        wait = self.wait_for(max(taus.values()), comparator, delay)
-        self.say(f"comparator delay             {comparator * 1e9:8.1f} ns  (comp_delay on the "
-                 "extracted cell, slowest corner)")
-        self.say(f"loop delay                   {delay * 1e9:8.1f} ns")
-        self.say(f"repeat wait                  {wait * 1e9:8.1f} ns")
-        if delay > allowed:
-            self.miss(f"the drawn comparator makes a loop delay of {delay * 1e9:.0f} ns, above "
-                      f"{allowed * 1e9:.0f} ns")
-        self.loop_tau = max(max(taus.values()), max(self.taus.values()))
-        if wait > self.repeat_wait or delay > self.loop_delay:
-            self.say("The sizes file takes the longer wait, delay and time constant, since the "
-                     "phase generator and the loop model must cover the block as drawn.")
-            self.repeat_wait = max(wait, self.repeat_wait)
-            self.loop_delay = max(delay, self.loop_delay)
+        if self.loop_delay > allowed:
+            self.miss(f"loop delay {self.loop_delay * 1e9:.0f} ns exceeds the "
+                      f"{allowed * 1e9:.0f} ns of a quarter step")
+        if self.repeat_wait > timing["repeat_wait_max_s"]:
+            self.miss(f"repeat wait {self.repeat_wait * 1e9:.0f} ns exceeds "
+                      f"{timing['repeat_wait_max_s'] * 1e9:.0f} ns")
         if self.repeat_wait > self.interval:
             self.miss(f"the repeat wait of {self.repeat_wait * 1e9:.0f} ns exceeds the "
                       f"{self.interval * 1e9:.0f} ns between events at 0 dBFS")
@@ -1318,19 +1413,12 @@ class Report(Design):
     def report_window(self):
         conv, bounds = self.spec["converter"], self.bounds
         step = self.output_lsb
-        ratio = conv["threshold_v"] / step
-        nominal = self.division["tt"]
-        elements, middle = divider(ratio * nominal)
-        self.divider = (elements, middle)
-        total = self.reference / self.spec["bias"]["divider_a"]
-        self.section("12. Thresholds and window")
-        self.say(f"divider                      {elements} equal elements of "
-                 f"{total / elements / 1e3:.1f} kOhm, {middle} between the taps "
-                 f"({middle / elements:.4f} of the reference)")
+        self.section("11. Thresholds and window")
+        self.say("The trip points are those of the comparator's taps (section 3).")
         # the output lags the input by the settling time constant as well
         overshoot = self.slope(conv["startup_dbfs"]) * (self.loop_delay + self.loop_tau) / step
         for name in self.corners:
-            trip = middle / elements * self.reference / self.division[name]
+            trip = self.trip[name]
             offsets = 2 * bounds["comparator_3sigma_lsb"] * step
             margin = 2 * trip - step - offsets - bounds["step_error"] * step
             loop = self.gain_table[name] * self.feedback_beta(name)
@@ -1350,7 +1438,7 @@ class Report(Design):
 
     def report_current(self):
         bias, leakage = self.spec["bias"], self.spec["leakage"]
-        self.section("13. Static current")
+        self.section("12. Static current")
         budget = [("ibias input", bias["ibias_a"]), ("bias distribution", bias["distribution_a"]),
                   ("OTA tail", bias["ota_tail_a"]), ("auxiliary tail", bias["aux_tail_a"]),
                   ("common-mode feedback", bias["cmfb_a"]),
@@ -1369,7 +1457,7 @@ class Report(Design):
                 self.miss(f"static current {total * 1e6:.2f} uA at {corner.name}")
 
     def report_fault(self):
-        self.section("14. Input pair at half width (planted fault)")
+        self.section("13. Input pair at half width (planted fault)")
         pair = self.sizes["input_pair"]
         half = dict(pair, fingers=max(1, pair["fingers"] // 2))
         for name in self.corners:
@@ -1386,7 +1474,7 @@ class Report(Design):
                  "generated by python3 -m retrack.sizing.frontend (make sizing) from "
                  "specs/fe_1v2.toml"]
         body = list(self.lines)
-        body += ["", "15. Bounds missed", "-" * 17]
+        body += ["", "14. Bounds missed", "-" * 17]
         body += self.misses or ["none"]
         return "\n".join(title + body) + "\n"
 
@@ -1419,16 +1507,12 @@ class Report(Design):
                   "",
                   "[pseudo_resistor]",
                   f"feedback          = {entry_text(self.sizes['pseudo_resistor'])}",
-                  f"comparator        = {entry_text(self.sizes['comparator_pseudo'])}",
                   "",
                   "[comparator]",
                   f"input_pair        = {entry_text(self.sizes['comparator_pair'])}",
-                  f"reset_n           = {entry_text(self.sizes['comparator_reset_n'])}",
-                  f"reset_p           = {entry_text(self.sizes['comparator_reset_p'])}",
+                  f"storage_n         = {entry_text(self.sizes['storage_n'])}",
+                  f"storage_p         = {entry_text(self.sizes['storage_p'])}",
                   f"coupling_units    = {self.coupling_units}",
-                  f"divider_elements  = {self.divider[0]}",
-                  f"divider_middle    = {self.divider[1]}",
-                  f"divider_ohm       = {self.reference / self.spec['bias']['divider_a']:.4g}",
                   "",
                   "[loop]",
                   f"loop_delay_s      = {self.loop_delay:.4g}",
@@ -1459,19 +1543,6 @@ def entry_text(entry):
     if "stack" in entry:
         fields.append(f"stack = {entry['stack']}")
     return "{ " + ", ".join(fields) + " }"
-
-
-def divider(ratio, largest=40):
-    """Elements and middle count of an equal-element divider nearest a ratio."""
-    best = None
-    for elements in range(3, largest + 1):
-        for middle in range(1, elements, 1):
-            if (elements - middle) % 2:
-                continue
-            error = abs(middle / elements - ratio)
-            if best is None or error < best[0] - 1e-12:
-                best = (error, elements, middle)
-    return best[1], best[2]
 
 
 def off_current(device_name, length, corner):

@@ -697,3 +697,81 @@ def nulled_residue(sizes, corner="tt", samples=40, seed=1, biases=None):
             "expected": Spread.of(values["offset"] / (1 - values["aux_gain"]) for values in runs),
             "main_gain": tuple(values["main_gain"] for values in runs),
             "aux_gain": tuple(values["aux_gain"] for values in runs)}
+
+
+# ------------------------------------------------------------- comparator ---
+
+# The reset phases fall 50 ns apart, as the sequencer orders them, and the OTA
+# outputs step apart once the comparator has waited for a few microseconds.
+COMPARATOR_EDGES   = {"rst_cmp": 4e-6, "rst_plate": 4.05e-6, "step": 8e-6, "stop": 10e-6}
+COMPARATOR_WINDOWS = {"reset": (2e-6, 3.9e-6), "waiting": (6e-6, 7.9e-6),
+                      "tripped": (9e-6, 10e-6)}
+COMPARATOR_NETS    = {"vdd": "vddc", "vss": "0", "outp": "outp", "outn": "outn",
+                      "vrefp": "vrefp", "vrefn": "vrefn", "ibias": "ibias", "en": "vdd",
+                      "rst_cmp": "rst_cmp", "rst_plate": "rst_plate", "out": "out"}
+
+
+def subcircuit_ports(text):
+    """Name and ports of the one subcircuit that text holds."""
+    lines = [line.split() for line in text.splitlines()
+             if line.strip() and not line.lstrip().startswith("*")]
+    if not lines or lines[0][0].lower() != ".subckt" or len(lines[0]) < 3:
+        raise SpiceError("the netlist does not begin with a .subckt line and its ports")
+    if lines[-1][0].lower() != ".ends":
+        raise SpiceError(f"the subcircuit {lines[0][1]} has no .ends line")
+    return lines[0][1], lines[0][2:]
+
+
+def comparator_current(subcircuit, corner, ibias_a, vcm_v, reference_v, source_ohm, step_v):
+    """Supply and bias current in A of one comparator in reset, waiting and tripped.
+
+    subcircuit is the comparator's netlist. ibias takes an ideal current, the
+    references sit reference_v apart about vcm_v behind source_ohm each, and
+    the OTA outputs stay at vcm_v until they step apart by step_v. Each state
+    is averaged over a window clear of the edges, and the output must be low
+    in reset and while waiting, and high once tripped.
+    """
+    corner = corner_of(corner)
+    name, ports = subcircuit_ports(subcircuit)
+    unknown = [port for port in ports if port not in COMPARATOR_NETS]
+    missing = [port for port in COMPARATOR_NETS if port not in ports]
+    if unknown or missing:
+        raise SpiceError(f"the comparator {name} has ports {' '.join(ports)}, not "
+                         f"{' '.join(COMPARATOR_NETS)}")
+    vdd, edges = corner.vdd, COMPARATOR_EDGES
+
+    def falling(at):
+        return f"pwl(0 {vdd:g} {at:g} {vdd:g} {at + 2e-9:g} 0)"
+
+    circuit = [*subcircuit.strip().splitlines(),
+               f"VDD vdd 0 {vdd:g}",
+               "Vcmp vdd vddc 0",
+               f"Ibias vdd ibias {ibias_a:g}",
+               f"Vrp rp 0 {vcm_v + reference_v / 2:g}",
+               f"Vrn rn 0 {vcm_v - reference_v / 2:g}",
+               f"Rrp rp vrefp {source_ohm:g}",
+               f"Rrn rn vrefn {source_ohm:g}",
+               f"Vrc rst_cmp 0 {falling(edges['rst_cmp'])}",
+               f"Vrpl rst_plate 0 {falling(edges['rst_plate'])}",
+
+               # OTA outputs
+               f"Vcm cm 0 {vcm_v:g}",
+               f"Vd vd 0 pwl(0 0 {edges['step']:g} 0 {edges['step'] + 1e-9:g} {step_v:g})",
+               "Eop outp cm vd 0 0.5",
+               "Eon outn cm vd 0 -0.5",
+               f"X1 {' '.join(COMPARATOR_NETS[port] for port in ports)} {name}"]
+    control, names = [f"tran 5n {edges['stop']:g} 0 20n"], []
+    for state, (start, stop) in COMPARATOR_WINDOWS.items():
+        control += [f"meas tran {state} avg i(vcmp) from={start:g} to={stop:g}",
+                    f"meas tran {state}_out avg v(out) from={start:g} to={stop:g}"]
+        names += [state, f"{state}_out"]
+    control.append("print " + " ".join(names))
+    digest = hashlib.sha256(subcircuit.encode()).hexdigest()[:10]
+    folder = RUNS / f"comparator_{digest}_{corner.name}"
+    values = simulate(folder, corner, "comparator current", circuit, control, names)
+    if values["reset_out"] > vdd / 2 or values["waiting_out"] > vdd / 2 or \
+            values["tripped_out"] < vdd / 2:
+        raise SpiceError(f"{folder}: the comparator output is not low in reset and while "
+                         f"waiting and high once tripped ({values['reset_out']:.2f}, "
+                         f"{values['waiting_out']:.2f} and {values['tripped_out']:.2f} V)")
+    return {state: values[state] + ibias_a for state in COMPARATOR_WINDOWS}

@@ -11,7 +11,7 @@ The library builds the fully differential analog core of the tracking converter 
 | fe_input_pair | nfet_01v8_lvt | 2.0 um | 0.5 um | 16 | ABBA/BAAB | 1 each side of each row | ptap |
 | fe_load_pair | pfet_01v8_lvt | 4.0 um | 2.0 um | 64 | ABBA/BAAB | 1 each side of each row | ntap |
 
-The capacitor array `fe_caps` holds, on each side (p and n), C1 of 32 units and Cf, C2a and C2b of one unit each, all `cap_mim_m3_1` units of 5 um by 5 um. It is described in section 4. The OTA `fe_ota` is placed from the primitives and wired by the project's router, and it is described in section 9. The comparator `fe_comparator`, with its coupling network and threshold divider, is described in section 11.
+The capacitor array `fe_caps` holds, on each side (p and n), C1 of 32 units and Cf, C2a and C2b of one unit each, all `cap_mim_m3_1` units of 5 um by 5 um. It is described in section 4. The OTA `fe_ota` is placed from the primitives and wired by the project's router, and it is described in section 9. The comparator `fe_comparator`, which stores its offset and threshold on its coupling capacitors, is described in section 11, and the bias cell `fe_bias` in section 12.
 
 A pair has the ports `da`, `db`, `ga`, `gb`, `s` and `b`. Drains and gates of A sit on met3 rails on the left, those of B on the right, and the common source on both sides. The body `b` is the guard ring, labelled on met1.
 
@@ -156,21 +156,41 @@ Three benches run on the extracted netlist. `benches/ota_ac.sp` holds the DC poi
 
 ## 11. Comparator
 
-`fe_comparator` is a continuous-time two-stage comparator with its highpass coupling network. The first stage is an NMOS lvt pair (W 16 um, L 0.5 um, eight fingers a side, ABBA/BAAB) with a PMOS mirror load of W 4 um and L 1 um. The second stage is a copy of that load driven by both first-stage outputs, whose currents meet at the output through an NMOS mirror, so the output trips where the two first-stage outputs are equal at every corner and its current never exceeds that of the reference branch. The first stage takes 0.5 uA from `ibias` (250 nA). With `en` low, `ibias` is disconnected, the first-stage outputs are pulled to `vdd` and the output to `vss`.
+`fe_comparator` is a continuous-time comparator that stores its own offset and its threshold on the coupling capacitors Chp during the reset. The preamp is an NMOS lvt pair (W 1 um, L 0.5 um, four fingers a side, ABBA/BAAB) on a 312 nA tail, with PMOS current-source loads whose gate comes from a common-mode feedback pair that holds the output common mode at the divider middle (`vmid`, the common mode of `vrefp` and `vrefn`). A poly resistor of 62 units between the two outputs, 31 a half, sets the gain and clamps the differential swing at the tail current times one half, so the preamp never rails. Each unit is 61.7 kOhm from the sheet value and 79.4 kOhm in the kit's model, which adds its end resistance, so a half is 1.9 to 2.5 MOhm and the gain at tt lies between 8 and 10. The output stage is an NMOS pair on a 187 nA tail with three mirrors, so its output swings rail to rail while its current never exceeds its tail. Two inverters drive `out`. Every bias copies the 125 nA that `fe_bias` sends into `ibias`, and the logic PMOS devices have L of 1 um.
 
-Each input is coupled from an OTA output through Chp and returned through an NMOS pseudo-resistor pair (0.42/1) to its bias point. The bias points are the taps of a divider of 39 equal `res_xhigh_po_0p35` units (about 25 kOhm each) between `vrefp` and `vrefn`, 23 units apart, which places them ±28.9 mV around the common mode with 100 mV of reference through 10 kOhm, so the threshold follows the reference. The divider draws about 0.1 uA from the references. While `rst` is high each input is tied to its bias point by a transmission gate. Half-size PMOS devices on `rst`, shorted across each input, take back the channel charge of the gate's PMOS at the release. The gate's PMOS (W 6 um, L 0.5 um) and those devices (W 3 um) together cancel the junction leakage of the NMOS devices on the node. The offset is not stored, so the pair is drawn wider than the sizing's W of 4 um, and the drawn input then carries about 55 fF, so Chp is 16 units (849 fF) rather than the 6 units that the sizing derives from the pair alone.
+The reset has two phases, released in order at least 50 ns apart. While `rst_cmp` is high each gate is connected to its own preamp output, so the preamp sits in unity feedback and its offset is stored on Chp. While `rst_plate` is high the OTA-side plates of Chp sit at the taps of a divider of 40 equal `res_xhigh_po_0p35` units between `vrefp` and `vrefn`, 7 units from each end, which lie exactly ±32.5 mV about `vmid`. When `rst_plate` falls the plates leave the taps and then meet the OTA outputs, and local gates keep both switches from being on at once. The comparator then trips where the OTA output difference equals the tap difference, whatever the coupling division. The output stage is cut off and its output held low until the plates reach the OTA outputs.
 
-The generator's `pol` choice gives the INC cell (`fe_comparator`, output high when `outp - outn` exceeds +65 mV) and the DEC cell (`fe_comparator_dec`, output high below -65 mV), which differ only in which OTA output each coupling capacitor takes. The DEC cell is the INC cell with `outp` and `outn` exchanged, and the benches instantiate the INC cell twice in that way. The ports are listed in the following table.
+Each gate reaches its preamp output through two transmission gates in series. After the release the node between them is switched to `vmid`, so the gate-side switch holds only the signal across it, and its PMOS sees about half a supply of reverse drive. With a single switch the preamp output on the far side rises within 0.1 V of `vdd` while the comparator waits, and at ff_hot the off PMOS channel then erases the stored threshold within microseconds. The gate-side PMOS (W 6 um, L 1 um) is sized so that its drain junction cancels that of the NMOS (0.42/0.15) at ff_hot, and the gates carry no pseudo-resistor. Chp is 8 units of 5 um a side (424 fF), drawn beside the pair's gates with its bottom plate toward the OTA.
+
+The DEC comparator is the same cell with `outp` and `outn` exchanged at the instance. The generator's `pol` choice gives that exchange inside the cell (`fe_comparator_dec`), and the benches use the INC cell twice. The ports are listed in the following table.
 
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.2 V supply and ground |
-| outp, outn | input | OTA outputs, through the coupling capacitors |
+| outp, outn | input | OTA outputs, through the plate switches and Chp |
 | vrefp, vrefn | input | references, 100 mV apart around vcm |
-| ibias | input | 250 nA bias current into the cell |
+| ibias | input | 125 nA bias current into the cell, from `fe_bias` |
 | en | input | enable, active high |
-| rst | input | ties the comparator inputs to their bias points while high |
+| rst_cmp | input | preamp in unity feedback while high, storing its offset |
+| rst_plate | input | plates at the divider taps while high, released after `rst_cmp` |
 | out | output | high past the threshold |
 
-`benches/comp_offset.sp` ramps the differential OTA output up to +100 mV, down to -100 mV and back at 5 mV/us after `rst`, with both comparators on it. Each trip point is the mean of the crossings in both directions, which cancels the delay, and `inc_offset_lsb` and `dec_offset_lsb` are its error from ±65 mV in output LSB (100 mV). `benches/comp_delay.sp` steps the output from 0 to 75 mV, 10 mV past the threshold, and prints the delay to the output crossing mid-supply (`delay_ns`) and the current of one comparator with its bias (`idd_ua`), which the project rows comparator_delay (150 ns) and comparator_current (1.25 uA) read. The delay row is missed on the extracted netlist (312, 330 and 234 ns at tt, ss_cold and ff_hot against 62 to 98 ns on the schematic). The locked pending list takes no new row, so the delay row is printed as a stretch row, and the design review (finding 22) gives the reason and the attempts.
+The three benches below take the comparator's bias from `fe_bias` and release the reset phases at 4.05 us and 4.10 us. `benches/comp_offset.sp` ramps the OTA output difference through each threshold and back at 2 mV/us with both comparators on it, and each trip point is the mean of its crossings in both directions. It prints `inc_offset_lsb` and `dec_offset_lsb`, the error from ±65 mV in output LSB (100 mV), and the trip points and the tap difference in mV. `benches/comp_delay.sp` holds the OTA output 65 mV short of the tap difference and steps it to 10 mV past it, and prints the delay to the output crossing mid-supply (`delay_ns`) and the largest current of one comparator with its branch of `fe_bias` in reset, waiting and tripped (`idd_ua`). `benches/comp_hold.sp` holds the OTA output at the trip point for 100 ms and prints the trip point's move (`drift_mv`), which is the change of the gate difference over the coupling division that a 6 mV step reads at the start. The project rows are given in the following table.
 
+| Row | Figure | Limit |
+|---|---|---|
+| comparator_delay | comp_delay.delay_ns | at most 150 ns, every corner |
+| comparator_current | comp_delay.idd_ua | at most 1.0 uA, every corner |
+| comparator_hold_drift | comp_hold.drift_mv | within ±2 mV, every corner |
+
+## 12. Bias
+
+`fe_bias` takes the block's single 250 nA reference current on `ibias` and sources 250 nA into `ib_ota` and 125 nA into each of `ib_inc` and `ib_dec`. An NMOS mirror of unit fingers (W 1 um, L 4 um, 62.5 nA a finger) feeds a PMOS reference of the same unit, whose mirror drives the three outputs. A cascode, biased from a stack of two unit diodes, holds the NMOS output at the drain voltage of its diode, so every output lies within 3 % of its value at every corner. The two comparator outputs take mirror-image places in the PMOS array. With `en` low `ibias` is disconnected and both mirrors are turned off. The ports are listed in the following table.
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.2 V supply and ground |
+| ibias | input | 250 nA reference current into the cell |
+| en | input | enable, active high |
+| ib_ota | output | 250 nA into the `ibias` port of `fe_ota` |
+| ib_inc, ib_dec | output | 125 nA into the `ibias` port of each comparator |
