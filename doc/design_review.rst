@@ -5,9 +5,9 @@ Design review
 1. Scope
 ========
 
-The design review of the architecture found eight faults in the plan before design work began. A second review found four more cases by reading the plan and the specification, the plan was changed for them, and the change was reviewed once more. Each finding that held is given below with its failing case, its severity, its fix or the reason for none, and the test, report figure or run that covers it. A finding whose part is not built yet says so and names its row in ``signoff/pending``.
+The design review of the architecture found eight faults in the plan before design work began. A second review found four more cases by reading the plan and the specification, the plan was changed for them, and the change was reviewed once more. A third review measured the drawn OTA and comparator against the loop. Each finding that held is given below with its failing case, its severity, its fix or the reason for none, and the test, report figure or run that covers it. A finding whose part is not built yet says so and names its row in ``signoff/pending``.
 
-Figures of the sizing report are printed by ``make sizing`` and are cited by the section of the report. The loop-model scripts are run from the repository root as ``PYTHONPATH=. python3 doc/runs/model_cases.py`` (the changed plan, on the design inputs and the sizes that ``make sizing`` writes) and ``PYTHONPATH=. python3 doc/runs/second_review.py`` (the cases as they were found, on the model's own defaults of ±50 mV).
+Figures of the sizing report are printed by ``make sizing`` and are cited by the section of the report. The figures and section numbers of sections 2 to 5 below are those of ``make sizing``, the loop-model scripts and the sign-off runs at commit a7521bb, before the comparator was redrawn; sections 6 and 7 give those of the redrawn comparator. The loop-model scripts are run from the repository root as ``PYTHONPATH=. python3 doc/runs/model_cases.py`` (the changed plan, on the design inputs and the sizes that ``make sizing`` writes) and ``PYTHONPATH=. python3 doc/runs/second_review.py`` (the cases as they were found, on the model's own defaults of ±50 mV).
 
 2. First review
 ===============
@@ -193,3 +193,123 @@ Drawing fe_ota and fe_comparator and running their benches found cases that the 
      - high
      - The sizing takes the charge difference of the release edges (0.57 fC) as a storage need against the 100 uV injection bound, which gives 30 units, drawn as 32. A layout that runs rst and rstb beside each other past both auxiliary nets would remove the cause.
      - The sizing report (``make sizing``, section 6). ``signoff run signoff/tracking_frontend.toml`` gives the ota_null row on the extracted netlist with 32 units: a mean of -0.065 mV and a sigma of 0.019 mV over 40 samples, -0.124 to -0.007 mV at 3 sigma, met. With 16 units the same run gave -0.257 mV at 3 sigma and with 28 units -0.135 mV (``signoff sim signoff/tracking_frontend.toml ota_null --samples 40``, both with the release PMOS drawn in the order BA, which leaves the extracted couplings unchanged).
+
+6. Third review
+===============
+
+The third review of the plan measured the OTA and the comparator as first drawn against the loop, and its findings 26 to 36 changed sections 3.1, 3.6, 3.8, 4.1 and 4.2 of the plan. The comparator was then redrawn around a stored offset and threshold (README section 11) with the bias cell ``fe_bias`` (README section 12), which closes findings 21, 22, 24 and 29 of the earlier sections in the form that the plan now gives. The figures below come from ``signoff run signoff/tracking_frontend.toml`` on the extracted cells unless a schematic or another run is named. The findings are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - With the drawn figures (trip points ±67.4 mV, loop delay 371 ns, OTA loop time constant 437 ns) the peak tracking error of the -6 dBFS startup tone is 1.008 LSB with no mismatch. The unstored pair of W 16 um needed 849 fF of Chp, and its first stage railed, so 10 mV of overdrive took 236 to 331 ns.
+     - high
+     - The comparator stores its offset and threshold on Chp, with a pair of W 4 um, a preamp clamped by a resistor at a gain of about 8, and 8 units of Chp beside the pair's gates. Each output now carries two comparators of about 100 fF each, against about 200 fF as first drawn.
+     - Open for the delay. The comparator_delay row gives 424, 500 and 373 ns at tt, ss_cold and ff_hot against 150 ns (112 ns at tt on the schematic, ``test_delay_from_the_far_side_is_not_faster``), and stands in ``signoff/pending``. The attempts are given in finding 41. The OTA unity-gain frequency with the new loads is 0.535 MHz at tt (ota_ac), a time constant of 297 ns, against 437 ns before. The loop model with the measured delay is given in finding 41. The ota_loop_tau row comes with the OTA issue.
+   * - 27
+     - The OTA and two comparators drew 10.19 uA at ff_hot before the divider, the bias and leakage, and the sizing added its budget table rather than the cells.
+     - high
+     - ``fe_bias`` mirrors the single 250 nA ``ibias`` into the OTA (250 nA) and each comparator (125 nA). One comparator with its branch of ``fe_bias`` is held at 1.0 uA in every state. The OTA's load reference and the current section read from the cells' operating points come with the OTA issue.
+     - The comparator_current row gives 0.883, 0.783 and 0.961 uA at tt, ss_cold and ff_hot, the largest of reset, waiting and tripped (comp_delay). The sizing report (``make sizing``, section 3) prints each state at every corner from a transistor-level run of the cell's schematic. The static bench is not built yet (row ``tracking_frontend:spec:static_current``).
+   * - 28
+     - The missed comparator delay row had been made a stretch row, so CI printed it as a note and not as an open item.
+     - medium
+     - comparator_delay, comparator_current and comparator_hold_drift are binding rows of ``signoff/tracking_frontend.toml``. A missed row stands in ``signoff/pending``, whose locked list now carries them.
+     - ``signoff lock`` and the pending list that ``make pending`` prints.
+   * - 29
+     - The sizing sized the comparator pair as if its offset were stored, while the cell stored nothing.
+     - medium
+     - The cell stores the offset, and the sizing reads every comparator device from ``retrack/blocks/comparator.py``. It derives only the gate-side storage PMOS and the Chp count, which the cell reads from the sizes file.
+     - The sizing report (``make sizing``, section 3). ``tests/test_sizing.py`` holds the section's bounds with a case just past each.
+   * - 30
+     - A new seed of 40 samples put the comparators at 0.19 and 0.22 LSB at 3 sigma, twice the 0.1 LSB that the window is designed for.
+     - low
+     - The stored offset leaves the output stage's mismatch over the preamp gain, and the output stage is sized for a stored sigma near 2.5 mV at the OTA output.
+     - The comparator rows over 40 samples at tt on the extracted netlist give INC a mean of +0.0004 LSB and a sigma of 0.023 LSB (-0.069 to +0.069 LSB at 3 sigma) and DEC +0.0011 and 0.025 LSB (-0.074 to +0.076 LSB), both rows met and both within the 0.1 LSB of the plan. The sizing's estimate of the stored sigma is 2.60 mV at tt (finding 43). ``test_stored_offset_is_smaller_than_unstored`` in ``tests/test_comparator.py`` runs one sample with and without the storage (finding 42).
+   * - 31
+     - The unit tests and sign-off runs grow toward the CI allowance.
+     - low
+     - Every new bench is bounded by count. comp_offset runs 26.5 us with a time step of at most 100 ns, comp_hold 100 ms with a step of at most 500 us, and comp_delay 13 us. The stand-in tests of the bench arithmetic run without the kit's models.
+     - One comp_offset sample of the sign-off run took 14.2 s on one thread, with the unit tests running beside it (``ngspice -b run.sp`` in its folder with ``set num_threads=1``), against the 15 s of section 4.4 of the plan. One ota_null sample took 22.8 s the same way, over that bound, which is left to the OTA issue.
+   * - 32
+     - A repeat wait that covers settling to 1 % outgrows the event interval at the new limits.
+     - high
+     - The sizing takes the wait from the return of the output past the trip point by 10 mV after one step, plus the comparator delay, and checks it against 0.6 us.
+     - The sizing report (``make sizing``, section 10) gives a repeat wait of 780 ns with the measured delay, against 600 ns, and lists it as missed. The phase generator comes with the switch issue.
+   * - 33
+     - A pseudo-resistor at the comparator gates erases the stored threshold within a wake-up, and one unbalanced junction droops a floating gate of about 0.29 pF by 100 mV in 100 ms at ff_hot.
+     - high
+     - No pseudo-resistor at the gates. The gate-side storage gate is an NMOS of 0.42/0.15 beside a PMOS of 6/1, whose drain junctions cancel at ff_hot (+0.324 and -0.331 pA at 0.74 V), drawn alike on both gates. Chp is 8 units (424 fF). The off channel is handled in finding 37.
+     - The comparator_hold_drift row gives -0.0008, -0.0003 and +0.0005 mV at tt, ss_cold and ff_hot (comp_hold, ±2 mV), and the waiting comparator of the same bench -0.028, -0.022 and -0.555 mV. ``test_hold_drift_against_junction_hand_value`` in ``tests/test_comparator.py`` adds two drawn NMOS junctions to one gate at ff_hot and holds the drift within a factor of two of their current over Chp times 100 ms (153 against 185 mV).
+   * - 34
+     - The OTA leaves the reset with its nulling voltage on its output, which Cf keeps, so the tracking error starts 0.25 LSB off centre.
+     - high
+     - A switch across each Cf, closed from the fall of ``rst_null`` until after ``rst_sum`` (section 3.8 of the plan).
+     - Not built yet. The switch comes with fe_switches and the startup bench with the block (row ``unbuilt:cell:tracking_frontend``).
+   * - 35
+     - One reset edge cannot end the comparator's storage before its plates leave the taps, and 2 ns of driver skew at ss_cold would store more than 2 mV.
+     - medium
+     - The comparator takes ``rst_cmp`` and ``rst_plate``, released in that order at least 50 ns apart, and draws the break-before-make from the taps to the OTA outputs in its own logic: the OTA switch closes only after the tap switch's NMOS gate has fallen, and the tap switch's PMOS gate falls only after the OTA switch's PMOS gate has risen.
+     - Every comparator bench releases ``rst_cmp`` at 4.05 us and ``rst_plate`` at 4.10 us. ``test_plate_switches_break_before_make`` in ``tests/test_comparator.py`` finds no instant at any corner with both switches' NMOS or both PMOS gates on, and ``test_overlap_of_known_gates`` holds that check against gates with a known 3 ns overlap and 2 ns gap.
+   * - 36
+     - With the threshold stored, taps set for the drawn division put the trip point at 70.0 mV at ss_cold.
+     - medium
+     - The taps lie 7 units from each end of 40, exactly ±32.5 mV about ``vmid``.
+     - ``test_trip_point_against_the_taps`` in ``tests/test_comparator.py`` holds both trip points within 1 mV of the tap difference at every corner on the schematic (taps 63.04 mV apart, INC at 63.59, 63.19 and 63.84 mV at tt, ss_cold and ff_hot, and DEC at the same with the sign changed).
+
+7. Review of the redrawn comparator
+===================================
+
+Drawing the comparator of section 6 and running its benches found the cases below, which the plan did not name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 37
+     - A single storage gate between each comparator gate and its preamp output lets the stored threshold leak away while the comparator waits. The preamp output on the far side then sits at its clamp, a few hundred mV from the gate, and at ff_hot the off channel of the gate's PMOS conducts with that voltage across it. With diode-connected PMOS loads the far output rises to within 0.1 V of the supply, where that PMOS has almost no reverse drive. The comparator_hold_drift bench, which holds the output at the trip point, cannot see it, because the gate and the preamp output are then at one level.
+     - high
+     - The storage is two gates in series, and after the release the middle node is switched to ``vmid``, so the gate-side gate holds only the signal across it. The preamp's common mode is held at ``vmid`` by its common-mode feedback and its swing is clamped by the resistor, so the gate-side PMOS sees about half a supply of reverse drive. Its L is 1 um.
+     - ``PYTHONPATH=. python3 doc/runs/storage_hold.py`` runs comp_hold on the schematic at ff_hot with the output held 3 mV and 65 mV short of the trip point. The drawn storage drifts by -0.017 and -0.442 mV in 100 ms, and the same cell with its middle nodes kept on the preamp outputs (a single gate) by -0.089 and -24.8 mV. comp_hold also prints the drift of a second comparator that waits 65 mV short of its trip point (``wait_drift_mv``), which gates nothing.
+   * - 38
+     - The sign-off command runs the benches with ngspice's default gmin of 1e-12 S across every junction. On a floating gate at 0.74 V that conducts about 0.7 pA, more than the junctions themselves, and comp_hold without its own option read a common-mode droop of -51.7 mV in 100 ms at tt (``signoff sim signoff/tracking_frontend.toml comp_hold --corner tt --schematic``, on the bench as first written).
+     - medium
+     - comp_hold sets ``.option gmin=1e-15``, the floor that the sizing uses. ota_hold does not yet, so its drift includes the same term.
+     - comp_hold at tt then reads a droop of -0.28 mV (``signoff sim signoff/tracking_frontend.toml comp_hold --corner tt --schematic``). ota_hold is left to the OTA issue.
+   * - 39
+     - ``cap_array`` brings the top plate of an array of two rows out on a stub of about 1 um between the bottom-plate strap and its own, and the router cannot leave it. Chp of 2, 4, 6 or 10 units a side cannot be routed, while 8, 12 and 16 can.
+     - low
+     - fe_comparator draws 8 units a side, and the sizing rounds the Chp count up to a multiple of 4 of at least 8.
+     - ``test_two_row_array_pins_route`` in ``tests/test_caps.py`` is a listed miss (strict xfail), beside ``test_four_row_array_pins_route``.
+   * - 40
+     - The first fe_bias copied ``ibias`` with an NMOS output whose drain sat 0.3 to 0.6 V above its diode, so the outputs ran 15 % high at tt and 27 % high at ff_hot, and its enable switch of 2.0/0.15 passed only 209 nA at ss_cold with ``ibias`` below the supply. fe_ota draws the same enable switch.
+     - medium
+     - Unit fingers of L 4 um, an NMOS cascode biased from a stack of two unit diodes, and an enable switch of 2.0/0.5, also in fe_comparator.
+     - ``test_outputs_hold_their_share_at_every_corner`` in ``tests/test_bias.py`` runs the schematic of fe_bias into diode loads, and its outputs lie +1.6, -2.6 and +2.8 % from nominal at tt, ss_cold and ff_hot with ``ibias`` at 0.45, 0.54 and 0.39 V (within ±5 % asked). The enable switch of fe_ota is left to the OTA issue.
+   * - 41
+     - The redrawn comparator misses the 150 ns delay on the extracted netlist. The preamp outputs carry about 40 fF of wiring and resistor against a few fF of devices, and its 1.9 MOhm halves then recover from the clamp in about 240 ns. The output stage, with 13 fF on its output and 187 nA of tail, needs as long again.
+     - high
+     - Open. Three attempts were recorded on the extracted cell, each with ``signoff sim signoff/tracking_frontend.toml comp_delay`` at the three corners (tt, ss_cold, ff_hot). The first placement, with the output stage in the side column, gave 535, 657 and 473 ns. (1) The output stage, its inverters and the clamp resistor placed on the axis beside the preamp gave 482, 572 and 433 ns. (2) A gain near 5 (1.23 MOhm halves) with the output stage's tail at 187 nA gave 354, 418 and 329 ns, but an offset sigma of 0.048 LSB (39 samples). (3) A gain near 3.7 gave 335, 397 and 314 ns, and a gain near 5 with an output stage four times larger 454, 533 and 412 ns with a sigma of 0.021 LSB on the schematic. The cell keeps a gain near 8 with the 187 nA tail, which meets the offset target. A faster comparator at 1 uA needs much less wiring on the preamp outputs than the rail-and-bus parts give.
+     - Row ``tracking_frontend:spec:comparator_delay`` in ``signoff/pending``. With the measured delay of 498 ns the sizing report (``make sizing``, sections 10 and 11) gives a loop delay of 538 ns, a repeat wait of 780 ns and a peak tracking error of 1.13 to 1.14 LSB. ``model_cases.py`` on the same sizes gives a peak tracking error of the -6 dBFS startup tone of 1.00 LSB over 0.25 ms with the trip points at ±75 mV and 0.79 LSB at ±55 mV, and 60.0 dB of SFDR at 0 dBFS.
+   * - 42
+     - A single mismatch sample can show a stored offset above its unstored one. In seed 11 the DEC comparator's own offset is -0.8 mV, and its output stage leaves 4.4 mV after storage.
+     - low
+     - None. The rows over 40 samples compare the distributions.
+     - ``test_stored_dec_offset_is_smaller_than_unstored`` in ``tests/test_comparator.py`` is a listed miss (strict xfail), beside the INC case of the same sample (-0.100 LSB unstored against -0.010 LSB stored).
+   * - 43
+     - ``retrack.devices.poly_res.nominal_ohm`` gives a unit's resistance from the sheet value alone, while the kit's model of ``res_xhigh_po_0p35`` adds the end resistance of the heads. An ngspice run of the model at tt gives 79.4 kOhm for the clamp resistor's unit (L 10.8 um) against 61.7 kOhm, and 32.2 kOhm for the divider's unit (L 4.4 um) against 25.1 kOhm. The divider's taps are ratios of equal units and do not move, but the sizing takes the preamp gain about 22 % low and the stored offset about as much high.
+     - low
+     - Open. The sizing prints the clamp resistor and the gain from the sheet value, and the README gives both values.
+     - The sizing report (``make sizing``, section 3) gives a gain of 7.66 at tt and a stored sigma of 2.60 mV at the OTA output. The comparator rows measure the stored offset itself (finding 30).
