@@ -313,3 +313,8 @@ Drawing the comparator of section 6 and running its benches found the cases belo
      - low
      - Open. The sizing prints the clamp resistor and the gain from the sheet value, and the README gives both values.
      - The sizing report (``make sizing``, section 3) gives a gain of 7.66 at tt and a stored sigma of 2.60 mV at the OTA output. The comparator rows measure the stored offset itself (finding 30).
+   * - 44
+     - On the extracted cell the comp_offset ramp of 2 mV/us reads the trip point 1.44, 2.74 and 0.48 mV beyond the tap difference at tt, ss_cold and ff_hot (``signoff sim signoff/tracking_frontend.toml comp_offset --corner C --samples 0``), because the extracted comparator's rising and falling delays differ by hundreds of ns. The same runs with the ramps slowed to 0.5 mV/us in the run's deck give -0.31, +0.61 and -1.08 mV, so at ff_hot the extracted trip point lies 0.08 mV past the 1 mV that the schematic meets.
+     - low
+     - Open. The offset rows carry the 2 mV/us error as a mean of +0.0004 and +0.0011 LSB against sigmas of 0.023 and 0.025 LSB. The ff_hot error is below one hundredth of an LSB.
+     - ``test_trip_point_against_the_taps`` in ``tests/test_comparator.py`` runs on the schematic, where it holds within 1 mV; the extracted figures above are not held by a test.
