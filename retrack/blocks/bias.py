@@ -2,7 +2,7 @@
 # bias.py   bias currents for the OTA and comparators
 # ----------------------------------------------------------------------------
 from ..primitives import matched_group, single
-from .compose import PITCH, Composite
+from .compose import PITCH, Composite, own_nets
 
 PORTS = ["vdd", "vss", "ibias", "en", "ib_ota", "ib_inc", "ib_dec"]
 
@@ -57,8 +57,7 @@ def parts():
                           centroid=False,
                           sides={"pref": "right", "ndrain": "right", "vcasn": "left",
                                  "vstack": "left", "vss": "left"})
-    found.append(("cascode", built, {net: net for net in built.netlist.ports[:-1]} |
-                  {"b": "vss"}))
+    found.append(("cascode", built, own_nets(built, b="vss")))
 
     # PMOS mirror into the three outputs
     built = matched_group({"A": ("pref", "pref", "vdd", REFERENCE_P),
@@ -70,8 +69,7 @@ def parts():
                           sides={"pref": "both", "ib_ota": "right", "ib_inc": "left",
                                  "ib_dec": "right", "vdd": "both"},
                           order=["pref", "vdd", "ib_inc", "ib_dec", "ib_ota"])
-    found.append(("mirror_p", built, {net: net for net in built.netlist.ports[:-1]} |
-                  {"b": "vdd"}))
+    found.append(("mirror_p", built, own_nets(built, b="vdd")))
 
     # cascode bias feed, one unit finger
     feed = single(*MIRROR_P, 1, ring="ntap", name="bias_feed")
@@ -82,13 +80,11 @@ def parts():
     found.append(("enable", switch, {"d": "ibias", "g": "en", "s": "nref", "b": "vss"}))
     logic = matched_group({"A": ("enb", "en", "vss", 1), "B": ("nref", "enb", "vss", 1)},
                           *LOGIC_N, "AB", dummies=0, name="bias_logic_n", centroid=False)
-    found.append(("logic_n", logic, {net: net for net in logic.netlist.ports[:-1]} |
-                  {"b": "vss"}))
+    found.append(("logic_n", logic, own_nets(logic, b="vss")))
     logic = matched_group({"A": ("enb", "en", "vdd", 1), "B": ("pref", "en", "vdd", 1)},
                           *LOGIC_P, "AB", dummies=0, ring="ntap", name="bias_logic_p",
                           centroid=False)
-    found.append(("logic_p", logic, {net: net for net in logic.netlist.ports[:-1]} |
-                  {"b": "vdd"}))
+    found.append(("logic_p", logic, own_nets(logic, b="vdd")))
     return found
 
 

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 from ..primitives import cap_array, current_mirror, diff_pair, matched_group, single
 from ..primitives.divider import divider
-from .compose import PITCH, Composite
+from .compose import PITCH, Composite, own_nets
 
 PORTS = ["vdd", "vss", "outp", "outn", "vrefp", "vrefn", "ibias", "en", "rst_cmp",
          "rst_plate", "out"]
@@ -75,11 +75,6 @@ def parts(sizes=None, pol="inc"):
     near, far = ("outp", "outn") if pol == "inc" else ("outn", "outp")
     found = []
 
-    def wired(built, **fixed):
-        nets = {net: net for net in built.netlist.ports[:-1]}
-        nets.update(fixed)
-        return nets
-
     # bias from fe_bias
     units = BIAS_FINGERS
     bias = matched_group({"A": ("nb", "nb", "vss", units["nb"]),
@@ -89,7 +84,7 @@ def parts(sizes=None, pol="inc"):
                          *BIAS_UNIT, "BEBACAEBEBB", name="cmp_bias", centroid=False,
                          sides={"nb": "left", "ctail": "left", "tail": "right", "s2": "right",
                                 "vss": "both"})
-    found.append(("bias", bias, wired(bias, b="vss")))
+    found.append(("bias", bias, own_nets(bias, b="vss")))
     switch = single(*ENABLE, ring="ptap", name="cmp_enable")
     found.append(("enable", switch, {"d": "ibias", "g": "en", "s": "nb", "b": "vss"}))
 
@@ -102,12 +97,12 @@ def parts(sizes=None, pol="inc"):
                           *LOAD[:3], "ABABACBABAB", ring="ntap", name="cmp_load",
                           centroid=False,
                           sides={"xa": "left", "xb": "right", "vcp": "both", "vdd": "both"})
-    found.append(("load", loads, wired(loads, b="vdd")))
+    found.append(("load", loads, own_nets(loads, b="vdd")))
     cmfb = matched_group({"A": ("vdd", "xc", "ctail", 1), "B": ("vcp", "vmid", "ctail", 1)},
                          *CMFB_PAIR[:3], "AB", name="cmp_cmfb", centroid=False,
                          sides={"vdd": "left", "xc": "left", "vcp": "right", "vmid": "right",
                                 "ctail": "both"})
-    found.append(("cmfb", cmfb, wired(cmfb, b="vss")))
+    found.append(("cmfb", cmfb, own_nets(cmfb, b="vss")))
     count, body = LOAD_RES
     resistor = divider(count, {"xc": count // 2}, body, name="cmp_clamp")
     found.append(("clamp", resistor, {"top": "xa", "bottom": "xb", "xc": "xc", "b": "vss"}))
@@ -127,23 +122,23 @@ def parts(sizes=None, pol="inc"):
     gate = matched_group({"A": ("gp", "rc", "ma", 1), "B": ("gn", "rc", "mb", 1)},
                          nmos["device"], nmos["w"], nmos["l"], "AB", dummies=1,
                          name="cmp_store_n", centroid=False)
-    found.append(("store_n", gate, wired(gate, b="vss")))
+    found.append(("store_n", gate, own_nets(gate, b="vss")))
     gate = matched_group({"A": ("gp", "rcb", "ma", 1), "B": ("gn", "rcb", "mb", 1)},
                          pmos["device"], pmos["w"], pmos["l"], "AB", dummies=1, ring="ntap",
                          name="cmp_store_p", centroid=False)
-    found.append(("store_p", gate, wired(gate, b="vdd")))
+    found.append(("store_p", gate, own_nets(gate, b="vdd")))
     middle = {"A": ("ma", "rc", "xa", 1), "B": ("ma", "rcb", "vmid", 1),
               "C": ("mb", "rcb", "vmid", 1), "E": ("mb", "rc", "xb", 1)}
     sides = {"xa": "left", "ma": "left", "vmid": "both", "rc": "both", "rcb": "both",
              "mb": "right", "xb": "right"}
     gate = matched_group(middle, *SWITCH_N, "ABCE", dummies=1, name="cmp_middle_n",
                          centroid=False, sides=sides)
-    found.append(("middle_n", gate, wired(gate, b="vss")))
+    found.append(("middle_n", gate, own_nets(gate, b="vss")))
     middle = {"A": ("ma", "rcb", "xa", 1), "B": ("ma", "rc", "vmid", 1),
               "C": ("mb", "rc", "vmid", 1), "E": ("mb", "rcb", "xb", 1)}
     gate = matched_group(middle, *SWITCH_P, "ABCE", dummies=1, ring="ntap",
                          name="cmp_middle_p", centroid=False, sides=sides)
-    found.append(("middle_p", gate, wired(gate, b="vdd")))
+    found.append(("middle_p", gate, own_nets(gate, b="vdd")))
 
     # plates: at the taps during rst_plate, then on the OTA outputs
     plates = {"A": ("pp", "tn", "thi", 1), "B": ("pp", "conn", near, 1),
@@ -152,14 +147,14 @@ def parts(sizes=None, pol="inc"):
              "pn": "right", far: "right", "tlo": "right"}
     gate = matched_group(plates, *SWITCH_N, "ABCE", dummies=1, name="cmp_plate_n",
                          centroid=False, sides=sides)
-    found.append(("plate_n", gate, wired(gate, b="vss")))
+    found.append(("plate_n", gate, own_nets(gate, b="vss")))
     plates = {"A": ("pp", "tp", "thi", 1), "B": ("pp", "connb", near, 1),
               "C": ("pn", "connb", far, 1), "E": ("pn", "tp", "tlo", 1)}
     sides = dict(sides, tp="both", connb="both")
     del sides["tn"], sides["conn"]
     gate = matched_group(plates, *SWITCH_P, "ABCE", dummies=1, ring="ntap",
                          name="cmp_plate_p", centroid=False, sides=sides)
-    found.append(("plate_p", gate, wired(gate, b="vdd")))
+    found.append(("plate_p", gate, own_nets(gate, b="vdd")))
     count, tap = THRESHOLD
     taps = divider(count, {"tlo": tap, "vmid": count // 2, "thi": count - tap},
                    name="cmp_taps")
@@ -177,7 +172,7 @@ def parts(sizes=None, pol="inc"):
                             centroid=False,
                             sides={"ya": "left", "z": "left", "yb": "right", "o1": "right",
                                    "vdd": "both"})
-    found.append(("mirror_p", mirrors, wired(mirrors, b="vdd")))
+    found.append(("mirror_p", mirrors, own_nets(mirrors, b="vdd")))
     sink = current_mirror(*SECOND_N[:3], SECOND_N[3], "AB", name="cmp_sink",
                           centroid=False)
     found.append(("sink", sink, {"ref": "z", "out": "o1", "s": "vss", "b": "vss"}))
@@ -194,7 +189,7 @@ def parts(sizes=None, pol="inc"):
         sides = {net: "left" if net == supply else "right" for net in nets}
         logic = matched_group(devices, *kind, "".join(devices), dummies=0, ring=ring,
                               name=f"cmp_{name}", centroid=False, sides=sides)
-        found.append((name, logic, wired(logic, b=supply)))
+        found.append((name, logic, own_nets(logic, b=supply)))
     return found
 
 

@@ -217,6 +217,13 @@ class Composite:
         return Built(self.name, self.canvas.cell, self.canvas.layout, self.netlist(), report)
 
 
+def own_nets(built, **fixed):
+    """Each port of a part on the cell net of its own name, but for those fixed."""
+    nets = {net: net for net in built.netlist.ports[:-1]}
+    nets.update(fixed)
+    return nets
+
+
 def _copy(device, name):
     duplicate = copy(device)
     duplicate.name = name

@@ -1055,8 +1055,7 @@ class Design:
 
     def pelgrom_offset(self):
         pair, load = self.sizes["input_pair"], self.sizes["p_load"]
-        n = vt_mismatch(pair["device"]) / math.sqrt(total_width(pair) * pair["l"])
-        p = vt_mismatch(load["device"]) / math.sqrt(total_width(load) * load["l"])
+        n, p = pelgrom(pair), pelgrom(load)
         found, _, _ = self.ota_points("tt")
         ratio = found["p_load"].gm / found["input_pair"].gm
         return math.sqrt(2 * n ** 2 + 2 * (p * ratio) ** 2)
