@@ -1,6 +1,6 @@
 * ota_hold: drift of the nulled fe_ota over one wake-up with its output held at a trip point
 *
-* As ota_null, the auxiliary loop nulls the offset while rst is high and the
+* As ota_null, the auxiliary loop nulls the offset while rst_null is high and the
 * release gates open at 4 us. At 10 us a differential step of 2.03 mV behind
 * C1 moves the outputs by 65 mV, the threshold, and holds them there. The off
 * release gates then leak toward the held output and the junctions droop, and
@@ -13,11 +13,11 @@ Vss     vss   0     0
 Vcm     vcm   0     0.74
 Ibias   vdd   ibias 250n
 Ven     en    0     {vdd}
-Vrst    rst   0     pwl(0 {vdd} 4u {vdd} 4.02u 0)
+Vrst    rst_null 0     pwl(0 {vdd} 4u {vdd} 4.02u 0)
 Vstp    stp   vcm   pwl(0 0 10u 0 10.1u 1.015m)
 Vstn    stn   vcm   pwl(0 0 10u 0 10.1u -1.015m)
 
-Xdut vdd vss inp inn outp outn vcm ibias en rst auxp auxn fe_ota
+Xdut vdd vss inp inn outp outn vcm ibias en rst_null auxp auxn fe_ota
 
 * ------------------------------------------------------- loads of the block ---
 * unit 53.05 fF: Cf and C2 one unit, C1 32 units, 94.9 fF of wiring at the
@@ -33,10 +33,14 @@ Cwn     inn   0     94.9f
 Chop    outp  0     205.1f
 Chon    outn  0     205.1f
 
-* start-up switches of the summing nodes, closed while rst is high
-Ssp     inp   vcm   rst   0     startup
-Ssn     inn   vcm   rst   0     startup
+* start-up switches of the summing nodes, closed while rst_null is high
+Ssp     inp   vcm   rst_null 0   startup
+Ssn     inn   vcm   rst_null 0   startup
 .model startup sw vt=0.6 vh=0.05 ron=1k roff=1e16
+
+* the default gmin of 1e-12 S across every junction would leak the floating
+* auxiliary gates faster than their junctions do
+.option gmin=1e-15
 
 .control
 tran 1u 100m 0 200u

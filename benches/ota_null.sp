@@ -1,7 +1,7 @@
-* ota_null: residue at the summing nodes of fe_ota 100 us after the release of rst
+* ota_null: residue at the summing nodes of fe_ota 100 us after the release of rst_null
 *
-* While rst is high the summing nodes are held at vcm and the auxiliary loop
-* nulls the offset. At 4 us rst falls, the release gates open with their
+* While rst_null is high the summing nodes are held at vcm and the auxiliary loop
+* nulls the offset. At 4 us rst_null falls, the release gates open with their
 * injection, and the feedback capacitors hold the summing nodes, which then
 * show the residue that the auxiliary gates leave.
 
@@ -11,9 +11,9 @@ Vss     vss   0     0
 Vcm     vcm   0     0.74
 Ibias   vdd   ibias 250n
 Ven     en    0     {vdd}
-Vrst    rst   0     pwl(0 {vdd} 4u {vdd} 4.02u 0)
+Vrst    rst_null 0     pwl(0 {vdd} 4u {vdd} 4.02u 0)
 
-Xdut vdd vss inp inn outp outn vcm ibias en rst auxp auxn fe_ota
+Xdut vdd vss inp inn outp outn vcm ibias en rst_null auxp auxn fe_ota
 
 * ------------------------------------------------------- loads of the block ---
 * unit 53.05 fF: Cf and C2 one unit, C1 32 units, 94.9 fF of wiring at the
@@ -31,9 +31,9 @@ Cwn     inn   0     94.9f
 Chop    outp  0     205.1f
 Chon    outn  0     205.1f
 
-* start-up switches of the summing nodes, closed while rst is high
-Ssp     inp   vcm   rst   0     startup
-Ssn     inn   vcm   rst   0     startup
+* start-up switches of the summing nodes, closed while rst_null is high
+Ssp     inp   vcm   rst_null 0   startup
+Ssn     inn   vcm   rst_null 0   startup
 .model startup sw vt=0.6 vh=0.05 ron=1k roff=1e16
 
 .control

@@ -3,24 +3,23 @@
 # ----------------------------------------------------------------------------
 
 from ..primitives import cap_array, cascode_pair, diff_pair, matched_group, single
-from .compose import PITCH, Composite
+from .compose import PITCH, Composite, own_nets
 
-PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "vcm", "ibias", "en", "rst",
+PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "vcm", "ibias", "en", "rst_null",
          "auxp", "auxn"]
 
 NFET = "nfet_01v8_lvt"
 PFET = "pfet_01v8_lvt"
 
 # bias and control devices that the sizing does not set
-BIAS_UNIT   = (NFET, 1.0, 2.0)       # one finger carries a quarter of ibias
-CMFB_PAIR   = (NFET, 1.0, 1.0, 2)
+BIAS_UNIT   = (NFET, 1.0, 4.0)       # one finger carries ibias
+CMFB_PAIR   = (NFET, 0.42, 0.5, 2)
 CMFB_LOAD   = (PFET, 1.0, 1.0, 2)
-VPL_FINGER  = 4.59                   # loads at ten times 0.25 uA, with the sink VDS
 VPC_DIODE   = (PFET, 0.42, 3.0)
 VNC_DIODE   = (NFET, 0.42, 8.0)
 LOGIC_N     = (NFET, 0.42, 0.15)
 LOGIC_P     = (PFET, 0.42, 1.0)
-ENABLE_SWITCH = (NFET, 2.0, 0.15, 2)    # passes ibias with 0.6 V of VGS at ss_cold
+REFERENCE_A = 0.25e-6                # one unit of the n bias mirror
 
 GAP = 3 * PITCH
 
@@ -40,8 +39,8 @@ def parts(sizes=None):
         return dict(dev=entry["device"], w=entry["w"], l=entry["l"], fingers=entry["fingers"],
                     **options)
 
-    tail_fingers = round(ota["main_tail_a"] * 0.75 / 0.25e-6)
-    aux_fingers = round(ota["aux_tail_a"] / 0.25e-6)
+    tail_fingers = 2 * round(ota["main_tail_a"] * 0.75 / REFERENCE_A / 2)
+    aux_fingers = round(ota["aux_tail_a"] / REFERENCE_A)
     control_fingers = 8
     found = []
 
@@ -68,77 +67,107 @@ def parts(sizes=None):
                   {"da": "plp", "db": "pln", "ga": "vpl", "gb": "vpl", "s": "vdd",
                    "b": "vdd"}))
 
-    # bias mirror from ibias, with the common-mode control of the tail
+    # bias mirror from ibias, with the common-mode control of the tail; the
+    # reference sink G sits under a cascode, so that its drain stays near the
+    # diode's and the load reference follows ibias at every corner
     half = tail_fingers // 2
     aux = aux_fingers // 2
     control = control_fingers // 2
-    row = ("B" * half + "C" * aux + "J" * control + "EGAHFI" + "J" * control + "C" * aux
+    row = ("B" * half + "C" * aux + "J" * control + "EGKAHFI" + "J" * control + "C" * aux
            + "B" * half)
-    mirror = matched_group({"A": ("nb", "nb", "vss", 1), "B": ("tail", "nb", "vss", tail_fingers),
-                            "C": ("atail", "nb", "vss", aux_fingers),
-                            "E": ("ct1", "nb", "vss", 1), "F": ("ct2", "nb", "vss", 1),
-                            "G": ("vpl", "nb", "vss", 1), "H": ("vpc", "nb", "vss", 1),
-                            "I": ("vtc", "vtc", "vss", 1),
+    mirror = matched_group({"A": ("ibias", "ibias", "vss", 1),
+                            "B": ("tail", "ibias", "vss", tail_fingers),
+                            "C": ("atail", "ibias", "vss", aux_fingers),
+                            "E": ("ct1", "ibias", "vss", 1), "F": ("ct2", "ibias", "vss", 1),
+                            "G": ("gsink", "ibias", "vss", 1), "K": ("vpl", "vnc", "gsink", 1),
+                            "H": ("vpc", "ibias", "vss", 1), "I": ("vtc", "vtc", "vss", 1),
                             "J": ("tail", "vtc", "vss", 2 * control)},
                            *BIAS_UNIT, pattern=row, name="ota_bias_n", centroid=False,
-                           sides={"nb": "left", "atail": "left", "ct1": "left", "vpl": "left",
-                                  "vtc": "left", "tail": "right", "ct2": "right",
-                                  "vpc": "right", "vss": "both"})
-    found.append(("bias_n", mirror, {net: net for net in mirror.netlist.ports[:-1]} |
-                  {"b": "vss"}))
+                           sides={"ibias": "left", "atail": "left", "ct1": "left", "vpl": "left",
+                                  "vtc": "left", "gsink": "left", "tail": "right",
+                                  "ct2": "right", "vpc": "right", "vnc": "right",
+                                  "vss": "both"})
+    found.append(("bias_n", mirror, own_nets(mirror, b="vss")))
 
-    # p bias: load reference and the source of the n cascode bias
-    pbias = matched_group({"A": ("vpl", "vpl", "vdd", 6), "B": ("vnc", "vpl", "vdd", 6)},
-                          PFET, VPL_FINGER, ota["p_load"]["l"], "ABBA", ring="ntap",
-                          name="ota_bias_p")
-    found.append(("bias_p", pbias, {"vpl": "vpl", "vdd": "vdd", "vnc": "vnc", "b": "vdd"}))
+    # load reference: a scaled copy of one load and its cascode, so that its
+    # drain sits where the loads' drains sit and the loads copy the sink exactly
+    load, cascode = ota["p_load"], ota["p_cascode"]
+    if load["l"] != cascode["l"]:
+        raise ValueError("fe_ota: the load reference needs loads and cascodes of one L")
+    side = (ota["main_tail_a"] + ota["aux_tail_a"]) / 2
+    reference = load["fingers"] * REFERENCE_A / side
+    if abs(reference - round(reference)) > 0.01 * reference or round(reference) % 4:
+        raise ValueError(f"fe_ota: {load['fingers']} load fingers at {side * 1e6:g} uA a side "
+                         "give no load reference of a multiple of 4 fingers")
+    reference = round(reference)
+    ref_cascode = 2 * max(1, round(reference * cascode["w"] * cascode["fingers"]
+                                   / (load["w"] * load["fingers"]) / 2))
+    pbias = matched_group({"A": ("dref", "vpl", "vdd", reference),
+                           "B": ("vnc", "vpl", "vdd", reference // 2),
+                           "C": ("vpl", "vpc", "dref", ref_cascode)},
+                          PFET, load["w"], load["l"], "ABCCBA", ring="ntap",
+                          name="ota_bias_p", centroid=False,
+                          sides={"dref": "both", "vpl": "left", "vdd": "both", "vnc": "right",
+                                 "vpc": "right"})
+    found.append(("bias_p", pbias, own_nets(pbias, b="vdd")))
 
     # cascode bias diodes
     diode = single(*VPC_DIODE, 1, ring="ntap", name="ota_vpc_diode")
     found.append(("vpc_diode", diode, {"d": "vpc", "g": "vpc", "s": "vdd", "b": "vdd"}))
-    diode = single(*VNC_DIODE, 1, ring="ptap", name="ota_vnc_diode")
-    found.append(("vnc_diode", diode, {"d": "vnc", "g": "vnc", "s": "tail", "b": "vss"}))
+    # two long devices in series make one diode of twice the L at half the current
+    diode = matched_group({"A": ("vnc", "vnc", "vncm", 1), "B": ("vncm", "vnc", "tail", 1)},
+                          *VNC_DIODE, "AB", dummies=0, name="ota_vnc_diode", centroid=False)
+    found.append(("vnc_diode", diode, own_nets(diode, b="vss")))
 
     # common-mode feedback
     cmfb = matched_group({"A": ("cs", "outp", "ct1", 2), "B": ("vdd", "vcm", "ct1", 2),
                           "C": ("cs", "outn", "ct2", 2), "E": ("vdd", "vcm", "ct2", 2)},
                          *CMFB_PAIR[:3], pattern="ABCEECBA", name="ota_cmfb", centroid=False,
+                         order=["cs", "vdd", "vcm", "outp", "ct1", "outn", "ct2"],
                          sides={"cs": "both", "outp": "left", "ct1": "left", "vdd": "both",
                                 "vcm": "right", "outn": "right", "ct2": "right"})
     found.append(("cmfb", cmfb, {net: net for net in cmfb.netlist.ports[:-1]} | {"b": "vss"}))
-    cmfb_p = matched_group({"A": ("cs", "cs", "vdd", 2), "B": ("vtc", "cs", "vdd", 2)},
-                           *CMFB_LOAD[:3], pattern="ABBA", ring="ntap", name="ota_cmfb_p")
+    cmfb_p = matched_group({"A": ("cs", "cs", "vdd", 2), "B": ("vtc", "cs", "vdd", 1)},
+                           *CMFB_LOAD[:3], pattern="ABA", ring="ntap", name="ota_cmfb_p")
     found.append(("cmfb_p", cmfb_p, {"cs": "cs", "vdd": "vdd", "vtc": "vtc", "b": "vdd"}))
 
     # release gates of the auxiliary gates
     nmos, pmos = release["nmos"], release["pmos"]
-    gate = matched_group({"A": ("outp", "rst", "auxp", 1), "B": ("outn", "rst", "auxn", 1)},
+    gate = matched_group({"A": ("outp", "rst_null", "auxp", 1), "B": ("outn", "rst_null", "auxn", 1)},
                          nmos["device"], nmos["w"], nmos["l"], "AB", dummies=1,
-                         name="ota_release_n", centroid=False)
+                         name="ota_release_n", centroid=False,
+                         order=["rst_null", "outp", "auxp", "outn", "auxn"])
     found.append(("release_n", gate, {net: net for net in gate.netlist.ports[:-1]} |
                   {"b": "vss"}))
     gate = matched_group({"A": ("outp", "rstb", "auxp", 1), "B": ("outn", "rstb", "auxn", 1)},
                          pmos["device"], pmos["w"], pmos["l"], "AB", dummies=1, ring="ntap",
-                         name="ota_release_p", centroid=False)
+                         name="ota_release_p", centroid=False,
+                         order=["rstb", "outp", "auxp", "outn", "auxn"])
     found.append(("release_p", gate, {net: net for net in gate.netlist.ports[:-1]} |
                   {"b": "vdd"}))
 
-    # enable and reset logic
-    logic = matched_group({"A": ("enb", "en", "vss", 1), "B": ("rstb", "rst", "vss", 1),
-                           "C": ("nb", "enb", "vss", 1), "E": ("vtc", "enb", "vss", 1),
-                           "F": ("vnc", "enb", "vss", 1)},
-                          *LOGIC_N, "ABCEF", dummies=0, name="ota_logic_n", centroid=False)
-    found.append(("logic_n", logic, {net: net for net in logic.netlist.ports[:-1]} |
-                  {"b": "vss"}))
-    switch = single(*ENABLE_SWITCH, ring="ptap", name="ota_enable")
-    found.append(("enable", switch, {"d": "ibias", "g": "en", "s": "nb", "b": "vss"}))
-    logic = matched_group({"A": ("enb", "en", "vdd", 1), "B": ("rstb", "rst", "vdd", 1),
-                           "C": ("vpl", "en", "vdd", 1), "E": ("vpc", "en", "vdd", 1),
-                           "F": ("cs", "en", "vdd", 1)},
-                          *LOGIC_P, "ABCEF", dummies=0, ring="ntap", name="ota_logic_p",
+    # enable logic
+    logic = matched_group({"A": ("enb", "en", "vss", 1), "C": ("ibias", "enb", "vss", 1),
+                           "E": ("vtc", "enb", "vss", 1), "F": ("vnc", "enb", "vss", 1)},
+                          *LOGIC_N, "ACEF", dummies=0, name="ota_logic_n", centroid=False)
+    found.append(("logic_n", logic, own_nets(logic, b="vss")))
+    logic = matched_group({"A": ("enb", "en", "vdd", 1), "C": ("vpl", "en", "vdd", 1),
+                           "E": ("vpc", "en", "vdd", 1), "F": ("cs", "en", "vdd", 1)},
+                          *LOGIC_P, "ACEF", dummies=0, ring="ntap", name="ota_logic_p",
                           centroid=False)
-    found.append(("logic_p", logic, {net: net for net in logic.netlist.ports[:-1]} |
-                  {"b": "vdd"}))
+    found.append(("logic_p", logic, own_nets(logic, b="vdd")))
+
+    # release inverter on the axis below the release gates, its rails on both
+    # sides so that rst_null and rstb reach auxp and auxn alike
+    both = {"rstb": "both", "rst_null": "both"}
+    inverter = matched_group({"A": ("rstb", "rst_null", "vss", 1)}, *LOGIC_N, "A", dummies=0,
+                             name="ota_release_inv_n", centroid=False,
+                             sides=both | {"vss": "both"})
+    found.append(("inv_n", inverter, own_nets(inverter, b="vss")))
+    inverter = matched_group({"A": ("rstb", "rst_null", "vdd", 1)}, *LOGIC_P, "A", dummies=0,
+                             ring="ntap", name="ota_release_inv_p", centroid=False,
+                             sides=both | {"vdd": "both"})
+    found.append(("inv_p", inverter, own_nets(inverter, b="vdd")))
 
     # storage capacitors
     caps = cap_array("cap_mim_m3_1", units={"Cs": storage_units(sizes)}, centroid=True,
@@ -171,17 +200,19 @@ def fe_ota(sizes=None, route=True):
 
 # matched nets first, mirrored about the axis, and the supplies last
 PAIRS = [("drp", "drn"), ("plp", "pln"), ("inp", "inn")]
-ORDER = ["outp", "outn", "auxp", "auxn", "tail", "atail", "vnc", "vpc", "vpl", "nb", "cs",
-         "vtc", "ct1", "ct2", "enb", "rstb", "en", "rst", "ibias", "vcm", "vss", "vdd"]
+ORDER = ["outp", "outn", "auxp", "auxn", "tail", "atail", "vnc", "vncm", "vpc", "vpl", "dref", "gsink", "cs",
+         "vtc", "ct1", "ct2", "enb", "rstb", "en", "rst_null", "ibias", "vcm", "vss", "vdd"]
 
-# ports along the bottom edge, inputs mirrored about the axis
-BOTTOM = ["vss", "ibias", "en", "rst", "vcm", "inp", "inn", "outp", "outn", "auxp", "auxn",
+# ports along the bottom edge, matched pairs mirrored about the axis
+BOTTOM = ["vss", "ibias", "en", "auxp", "outp", "inp", "inn", "outn", "auxn", "rst_null", "vcm",
           "vdd"]
 
 
 def floorplan(cell):
-    """Core stacked on the axis, bias on the left, switches and storage on the right."""
-    cell.stack(["bias_n", "pair_in", "pair_aux", "casc_n", "casc_p", "load_p"],
-               ["vnc_diode", "cmfb", "cmfb_p", "vpc_diode", "bias_p"],
-               ["enable", "logic_n", "release_n", "release_p", "logic_p", "storage"], GAP)
+    """Outputs low on the axis beside their ports, storage on the axis at the top."""
+    cell.stack(["inv_n", "inv_p", "release_n", "release_p", "casc_p", "casc_n", "cmfb",
+                "pair_aux", "pair_in", "bias_n", "load_p", "storage"],
+               ["cmfb_p", "bias_p", "vnc_diode", "vpc_diode"],
+               ["logic_n", "logic_p"], GAP,
+               centred=["inv_n", "inv_p", "release_n", "release_p", "cmfb", "storage"])
     cell.bottom_ports(BOTTOM, 2 * GAP, 4 * PITCH)
