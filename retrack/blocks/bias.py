@@ -2,6 +2,7 @@
 # bias.py   bias currents for the OTA and comparators
 # ----------------------------------------------------------------------------
 from ..primitives import matched_group, single
+from ..sizing.drawn import CASCODE, OUTPUTS, REFERENCE_N, REFERENCE_P, STACK
 from .compose import PITCH, Composite, own_nets
 
 PORTS = ["vdd", "vss", "ibias", "en", "ib_ota", "ib_inc", "ib_dec"]
@@ -16,13 +17,6 @@ CASCODE_N     = MIRROR_N
 LOGIC_N       = (NFET, 0.42, 0.15)
 LOGIC_P       = (PFET, 0.42, 1.0)
 ENABLE_SWITCH = (NFET, 2.0, 0.5, 2)     # L 0.15 starves the reference at ss_cold
-
-# fingers of each branch
-REFERENCE_N = 4
-REFERENCE_P = 2
-CASCODE     = 2
-STACK       = 1
-OUTPUTS     = {"ib_ota": 4, "ib_inc": 2, "ib_dec": 2}
 
 # The comparator outputs C and E take mirror-image slots in two rows, so both
 # are point-symmetric about the array centre and each sees the other's

@@ -3,36 +3,13 @@
 # ----------------------------------------------------------------------------
 from ..primitives import cap_array, current_mirror, diff_pair, matched_group, single
 from ..primitives.divider import divider
+from ..sizing.drawn import (BIAS_FINGERS, BIAS_UNIT, CMFB_DIODE, CMFB_PAIR, CUT, ENABLE, LOAD,
+                            LOAD_RES, LOGIC_N, LOGIC_P, PAIR, SECOND, SECOND_N, SECOND_P,
+                            SWITCH_N, SWITCH_P, THRESHOLD)
 from .compose import PITCH, Composite, own_nets
 
 PORTS = ["vdd", "vss", "outp", "outn", "vrefp", "vrefn", "ibias", "en", "rst_cmp",
          "rst_plate", "out"]
-
-NFET = "nfet_01v8_lvt"
-PFET = "pfet_01v8_lvt"
-
-# ----------------------------------------------------------------- devices ---
-
-BIAS_UNIT    = (NFET, 1.0, 2.0)       # 62.5 nA a finger from the 125 nA of fe_bias
-BIAS_FINGERS = {"nb": 2, "tail": 5, "ctail": 1, "s2": 3}
-PAIR         = (NFET, 1.0, 0.5, 4)    # preamp pair, 4 um a side
-LOAD         = (PFET, 1.0, 2.0, 5)    # preamp current-source loads, set by the CMFB
-CMFB_DIODE   = 1                      # fingers of LOAD's size on vcp
-CMFB_PAIR    = (NFET, 1.0, 1.0, 1)
-SECOND       = (NFET, 1.0, 0.5, 2)
-SECOND_P     = (PFET, 1.0, 1.0, 1)    # the three mirrors of the output stage
-SECOND_N     = (NFET, 1.0, 1.0, 1)
-SWITCH_N     = (NFET, 0.42, 0.15)
-SWITCH_P     = (PFET, 0.42, 0.35)
-LOGIC_N      = (NFET, 0.42, 0.15)
-LOGIC_P      = (PFET, 0.42, 1.0)
-ENABLE       = (NFET, 2.0, 0.5, 2)    # passes ibias at ss_cold with ibias below vdd
-CUT          = (NFET, 1.0, 0.15, 1)
-
-# The resistor between the preamp outputs sets the gain to 8 or more and clamps
-# the swing at the tail current times half of it, so the preamp never rails.
-LOAD_RES     = (62, 10.64)            # units and body, 1.9 MOhm a half at the sheet value
-THRESHOLD    = (40, 7)                # divider units, tap distance from each end
 
 GAP = 4 * PITCH
 

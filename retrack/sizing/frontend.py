@@ -11,9 +11,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import spice
-from ..blocks import bias as bias_cell
-from ..blocks import comparator as drawn
+from . import drawn, spice
+from ..blocks.comparator import fe_comparator
 from ..devices.poly_res import nominal_ohm
 from .gmid import DEVICES, ROOT, GmidError, corners, library, sweep
 
@@ -333,8 +332,8 @@ class Design:
 
     def comparator_bias(self):
         """Current into the comparator's ibias and that of one of its bias units."""
-        current = self.spec["bias"]["ibias_a"] / bias_cell.REFERENCE_N * \
-            bias_cell.OUTPUTS["ib_inc"]
+        current = self.spec["bias"]["ibias_a"] / drawn.REFERENCE_N * \
+            drawn.OUTPUTS["ib_inc"]
         return current, current / drawn.BIAS_FINGERS["nb"]
 
     def preamp(self):
@@ -539,7 +538,7 @@ class Design:
 
     def comparator_current(self):
         """Current of one comparator with its bias in each state, from its schematic."""
-        subcircuit = drawn.fe_comparator(self.comparator_sizes(), route=False).spice
+        subcircuit = fe_comparator(self.comparator_sizes(), route=False).spice
         ibias, _ = self.comparator_bias()
         step = self.spec["converter"]["threshold_v"] + self.spec["timing"]["overdrive_v"]
         source = self.spec["operation"]["source_ohm"]
