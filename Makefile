@@ -47,7 +47,7 @@ pending:
 # ----------------------------------------------------------------- sizing ---
 
 sizing: deps
-	$(PYTHON) -m retrack.sizing.frontend --sizes specs/fe_1v2.sizes.toml
+	$(PYTHON) -m retrack.size --sizes specs/fe_1v2.sizes.toml
 	cp $(BUILD)/sizing/fe_1v2.report.txt doc/fe_1v2_sizing.txt
 
 # --------------------------------------------------------- single checks ---
