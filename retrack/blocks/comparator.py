@@ -6,6 +6,7 @@ from ..primitives.divider import divider
 from ..sizing.drawn import (BIAS_FINGERS, BIAS_UNIT, CMFB_DIODE, CMFB_PAIR, CUT, ENABLE, LOAD,
                             LOAD_RES, LOGIC_N, LOGIC_P, PAIR, SECOND, SECOND_N, SECOND_P,
                             SWITCH_N, SWITCH_P, THRESHOLD)
+from ..sizing.inputs import read_sizes
 from .compose import PITCH, Composite, own_nets
 
 PORTS = ["vdd", "vss", "outp", "outn", "vrefp", "vrefn", "ibias", "en", "rst_cmp",
@@ -34,7 +35,6 @@ LOGIC = {
 
 
 def _sizes():
-    from ..sizing.frontend import read_sizes
     return read_sizes()
 
 

@@ -2,14 +2,13 @@
 # frontend.py   front-end cells built from the primitives
 # ----------------------------------------------------------------------------
 from ..primitives import cap_array, diff_pair
+from ..sizing.inputs import read_sizes
 from .bias import fe_bias
 from .comparator import fe_comparator
 from .ota import fe_ota
 
 
 def _sized(role):
-    # imported here, so that python -m retrack.sizing.frontend loads its module once
-    from ..sizing.frontend import read_sizes
     return read_sizes()["ota"][role]
 
 
