@@ -7,7 +7,7 @@ import re
 import pytest
 
 from retrack.blocks import comparator as drawn
-from retrack.sizing import frontend, gmid, spice
+from retrack.sizing import frontend, gmid, ota_spice, spice
 from retrack.sizing.gmid import find_corner
 
 SPEC  = frontend.load_spec()
@@ -27,7 +27,7 @@ def runs(tmp_path, monkeypatch):
 
 @pytest.fixture(scope="module")
 def ota_sizes():
-    sizes = {role: dict(OTA[role]) for role in spice.OTA_DEVICES}
+    sizes = {role: dict(OTA[role]) for role in ota_spice.OTA_DEVICES}
     sizes.update(main_tail_a=OTA["main_tail_a"], aux_tail_a=OTA["aux_tail_a"], vcm_v=VCM)
     return sizes
 
@@ -165,11 +165,11 @@ def test_leakage_scales_with_width(runs):
 def test_aux_gain_against_the_transistor_level_ota(ota_sizes):
     # the report's path gain from the tables against the OTA with ideal biases
     design = frontend.Report(SPEC)
-    design.sizes.update({role: dict(OTA[role]) for role in spice.OTA_DEVICES})
+    design.sizes.update({role: dict(OTA[role]) for role in ota_spice.OTA_DEVICES})
     found, _, _ = design.ota_points("tt")
     own = frontend.pair_point(OTA["aux_pair"], "tt", OTA["aux_tail_a"] / 2, VCM)
     table = own.gm / found["input_pair"].gm * design.gain(found, own)
-    result = spice.telescopic_ota(ota_sizes, "tt")
+    result = ota_spice.telescopic_ota(ota_sizes, "tt")
     assert result["aux_gain"] == pytest.approx(table, rel=0.5)
     assert result["main_gain"] == pytest.approx(design.gain(found, own), rel=0.5)
 

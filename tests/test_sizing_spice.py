@@ -6,7 +6,7 @@ import re
 
 import pytest
 
-from retrack.sizing import spice
+from retrack.sizing import ota_spice, spice
 from retrack.sizing.gmid import find_corner, library
 from retrack.sizing.spice import SpiceError
 
@@ -114,7 +114,7 @@ def test_offset_sigma_against_kit_mismatch():
 # ------------------------------------------------------------------- OTA ---
 
 def test_ota_gains_against_operating_point():
-    result = spice.telescopic_ota(OTA, "tt")
+    result = ota_spice.telescopic_ota(OTA, "tt")
     devices = result["devices"]
     pair, aux = devices["input_pair"], devices["aux_pair"]
     assert result["biases"]["chosen"]
@@ -206,7 +206,7 @@ def test_missing_device_key():
         spice.junction_leakage({"device": "nfet_01v8_lvt", "w": 0.42, "l": 0.5}, "tt", 0.72)
     sizes = {key: value for key, value in OTA.items() if key != "aux_tail"}
     with pytest.raises(SpiceError, match="aux_tail"):
-        spice.telescopic_ota(sizes, "tt")
+        ota_spice.telescopic_ota(sizes, "tt")
 
 
 def test_unknown_device():

@@ -4,7 +4,7 @@
 import itertools
 import math
 
-from . import spice
+from . import ota_spice, spice
 from .inputs import SizingError
 from .points import describe, device, pair_point, pelgrom, point, total_width
 
@@ -397,14 +397,14 @@ class OtaSizing:
         self.say("")
         self.say("ngspice with ideal cascode biases and common-mode servo:")
         for corner in self.per_corner():
-            result = spice.telescopic_ota(sizes, corner)
+            result = ota_spice.telescopic_ota(sizes, corner)
             table = 20 * math.log10(self.gain_table[corner.name])
             least = min(entry["vds"] - entry["vdsat_gm_id"]
                         for entry in result["devices"].values())
             self.say(f"{corner.name:<8} gain {result['main_gain_db']:5.1f} dB (tables "
                      f"{table:5.1f})  aux gain {result['aux_gain_db']:5.1f} dB  least VDS - "
                      f"2/(gm/ID) {least:+.3f} V")
-        nulled = spice.nulled_residue(sizes, "tt", SAMPLES, SEED)
+        nulled = ota_spice.nulled_residue(sizes, "tt", SAMPLES, SEED)
         residue = abs(nulled["residue"].mean) + 3 * nulled["residue"].sigma
         self.say(f"nulled residue, {SAMPLES} samples at tt: mean "
                  f"{nulled['residue'].mean * 1e6:+.1f} uV, sigma "

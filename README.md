@@ -93,7 +93,7 @@ The marker check proves that every ring marker is a closed loop covered by tap, 
 
 ## 7. Sizing and the loop model
 
-Every size, capacitor and reference of the front end is derived in code from the kit's models. `retrack.sizing.gmid` sweeps nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt at the three corners of the locked limits, for L from 0.35 to 4 um (0.5 to 0.9 um for the native device) and source-to-body biases of 0, 0.2, 0.4 and 0.6 V, at a VDS of 0.25 V. It caches gm/ID, ID/W, gm/gds, VGS and fT under `build/sizing/`. Every device line of the project's own ngspice runs carries its drawn ad, as, pd and ps, and runs at -40 C use a gmin of 1e-20, because 1e-15 still exceeds the junction leakage there. `retrack.sizing.spice` holds the transistor-level runs of the sizing, which are listed below.
+Every size, capacitor and reference of the front end is derived in code from the kit's models. `retrack.sizing.gmid` sweeps nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt at the three corners of the locked limits, for L from 0.35 to 4 um (0.5 to 0.9 um for the native device) and source-to-body biases of 0, 0.2, 0.4 and 0.6 V, at a VDS of 0.25 V. It caches gm/ID, ID/W, gm/gds, VGS and fT under `build/sizing/`. Every device line of the project's own ngspice runs carries its drawn ad, as, pd and ps, and runs at -40 C use a gmin of 1e-20, because 1e-15 still exceeds the junction leakage there. The transistor-level runs of the sizing, listed below, are held in `retrack.sizing.spice`, except those of the telescopic OTA (telescopic_ota and nulled_residue), which are in `retrack.sizing.ota_spice`.
 
 | Run | Figure |
 |---|---|
