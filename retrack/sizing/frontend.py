@@ -14,6 +14,7 @@ from .points import drawn_device, pair_point, point
 from .report import ReportText, off_current
 from .switches import OXIDE_F, SwitchSizing
 
+# names that the tests and run scripts import from here
 __all__ = ["CHP_MOST", "OXIDE_F", "SPEC", "Design", "Report", "SizingError", "drawn_device",
            "load_spec", "mim_terms", "off_current", "pair_point", "passives", "point",
            "read_sizes", "routable", "unit_cap"]
