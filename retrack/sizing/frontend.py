@@ -143,3 +143,9 @@ class Design(ComparatorSizing, OtaSizing, SwitchSizing, LoopSizing):
 
 class Report(Design, ReportText):
     pass
+
+
+# The run draws fe_comparator, which the sizing does not import, so the
+# command lives above the cells.
+if __name__ == "__main__":
+    raise SystemExit("sizing: run python3 -m retrack.size (make sizing)")
