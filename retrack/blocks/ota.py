@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 from ..primitives import cap_array, cascode_pair, diff_pair, matched_group, single
-from ..sizing.inputs import read_sizes
 from .compose import PITCH, Composite
 
 PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "vcm", "ibias", "en", "rst",
@@ -27,6 +26,8 @@ GAP = 3 * PITCH
 
 
 def _sizes():
+    # imported here, so that python -m retrack.sizing.frontend loads its module once
+    from ..sizing.frontend import read_sizes
     return read_sizes()
 
 
