@@ -49,6 +49,7 @@ pending:
 sizing: deps
 	$(PYTHON) -m retrack.size --sizes specs/fe_1v2.sizes.toml
 	cp $(BUILD)/sizing/fe_1v2.report.txt doc/fe_1v2_sizing.txt
+	$(PYTHON) -m retrack.size currents --sizes specs/fe_1v2.sizes.toml && cp $(BUILD)/sizing/fe_1v2.currents.txt doc/fe_1v2_currents.txt
 
 # --------------------------------------------------------- single checks ---
 

@@ -55,6 +55,9 @@ Rsn     sumn   vcm    1e12
 Xinc    vddc vss outp outn vrefp vrefn ibinc en rst_cmp rst_plate inc fe_comparator
 Xdec    vddc vss outn outp vrefp vrefn ibdec en rst_cmp rst_plate dec fe_comparator
 
+* the operating point at ss_cold needs a start near the common mode
+.nodeset v(outp)=0.74 v(outn)=0.74 v(inp)=0.74 v(inn)=0.74 v(sump)=0.74 v(sumn)=0.74
+
 .control
 op
 let out_cm = (v(outp) + v(outn)) / 2

@@ -37,7 +37,7 @@ Ssn     inn   vcm   rst_null 0   startup
 .model startup sw vt=0.6 vh=0.05 ron=1k roff=1e16
 
 .control
-tran 20n 104u
+tran 20n 104u 0 200n
 let vd = v(inp) - v(inn)
 meas tran residue_v find vd at=104u
 let residue_mv = residue_v * 1000

@@ -7,7 +7,7 @@ Design review
 
 The design review of the architecture found eight faults in the plan before design work began. A second review found four more cases by reading the plan and the specification, the plan was changed for them, and the change was reviewed once more. A third review measured the drawn OTA and comparator against the loop. Each finding that held is given below with its failing case, its severity, its fix or the reason for none, and the test, report figure or run that covers it. A finding whose part is not built yet says so and names its row in ``signoff/pending``.
 
-Figures of the sizing report are printed by ``make sizing`` and are cited by the section of the report. The figures and section numbers of sections 2 to 5 below are those of ``make sizing``, the loop-model scripts and the sign-off runs at commit a7521bb, before the comparator was redrawn; sections 6 and 7 give those of the redrawn comparator. The loop-model scripts are run from the repository root as ``PYTHONPATH=. python3 doc/runs/model_cases.py`` (the changed plan, on the design inputs and the sizes that ``make sizing`` writes) and ``PYTHONPATH=. python3 doc/runs/second_review.py`` (the cases as they were found, on the model's own defaults of ±50 mV).
+Figures of the sizing report are printed by ``make sizing`` and are cited by the section of the report. The figures and section numbers of sections 2 to 5 below are those of ``make sizing``, the loop-model scripts and the sign-off runs at commit a7521bb, before the comparator was redrawn; sections 6 and 7 give those of the redrawn comparator, and section 8 those of the OTA on its budget. The loop-model scripts are run from the repository root as ``PYTHONPATH=. python3 doc/runs/model_cases.py`` (the changed plan, on the design inputs and the sizes that ``make sizing`` writes) and ``PYTHONPATH=. python3 doc/runs/second_review.py`` (the cases as they were found, on the model's own defaults of ±50 mV).
 
 2. First review
 ===============
@@ -318,3 +318,82 @@ Drawing the comparator of section 6 and running its benches found the cases belo
      - low
      - Open. The offset rows carry the 2 mV/us error as a mean of +0.0004 and +0.0011 LSB against sigmas of 0.023 and 0.025 LSB. The ff_hot error is below one hundredth of an LSB.
      - ``test_trip_point_against_the_taps`` in ``tests/test_comparator.py`` runs on the schematic, where it holds within 1 mV; the extracted figures above are not held by a test.
+
+8. The OTA on its budget
+========================
+
+The OTA was redrawn to its current budget, with a load reference that follows the loads, short outputs and a release drawn symmetric about the cell's axis (README section 9), and the ota_ac bench now loads it with the cells of the block (``fe_caps``, the INC and DEC ``fe_comparator`` cells and ``fe_bias``) rather than with lumped capacitances. The figures below come from ``signoff run signoff/tracking_frontend.toml`` on the extracted cells, after ``make sizing`` had written the sizes that the cells draw, unless another run is named. The runs that now cover findings 20, 25, 26 and 27 are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 94
+
+   * - No.
+     - Covered now by
+   * - 20
+     - ``python3 -m retrack.size currents`` (the last step of ``make sizing``, ``doc/fe_1v2_currents.txt``) reads every branch of the cells' schematics at every corner. The loads carry 4.882, 4.581 and 5.061 uA at tt, ss_cold and ff_hot against the 5.0 uA of the main branches (-2.4, -8.4 and +1.2 %), where the first drawn OTA ranged from 4.50 to 5.88 uA. ``test_load_reference_follows_the_loads`` in ``tests/test_ota.py`` holds the reference to one unit of ``ibias`` at the loads' finger and length.
+   * - 25
+     - The extracted fe_ota couples 0.076 and 0.226 fF from ``rst_null`` and 0.443 and 0.425 fF from ``rstb`` onto ``auxp`` and ``auxn``, 0.20 fC apart over a 1.2 V edge, against 0.57 fC before (finding 48). The ota_null row over 40 samples gives a mean of -46.1 uV and a sigma of 27.2 uV, -0.128 to +0.036 mV at 3 sigma, with 16 storage units where 32 were drawn before.
+   * - 26
+     - The ota_loop_tau row gives 296.0, 267.2 and 322.3 ns at tt, ss_cold and ff_hot against 250 ns and stands in ``signoff/pending`` with three attempts (finding 47). With the measured comparator delay of 498 ns and this time constant, ``make sizing`` (section 10 and 11) gives a loop delay of 538 ns, a repeat wait of 750 ns and a peak tracking error of 1.11 to 1.12 LSB, and ``PYTHONPATH=. python3 doc/runs/model_cases.py`` on the same sizes gives a peak tracking error of the -6 dBFS startup tone of 0.88 LSB over 0.25 ms with the trip points at ±75 mV and 0.86 LSB at ±55 mV, 4.27 and 4.07 LSB over 2 ms, where the sizing's offset residue of 0.66 mV drifts the count, and 57.2 dB of SFDR at 0 dBFS.
+   * - 27
+     - The cells_current row (ota_ac) gives 8.593, 7.975 and 8.973 uA at tt, ss_cold and ff_hot against 9.3 uA: the OTA draws 6.137, 5.751 and 6.357 uA from its supply beside the 250 nA that ``fe_bias`` feeds it, both comparators 1.515, 1.329 and 1.665 uA, and ``fe_bias`` with ``ibias`` 0.941, 0.895 and 0.951 uA. ``test_report_agrees_with_the_comparator_bench_and_the_ammeter`` in ``tests/test_currents.py`` holds the current report against comp_delay at tt and the OTA's summed branches against its ammeter.
+
+Drawing the OTA to its budget found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 45
+     - The load reference of the first OTA was a PMOS diode whose drain sat at its own VSG while the loads saw about 0.25 V, and its sink, a unit of the NMOS mirror, had 0.3 to 0.5 V more drain voltage than the mirror's diode. With the reference drawn as a scaled copy of a load and its cascode, the sink alone still put the loads at +7.7 % at tt and +13 % at ff_hot with units of L 2 um, and the replica cascode of the reference falls into triode at ff_hot, where the loads' VSG is about 0.3 V (schematic runs of the cell in unity feedback).
+     - medium
+     - Mirror units of L 4 um, and the sink under its own NMOS cascode on ``vnc``. The loads must have a finger count that gives a reference of a multiple of four fingers at one unit of ``ibias``, and the sizing draws only such loads (80 fingers of 4/4 for 2.5 uA a side).
+     - Finding 20 above. The ff_hot triode leaves the loads +1.2 % there.
+   * - 46
+     - The plan's budget gives the nulling pair 0.5 uA. The nulling pair must steer the main pair's offset current, gm_main times its 3 sigma offset. With the first OTA's 3 sigma offset of 6.34 mV (sizing report, section 5) and about 61 uS of gm at 2.25 uA a side, a 0.5 uA nulling pair would have to steer about 0.77 of its tail, beyond the half that the sizing allows. ``make sizing`` with ``ota_tail_a`` 4.5 uA and ``aux_tail_a`` 0.5 uA stops with "no auxiliary pair reaches the auxiliary gain bound".
+     - medium
+     - Open. The design inputs keep the split of the first OTA, 4.0 uA for the main pair and 1.0 uA for the nulling pair, so the loads carry the 5.0 uA of the main branches. The nulling pair draws 0.975, 0.911 and 1.002 uA at tt, ss_cold and ff_hot, twice the plan's 0.5 uA, and the main pair 4.0 uA where a 5.0 uA pair would meet ota_loop_tau (finding 47).
+     - ``doc/fe_1v2_currents.txt``. The miss is named in the row ``unbuilt:study:hand_sizing``.
+   * - 47
+     - The loop time constant misses 250 ns at every corner: 296.0, 267.2 and 322.3 ns at tt, ss_cold and ff_hot. The comparators set most of the load. Each input of the drawn fe_comparator measures 126, 128 and 123 fF at tt, ss_cold and ff_hot when driven differentially (AC on the extracted cell), and two of them load each output with about 250 fF, beside 65 to 68 fF of the OTA's own wiring. Without the two comparators the same bench gave 96.6 ns at tt on the cell of attempt 2.
+     - high
+     - Open. Three attempts were recorded on the extracted cells with ota_ac as it now stands (``signoff sim`` at the three corners). (1) The outputs drawn low on the axis beside their port pins, with PMOS cascodes of W 32 um, a main pair of 4.5 uA and a nulling pair of 0.5 uA, gave 263.5, 241.5 and 272.0 ns, against 297 ns at tt for the first OTA with lumped loads. (2) The common-mode pairs shrunk to 0.42/0.5 and the n cascode bias halved gave 260.1, 238.6 and 268.9 ns. (3) A 5.0 uA main pair gave 236.3, 216.8 and 244.2 ns, which meets the row, but the cells drew 9.04, 8.37 and 9.73 uA, over the 9.3 uA of cells_current at ff_hot. The first two use the nulling pair of 0.5 uA, which cannot null a 3 sigma offset (finding 46). With 1.0 uA for the nulling pair, a main pair of 4.0 uA is what the current row leaves. A hand-picked core (input pair W 32 um, loads and cascodes of L 2 um) gave 291, 267 and 299 ns but 59.7 dB at ss_cold. A comparator input of about half its present capacitance, or more current for the main pair, is needed.
+     - Row ``tracking_frontend:spec:ota_loop_tau`` in ``signoff/pending``. ``test_loop_time_constant_against_a_step`` in ``tests/test_ota_benches.py`` holds the AC figure against the closed-loop step of the same circuit (85.2 against 85.4 ns at tt on the schematic, within 30 %).
+   * - 48
+     - The rst and rstb wiring coupled unequally onto the auxiliary gates because the release gates and their inverter sat in a side column, and their rails were stacked in a different order on the two sides of each gate.
+     - high
+     - The inverter of ``rst_null``, the release gates and the storage array straddle the axis, each with its rails in one order on both sides, and the sizing takes the measured difference of 0.21 fC as its release-edge term. The storage then follows the mismatch of the release gates' channel charge (finding 50).
+     - Finding 25 above.
+   * - 49
+     - The sizing counted 77 fF for each comparator on an OTA output, from Chp in series with the gate and the bottom plate, while the drawn comparator measures 126 fF differentially, because the plate switches, their wiring and the preamp's Miller capacitance are not in the model.
+     - medium
+     - The design inputs carry the measured input (``comparator_input_f``), and the sizing takes the larger of the two.
+     - The sizing report (``make sizing``, section 4) lists 252 fF of comparators on each output.
+   * - 50
+     - With the edge coupling equal, the sizing's storage fell to 11 units and its release PMOS grew to 6/2. The ota_null row then failed: -0.283 mV at 3 sigma, with a mean of -53.2 uV and a sigma of 76.6 uV over 40 samples, against a sigma of 19 uV with 32 units and a PMOS of 6/1. The release gates' channel charge mismatch is not in the sizing's storage terms.
+     - high
+     - The design inputs carry the measured sigma of the release charge difference, 1.36 % of the gates' channel charge, and the sizing takes 3 sigma of it as a storage need. It now draws 16 units with a PMOS of 6/1.
+     - The ota_null row (finding 25 above). The sizing report (``make sizing``, section 6) lists the storage need of each term.
+   * - 51
+     - fe_ota took ``ibias`` through a series enable switch (2.0/0.5 after finding 40). With ``ibias`` from an ideal source the switch could not pass 250 nA at ss_cold, and the source drove its node to 3.26 V.
+     - medium
+     - The switch is removed. fe_bias turns its outputs off with ``en``, and fe_ota's logic pulls ``ibias`` to ``vss`` while ``en`` is low.
+     - The ota_ac bench feeds fe_ota from fe_bias at every corner (cells_current).
+   * - 52
+     - ngspice's operating point of the ota_ac deck at ss_cold settled with the outputs at -0.80 V for the sized core, so the loop-gain measures found nothing, and a plain ``op`` of the schematic with the cells of the block fails its gmin and source stepping at ss_cold.
+     - low
+     - ota_ac sets nodesets of 0.74 V on the outputs, the inputs and the summing nodes. The current report reads its branches at the end of a transient.
+     - The ota_loop_tau and ota_dc_gain rows at ss_cold.
+   * - 53
+     - The kit's mismatch draws follow the order of the instances in a deck, so a seed gives another sample of fe_ota once fe_bias stands before it. ``test_nulled_output_matches_offset_over_auxiliary_gain`` took the offset from ota_ac, which now holds fe_bias, and the residue from ota_null, which does not, and compared two different samples (6.36 uV held against -1.64 uV expected for seed 7).
+     - low
+     - The test takes the offset and the gains from a deck with fe_ota alone in the order of ota_null. Seed 7 then gives 5.31 against 5.31 uV, and seed 5 is run beside it.
+     - ``tests/test_ota_benches.py``.
+
+Two findings of section 7 were closed with this change. ota_hold sets gmin to 1e-15 S (finding 38), and its drift is now 0.34, 0.42 and 27.6 uV at tt, ss_cold and ff_hot. One ota_null sample took 22 s in ngspice, beyond the 15 s of section 4.4 of the plan (finding 31). With the largest time step set to 200 ns it takes 7.3 s and gives the same residue within 0.01 uV.

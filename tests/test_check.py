@@ -312,13 +312,13 @@ def shield_on_m3(report):
 MISMATCHES = [
     # cell             change          expected failures
     ("fe_input_pair",  ring_too_many,  ["1 ring loop found, 2 asked",
-                                        "ptap ring asked at (16.405, -3.405) to (36.405, 10.605)"
+                                        "ptap ring asked at (15.605, -3.405) to (35.605, 14.605)"
                                         " um: no ring marker in its box"]),
     ("fe_input_pair",  ring_none,      ["1 ring loop found, 0 asked",
-                                        "ring marker at (0.000, 3.600): no ring was asked there"]),
-    ("fe_input_pair",  ring_moved,     ["ptap ring asked at (-10.405, -3.405) to (12.405, 10.605)"
+                                        "ring marker at (0.000, 5.600): no ring was asked there"]),
+    ("fe_input_pair",  ring_moved,     ["ptap ring asked at (-9.605, -3.405) to (11.605, 14.605)"
                                         " um: no ring marker in its box",
-                                        "ring marker at (0.000, 3.600): no ring was asked there"]),
+                                        "ring marker at (0.000, 5.600): no ring was asked there"]),
     ("fe_input_pair",  dummies_more,   ["4 dummy markers found, 5 asked (1 missing)"]),
     ("fe_input_pair",  dummies_fewer,  ["4 dummy markers found, 3 asked (1 not asked for)"]),
     ("fe_input_pair",  shield_added,   ["m2 shield asked at (40.000, 0.000) to (50.000, 10.000)"

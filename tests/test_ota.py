@@ -8,6 +8,7 @@ from retrack.blocks.ota import PAIRS, PORTS, fe_ota, parts
 from retrack.primitives import (cascode_pair, diff_pair, matched_group, mirror, single,
                                 transmission_gate)
 from retrack.primitives.matched import GRID_PITCH
+from retrack.sizing.inputs import read_sizes
 
 NFET, PFET = "nfet_01v8_lvt", "pfet_01v8_lvt"
 
@@ -131,9 +132,27 @@ def test_fe_ota_schematic():
     assert netlist.ports == PORTS
     text = netlist.spice()
     assert text.count("sky130_fd_pr__cap_mim_m3_1") == 3
-    # the input pair of the sized design, 16 fingers a side
-    assert text.count("Xpair_in_MA_") == 16
+    # the input pair of the sized design, with its sized fingers a side
+    assert text.count("Xpair_in_MA_") == read_sizes()["ota"]["input_pair"]["fingers"]
     assert " m=" not in text.replace("cap_mim_m3_1 W=5 L=5 m=", "")
+
+
+def test_load_reference_follows_the_loads():
+    # the reference copies one unit of ibias at the loads' density, so a load
+    # whose fingers give no whole reference of a multiple of 4 is refused
+    sizes = read_sizes()
+    ota = sizes["ota"]
+    found = {name: built for name, built, _ in parts(sizes)}
+    reference = next(device for device in found["bias_p"].netlist.devices
+                     if device.group == "A")
+    load = next(device for device in found["load_p"].netlist.devices if device.group == "A")
+    side = (ota["main_tail_a"] + ota["aux_tail_a"]) / 2
+    assert reference.m * side == pytest.approx(load.m * 0.25e-6)
+    assert (reference.w, reference.l) == (load.w, load.l)
+    broken = {**sizes, "ota": {**ota, "p_load": {**ota["p_load"],
+                                                 "fingers": ota["p_load"]["fingers"] + 8}}}
+    with pytest.raises(ValueError, match="load reference"):
+        parts(broken)
 
 
 def test_fe_ota_routes_and_reports():

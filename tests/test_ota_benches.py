@@ -7,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+from retrack.blocks import fe_bias, fe_caps, fe_comparator
 from retrack.blocks.ota import fe_ota, storage_units
 from retrack.sizing import spice
 from retrack.sizing.frontend import passives, read_sizes, unit_cap
@@ -14,7 +15,6 @@ from retrack.sizing.gmid import find_corner
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
-SEED = 7
 
 # fingers per side of the core devices, as the cell draws them
 SIZES = read_sizes()
@@ -25,9 +25,11 @@ FINGERS = {part: SIZES["ota"][role]["fingers"] for part, role in ROLES.items()}
 
 @pytest.fixture(scope="module")
 def schematic(tmp_path_factory):
+    # ota_ac loads the OTA with the block's cells, so their schematics come too
     folder = tmp_path_factory.mktemp("ota")
-    path = folder / "fe_ota.spice"
-    path.write_text(fe_ota(route=False).netlist.spice())
+    path = folder / "cells.spice"
+    cells = [fe_ota(route=False), fe_bias(route=False), fe_comparator(route=False), fe_caps()]
+    path.write_text("\n".join(cell.spice for cell in cells))
     return folder, path
 
 
@@ -37,6 +39,18 @@ def bench_circuit(name, corner, schematic):
     body = text.split(".control")[0].splitlines()[1:]
     lines = [line.replace("{vdd}", f"{corner.vdd:g}") for line in body
              if line.strip() and not line.startswith("*")]
+    return [f".include {schematic}"] + lines
+
+
+def open_loop_circuit(corner, schematic):
+    """fe_ota alone, its loop opened for AC as in ota_ac, fed from an ideal ibias."""
+    lines = [f"Vdd vdd 0 {corner.vdd:g}", "Vss vss 0 0", "Vcm vcm 0 0.74",
+             "Ibias vdd ibias 250n", f"Ven en 0 {corner.vdd:g}", "Vrst rst_null 0 0",
+             "Vauxp auxp vcm 0", "Vauxn auxn vcm 0",
+             "Xdut vdd vss inp inn outp outn vcm ibias en rst_null auxp auxn fe_ota",
+             "Lfbp outp inp 1e9", "Lfbn outn inn 1e9", "Cinp drvp inp 1e9", "Cinn drvn inn 1e9",
+             "Vdrvp drvp 0 dc 0 ac 0.5", "Vdrvn drvn 0 dc 0 ac -0.5",
+             "Cfp outp 0 205.1f", "Cfn outn 0 205.1f"]
     return [f".include {schematic}"] + lines
 
 
@@ -81,14 +95,60 @@ def test_ota_ac_gain_matches_gm_over_output_conductance(schematic):
     assert abs(hand_db - values["gain_db"]) < 20 * math.log10(2), (hand_db, values["gain_db"])
 
 
-# ---------------------------------------------------------------- residue ---
+# ------------------------------------------------------- loop time constant ---
 
-def test_nulled_output_matches_offset_over_auxiliary_gain(schematic):
+def test_loop_time_constant_against_a_step(schematic):
+    # The same loads with the loop closed through Cf: a step behind C1 after the
+    # comparators' reset phases settles the output with 1 / (2 pi f_u) when the
+    # loop gain has one pole.
     folder, path = schematic
     corner = find_corner("tt")
-
-    # offset, main gain and auxiliary gain of one mismatch sample
     circuit = bench_circuit("ota_ac", corner, path)
+    control = ["ac dec 40 1 1g",
+               "let t = -(v(sump) - v(sumn)) / (v(inp) - v(inn))",
+               "let tmag = mag(t)",
+               "meas ac ugf_hz when tmag=1 fall=1",
+               "let tau_ac = 1 / (2 * pi * ugf_hz)",
+               "print tau_ac"]
+    loop = spice.simulate(folder / "tau_ac", corner, "ota loop gain", circuit, control,
+                          ["tau_ac"])
+
+    dropped = ("Cinp", "Cinn", "Vdrvp", "Vdrvn", "Rsp", "Rsn", "Xcaps")
+    closed = [line for line in circuit if not line.startswith(dropped)]
+    closed += ["Vjp inp sump 0", "Vjn inn sumn 0",
+               "Vstp stp vcm pwl(0 0 6u 0 6.001u 0.5m)",
+               "Vstn stn vcm pwl(0 0 6u 0 6.001u -0.5m)",
+               "Xcaps sump vcm sumn vcm vcm vcm vcm vcm outp sump outn sumn sump stp sumn stn "
+               "vss fe_caps"]
+    control = ["tran 5n 8u 0 10n",
+               "let vo = v(outp) - v(outn)",
+               "meas tran start find vo at=5.99u",
+               "meas tran end find vo at=8u",
+               "let mark = start + 0.632 * (end - start)",
+               "meas tran crossed when vo=mark cross=last",
+               "let tau_step = crossed - 6.001u",
+               "let moved = end - start",
+               "print tau_step moved"]
+    step = spice.simulate(folder / "tau_step", corner, "ota closed-loop step", closed, control,
+                          ["tau_step", "moved"])
+    print(f"tt: tau from the loop gain {loop['tau_ac'] * 1e9:.1f} ns, from the step "
+          f"{step['tau_step'] * 1e9:.1f} ns, output moved {step['moved'] * 1e3:.1f} mV")
+    assert step["moved"] < -0.02
+    assert step["tau_step"] == pytest.approx(loop["tau_ac"], rel=0.3)
+
+
+# ---------------------------------------------------------------- residue ---
+
+@pytest.mark.parametrize("seed", [7, 5])
+def test_nulled_output_matches_offset_over_auxiliary_gain(schematic, seed):
+    folder, path = schematic
+    folder = folder / f"seed{seed}"
+    corner = find_corner("tt")
+
+    # offset, main gain and auxiliary gain of one mismatch sample, on a deck whose
+    # only mismatched devices are those of fe_ota, in the order of ota_null, so
+    # that the seed draws the same sample in both
+    circuit = open_loop_circuit(corner, path)
     control = ["op",
                "let null_v = v(inp) - v(inn)",
                "print null_v",
@@ -104,24 +164,24 @@ def test_nulled_output_matches_offset_over_auxiliary_gain(schematic):
                "print aux_gain"]
     open_loop = spice.simulate(folder / "open", corner, "ota offset and gains", circuit,
                                control, ["null_v", "main_gain", "aux_gain"], mismatch=True,
-                               seed=SEED)
+                               seed=seed)
 
-    # the same sample nulled by its auxiliary loop during rst
+    # the same sample nulled by its auxiliary loop during rst_null
     circuit = bench_circuit("ota_null", corner, path)
-    control = ["tran 20n 104u",
+    control = ["tran 20n 104u 0 200n",
                "let vod = v(outp) - v(outn)",
                "let vd = v(inp) - v(inn)",
                "meas tran held_vod find vod at=3.9u",
                "meas tran residue_v find vd at=104u",
                "print held_vod residue_v"]
     nulled = spice.simulate(folder / "nulled", corner, "ota nulled", circuit, control,
-                            ["held_vod", "residue_v"], mismatch=True, seed=SEED)
+                            ["held_vod", "residue_v"], mismatch=True, seed=seed)
 
     expected = open_loop["null_v"] / (1 + open_loop["aux_gain"])
     held = nulled["held_vod"] / open_loop["main_gain"]
-    print(f"seed {SEED}: offset {open_loop['null_v'] * 1e3:.3f} mV, auxiliary gain "
+    print(f"seed {seed}: offset {open_loop['null_v'] * 1e3:.3f} mV, auxiliary gain "
           f"{open_loop['aux_gain']:.1f}, offset over 1 + gain {expected * 1e6:.2f} uV, "
-          f"held during rst {held * 1e6:.2f} uV, residue after release "
+          f"held during rst_null {held * 1e6:.2f} uV, residue after release "
           f"{nulled['residue_v'] * 1e6:.2f} uV")
     assert open_loop["aux_gain"] > 10 ** (36 / 20)
     assert abs(open_loop["null_v"]) > 1e-4, "the sample has too little offset to compare"

@@ -504,9 +504,11 @@ def test_repeat_wait_just_past_its_bound_is_missed(tau, missed):
     # 190 ns of loop delay overshoots by 15.3 mV, so the output moves 25.3 mV of
     # 100 mV: 1540 ns * ln(100 / 74.7) = 449 ns and 150 ns of comparator round
     # to 600 ns, 1560 ns gives 455 ns and a wait of 610 ns, against 600 ns
+    # the wait takes the drawn OTA's time constant, and the tables' one is printed
     design = waiting_design()
-    design.taus = {"tt": tau}
-    design.spec = dict(design.spec, timing=dict(design.spec["timing"], drawn_comparator_s=150e-9))
+    design.taus = {"tt": 300e-9}
+    design.spec = dict(design.spec, timing=dict(design.spec["timing"], drawn_comparator_s=150e-9,
+                                                drawn_tau_s=tau))
     design.report_timing()
     assert design.repeat_wait == pytest.approx(610e-9 if missed else 600e-9)
     assert any(text.startswith("repeat wait") for text in design.misses) == missed

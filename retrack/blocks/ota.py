@@ -25,8 +25,7 @@ GAP = 3 * PITCH
 
 
 def _sizes():
-    # imported here, so that python -m retrack.sizing.frontend loads its module once
-    from ..sizing.frontend import read_sizes
+    from ..sizing.inputs import read_sizes
     return read_sizes()
 
 
@@ -128,12 +127,14 @@ def parts(sizes=None):
                                 "vcm": "right", "outn": "right", "ct2": "right"})
     found.append(("cmfb", cmfb, {net: net for net in cmfb.netlist.ports[:-1]} | {"b": "vss"}))
     cmfb_p = matched_group({"A": ("cs", "cs", "vdd", 2), "B": ("vtc", "cs", "vdd", 1)},
-                           *CMFB_LOAD[:3], pattern="ABA", ring="ntap", name="ota_cmfb_p")
+                           *CMFB_LOAD[:3], pattern="ABA", ring="ntap", name="ota_cmfb_p",
+                           centroid=False)
     found.append(("cmfb_p", cmfb_p, {"cs": "cs", "vdd": "vdd", "vtc": "vtc", "b": "vdd"}))
 
     # release gates of the auxiliary gates
     nmos, pmos = release["nmos"], release["pmos"]
-    gate = matched_group({"A": ("outp", "rst_null", "auxp", 1), "B": ("outn", "rst_null", "auxn", 1)},
+    gate = matched_group({"A": ("outp", "rst_null", "auxp", 1),
+                          "B": ("outn", "rst_null", "auxn", 1)},
                          nmos["device"], nmos["w"], nmos["l"], "AB", dummies=1,
                          name="ota_release_n", centroid=False,
                          order=["rst_null", "outp", "auxp", "outn", "auxn"])
@@ -200,8 +201,9 @@ def fe_ota(sizes=None, route=True):
 
 # matched nets first, mirrored about the axis, and the supplies last
 PAIRS = [("drp", "drn"), ("plp", "pln"), ("inp", "inn")]
-ORDER = ["outp", "outn", "auxp", "auxn", "tail", "atail", "vnc", "vncm", "vpc", "vpl", "dref", "gsink", "cs",
-         "vtc", "ct1", "ct2", "enb", "rstb", "en", "rst_null", "ibias", "vcm", "vss", "vdd"]
+ORDER = ["outp", "outn", "auxp", "auxn", "tail", "atail", "vnc", "vncm", "vpc", "vpl", "dref",
+         "gsink", "cs", "vtc", "ct1", "ct2", "enb", "rstb", "en", "rst_null", "ibias", "vcm",
+         "vss", "vdd"]
 
 # ports along the bottom edge, matched pairs mirrored about the axis
 BOTTOM = ["vss", "ibias", "en", "auxp", "outp", "inp", "inn", "outn", "auxn", "rst_null", "vcm",

@@ -31,7 +31,8 @@ REQUIRED = {
     "capacitors": {"device": str, "unit_um": NUMBER, "c1_units": int, "cf_units": int,
                    "c2_units": int, "top_fraction": NUMBER, "bottom_fraction": NUMBER,
                    "output_wiring_f": NUMBER, "comparator_wiring_f": NUMBER,
-                   "comparator_plate_f": NUMBER, "release_edge_c": NUMBER},
+                   "comparator_plate_f": NUMBER, "comparator_input_f": NUMBER,
+                   "release_edge_c": NUMBER, "release_mismatch": NUMBER},
     "bias":       {"ibias_a": NUMBER, "ota_tail_a": NUMBER, "aux_tail_a": NUMBER,
                    "cmfb_a": NUMBER, "comparator_a": NUMBER, "distribution_a": NUMBER,
                    "divider_a": NUMBER},
@@ -39,7 +40,8 @@ REQUIRED = {
     "timing":     {"comparator_s": NUMBER, "phase_s": NUMBER, "nonoverlap_s": NUMBER,
                    "loop_delay_max_s": NUMBER, "repeat_wait_max_s": NUMBER,
                    "settle_fraction": NUMBER,
-                   "overdrive_v": NUMBER, "drawn_comparator_s": NUMBER},
+                   "overdrive_v": NUMBER, "drawn_comparator_s": NUMBER,
+                   "drawn_tau_s": NUMBER},
     "devices":    {role: str for role in ("input_pair", "aux_pair", "n_cascode", "p_cascode",
                                           "p_load", "tail", "release_n", "release_p",
                                           "pseudo_resistor")},
@@ -52,7 +54,8 @@ REQUIRED = {
                    "step_error": NUMBER,
                    "null_residue_v": NUMBER, "injection_v": NUMBER, "droop_v": NUMBER,
                    "droop_differential": NUMBER, "null_noise_v": NUMBER,
-                   "release_tau_s": NUMBER, "tracking_error_lsb": NUMBER, "static_a": NUMBER},
+                   "release_tau_s": NUMBER, "tracking_error_lsb": NUMBER, "static_a": NUMBER,
+                   "cells_a": NUMBER},
 }
 
 

@@ -35,7 +35,9 @@ class LoopSizing:
         self.section("10. Loop delay and repeat wait")
         slope = self.slope()
         allowed = self.output_lsb / 4 / slope
-        slowest = max(self.taus.values())
+        # the drawn OTA's loop time constant from ota_ac, and the model's beside it
+        model = max(self.taus.values())
+        slowest = timing["drawn_tau_s"]
         settle = slowest * math.log(1 / timing["settle_fraction"])
         self.loop_tau = slowest
         self.repeat_wait = self.wait_for(slowest, timing["drawn_comparator_s"])
@@ -45,6 +47,8 @@ class LoopSizing:
         self.say(f"delay for a quarter step     {allowed * 1e9:8.1f} ns")
         self.say(f"loop delay                   {self.loop_delay * 1e9:8.1f} ns  (drawn "
                  "comparator, phase generator and gap)")
+        self.say(f"loop time constant           {slowest * 1e9:8.1f} ns  (drawn OTA with the "
+                 f"drawn loads; {model * 1e9:.1f} ns from the tables)")
         self.say(f"slowest settling to {timing['settle_fraction'] * 100:g} %     "
                  f"{settle * 1e9:8.1f} ns")
         self.say(f"repeat wait                  {self.repeat_wait * 1e9:8.1f} ns  (output back "

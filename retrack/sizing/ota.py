@@ -29,11 +29,17 @@ class OtaSizing:
 
     def comparator_load(self, corner):
         """Load of one comparator on one OTA output: Chp in series with the rest of
-        its gate, and the bottom plate of Chp, which faces the OTA."""
+        its gate, and the bottom plate of Chp, which faces the OTA.
+
+        The drawn comparator's input, measured differentially, also carries its
+        plate switches, their wiring and the preamp's Miller capacitance, so the
+        larger of the two is taken.
+        """
         caps = self.spec["capacitors"]
         chp = self.coupling_c[corner] + caps["comparator_plate_f"]
         rest = self.gate_c[corner] - chp
-        return chp * rest / (chp + rest) + caps["bottom_fraction"] * self.coupling_c[corner]
+        model = chp * rest / (chp + rest) + caps["bottom_fraction"] * self.coupling_c[corner]
+        return max(model, caps["comparator_input_f"])
 
     def ota_load(self, corner, own=None):
         """Capacitance at each OTA output besides the feedback network.
@@ -91,7 +97,7 @@ class OtaSizing:
         ncascodes = [device(self.kinds["n_cascode"], total, l)
                      for l in (0.35, 0.5, 1.0) for total in (8, 16, 32, 64)]
         pmos = [device(self.kinds["p_load"], total, l)
-                for l in (0.5, 1.0, 2.0, 4.0) for total in (16, 32, 64, 128, 256)]
+                for l in (0.5, 1.0, 2.0, 4.0) for total in (16, 32, 64, 128, 160, 256, 320)]
         tails = [device(self.kinds["tail"], total, l)
                  for l in (1.0, 2.0, 4.0) for total in (16, 32, 64, 128)]
 
@@ -140,6 +146,8 @@ class OtaSizing:
                     drain = sources[name] + pair_points[name].vdsat + headroom
                     ncas_points[name] = point(ncas, name, branch, drain)
                 for load, cascode in itertools.product(pmos, pmos):
+                    if not self.load_reference_fits(load, cascode, branch):
+                        continue
                     load_points = {name: loads[(load["l"], total_width(load), name)]
                                    for name in self.corners}
                     cascode_points = {name: cascodes[(cascode["l"], total_width(cascode), name)]
@@ -174,11 +182,11 @@ class OtaSizing:
                         least = min(margins)
                         # Headroom first, with a reserve for the leakage shift of the
                         # summing nodes, then settling. Time constants within a tenth of
-                        # the bound count as equal, so that the larger margin and then
-                        # the smaller area decide between them.
+                        # the bound count as equal, so that the larger margin decides
+                        # between them, and then the faster and the smaller.
                         steps = math.ceil(slowest / bounds["settle_tau_s"] * 10)
                         score = (least >= SHIFT_RESERVE, fast, 0 if fast else -steps,
-                                 round(least, 3), -area)
+                                 round(least, 3), -round(slowest * 1e9, 1), -area)
                         if best is None or score > best[0]:
                             best = (score, pair, ncas, load, cascode, tail, gains, taus)
         if best is None:
@@ -193,6 +201,16 @@ class OtaSizing:
         self.core_output = dict(self.own_output)
         self.gains = gains
         self.taus = taus
+
+    def load_reference_fits(self, load, cascode, branch):
+        """The loads copy a reference of a multiple of 4 of their own fingers at one
+        unit of ibias, drawn with a replica cascode of the same L. The cascodes stay
+        within a quarter of the loads' width, because their drains and gate bus sit
+        on the outputs."""
+        fingers = load["fingers"] * self.spec["bias"]["ibias_a"] / branch
+        if abs(fingers - round(fingers)) > 0.01 * fingers or round(fingers) % 4:
+            return False
+        return cascode["l"] == load["l"] and 4 * total_width(cascode) <= total_width(load)
 
     def ota_points(self, name, pair=None, shift=0.0):
         """Operating points of the stack at one corner, with the cascode split evenly."""

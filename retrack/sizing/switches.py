@@ -31,7 +31,7 @@ class SwitchSizing:
         best = None
         for pmos, net in candidates:
             conductance = self.off_channel(nmos, pmos)
-            storage = self.storage(net, conductance)
+            storage = self.storage(net, conductance, nmos, pmos)
             limit = self.release_limit(storage)
             resistance = self.measure(spice.transmission_gate_resistance, nmos, pmos,
                                       self.cold, self.vcm)
@@ -51,7 +51,7 @@ class SwitchSizing:
                       "balances the NMOS junction set it, and a wider PMOS leaks more, which "
                       "raises the storage and lowers the limit again; the loop still settles "
                       "within rst (nulling loop time constants below)")
-        self.storage(net, conductance)
+        self.storage(net, conductance, nmos, pmos)
         self.sizes["release_n"], self.sizes["release_p"] = nmos, pmos
         self.release_resistance = resistance
         self.release_conductance = conductance
@@ -116,12 +116,15 @@ class SwitchSizing:
 
     # ------------------------------------------------------------- storage ---
 
-    def storage(self, net, conductance):
-        """Storage units from droop, frozen noise and the common-mode shift.
+    def storage(self, net, conductance, nmos, pmos):
+        """Storage units from droop, frozen noise, the common-mode shift and the
+        release.
 
         The droop counts the differential share of the net junction leakage and
         the current of the off channel with the OTA output held at a threshold,
-        which is wholly differential.
+        which is wholly differential. The release counts the difference of the
+        two sides' edge coupling and, at 3 sigma, the mismatch of the gates'
+        channel charge.
         """
         bounds, tracking = self.bounds, self.spec["operation"]["tracking_s"]
         ratio = self.aux_ratio()
@@ -134,8 +137,12 @@ class SwitchSizing:
                      for name in self.corners)
         common = abs(net) * tracking / max(margin, 1e-3)
         edges = self.spec["capacitors"]["release_edge_c"] * ratio / bounds["injection_v"]
+        charge = sum(OXIDE_F * total_width(entry) * entry["l"] * 0.3 / 2
+                     for entry in (nmos, pmos))
+        mismatch = 3 * self.spec["capacitors"]["release_mismatch"] * charge * ratio / \
+            bounds["injection_v"]
         self.storage_needs = {"droop": droop, "noise": noise, "common mode": common,
-                              "release edges": edges}
+                              "release edges": edges, "release mismatch": mismatch}
         return max(1, math.ceil(max(self.storage_needs.values()) / self.units["ff_hot"]))
 
     def aux_ratio(self):
@@ -185,7 +192,8 @@ class SwitchSizing:
             entry = device(kind, 0.42, l)
             products = {}
             for corner in self.per_corner():
-                resistance = min(self.measure(spice.pseudo_incremental, entry, stack, corner, self.vcm, across)
+                resistance = min(self.measure(spice.pseudo_incremental, entry, stack, corner,
+                                              self.vcm, across)
                                  for across in (0.0, 0.05))
                 products[corner.name] = capacitance[corner.name] / \
                     (1 / resistance + shunt[corner.name])

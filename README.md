@@ -8,8 +8,8 @@ The library builds the fully differential analog core of the tracking converter 
 
 | Cell | Device | W per finger | L | Fingers per side | Pattern | Dummies | Ring |
 |---|---|---|---|---|---|---|---|
-| fe_input_pair | nfet_01v8_lvt | 2.0 um | 0.5 um | 16 | ABBA/BAAB | 1 each side of each row | ptap |
-| fe_load_pair | pfet_01v8_lvt | 4.0 um | 2.0 um | 64 | ABBA/BAAB | 1 each side of each row | ntap |
+| fe_input_pair | nfet_01v8_lvt | 4.0 um | 0.5 um | 12 | ABBA/BAAB | 1 each side of each row | ptap |
+| fe_load_pair | pfet_01v8_lvt | 4.0 um | 4.0 um | 80 | ABBA/BAAB | 1 each side of each row | ntap |
 
 The capacitor array `fe_caps` holds, on each side (p and n), C1 of 32 units and Cf, C2a and C2b of one unit each, all `cap_mim_m3_1` units of 5 um by 5 um. It is described in section 4. The OTA `fe_ota` is placed from the primitives and wired by the project's router, and it is described in section 9. The comparator `fe_comparator`, which stores its offset and threshold on its coupling capacitors, is described in section 11, and the bias cell `fe_bias` in section 12.
 
@@ -106,22 +106,24 @@ Every size, capacitor and reference of the front end is derived in code from the
 | telescopic_ota | operating point, gain and auxiliary gain of the OTA with ideal cascode biases and common-mode servo |
 | nulled_residue | offset left by the auxiliary loop, one ngspice run a sample |
 
-`make sizing` reads the design inputs in `specs/fe_1v2.toml` and writes the derived sizes to `specs/fe_1v2.sizes.toml`, whose first line names the command. The report goes to `build/sizing/fe_1v2.report.txt` and is copied to `doc/fe_1v2_sizing.txt`. The run takes about a quarter of an hour. The derivation of each part is given in the following table.
+`make sizing` reads the design inputs in `specs/fe_1v2.toml` and writes the derived sizes to `specs/fe_1v2.sizes.toml`, whose first line names the command. The report goes to `build/sizing/fe_1v2.report.txt` and is copied to `doc/fe_1v2_sizing.txt`. The run takes about a quarter of an hour. The command is `python3 -m retrack.size`, which draws the cells whose netlists the sizing runs, so that the sizing package itself stands below the cells. The derivation of each part is given in the following table.
 
 | Part | Derived from |
 |---|---|
-| comparator input pair | drawn small, because its offset is stored on Chp during `rst` |
+| comparator input pair | drawn small, because its offset is stored on Chp during `rst_cmp` |
 | comparator input | the pair's gate, the reset gate as drawn, the pseudo-resistor and a wiring allowance of the design inputs |
 | Chp | a division of 0.95 with that input and the top-plate parasitic, and the leakage mismatch of the coupling nodes |
-| input pair, cascodes, loads, tail | the largest least headroom among the sets that reach 61 dB and settle within 100 ns, or settle fastest where none does, with a load of the cascodes' drains, the release gates, the output wiring allowance and two comparators on each output |
+| input pair, cascodes, loads, tail | the largest least headroom among the sets that reach 61 dB and settle within 100 ns, or settle fastest where none does, with a load of the cascodes' drains, the release gates, the OTA's extracted output wiring and two comparators on each output; the loads must copy a reference of a multiple of four of their fingers at one unit of `ibias`, and the PMOS cascodes have the loads' L and at most a quarter of their width |
 | auxiliary pair and tail | the least gm_aux/gm_main that keeps 39 dB of auxiliary gain at the null and every headroom |
 | release gates and storage | the net junction leakage and the off channel toward an output held at a threshold, the droop, the frozen noise and a nulling loop damped to 0.7 |
 | pseudo-resistors | R times Cf of 60 ms and a coupling time constant of 300 ms at every corner |
 | reset and C2 gates | the PMOS width whose junction leakage cancels the NMOS junctions of the node, and for the comparator's reset gate an off channel within half of what the coupling time constant allows |
 | threshold divider | equal elements whose taps trip at ±65 mV at the OTA output |
-| loop delay and repeat wait | the comparator, phase and gap delays, and the time for the output to fall back past the trip point by 10 mV after one step plus the comparator delay, at the slowest corner, with the longer of the budgeted comparator delay and that of fe_comparator on its extracted netlist |
+| loop delay and repeat wait | the comparator, phase and gap delays, and the time for the output to fall back past the trip point by 10 mV after one step plus the comparator delay, with the delay of fe_comparator and the loop time constant of fe_ota (ota_loop_tau) measured on the extracted netlists at their slowest corner |
 
 The report also gives the OTA DC gain at every corner from the tables, beside the transistor-level gain, the offset from a 40-sample Monte Carlo, the nulled residue, the leakage shift of every high-impedance node over 100 ms at ff_hot, the headroom of every saturated device, the window margin and peak tracking error, the static current and the gain change of the half-width fault. It names each bound that it misses, with the reason.
+
+`make sizing` then runs `python3 -m retrack.size currents`, which reads the current of every branch of `fe_ota`, both `fe_comparator` cells and `fe_bias` from transistor-level runs of their schematics at every corner, in the circuit of the ota_ac bench, and writes `doc/fe_1v2_currents.txt`. It fails and names the branch when the main branches (the loads, which carry both pairs), the nulling pair or the common-mode feedback lie more than 10 % from their budget in the design inputs, or when the cells together exceed 9.3 uA.
 
 `python -m retrack.model` runs the behavioural tracking loop with the thresholds of the design inputs and the loop delay, repeat wait, gain, nulled offset and pseudo-resistance of the derived sizes. Its phase generator repeats an event while INC or DEC stays asserted, after the repeat wait. It prints SFDR and SQNR with a straight line fitted together with the tone and removed, the drift of that line over the record, and the SFDR without the line removed. The spectrum code in `retrack/model/spectrum.py` holds the Gray decoding, the unwrapping of the 8-bit count and this arithmetic, and the sfdr bench will use it too. `PYTHONPATH=. python3 doc/runs/model_cases.py` runs the idle-window, step-burst, slow-tone and startup cases of the design review, which is kept in `doc/design_review.rst`.
 
@@ -131,7 +133,9 @@ Layer numbers and the design rules used by the generators live in `retrack/tech/
 
 ## 9. OTA
 
-`fe_ota` is the fully differential telescopic cascode of the front end, with an NMOS lvt input pair, NMOS cascodes and PMOS lvt cascodes and loads of L 2 um. Its sizes are read from `specs/fe_1v2.sizes.toml`. An auxiliary NMOS pair shares the cascodes and loads, and its gates hold the null voltage on MIM storage capacitors of the sized count per side, rounded up to an even count for the common-centroid array. While `rst` is high, transmission gates feed each output back to the auxiliary gate of its own side, which closes a negative loop. Their PMOS has L of 1 um, so that its off channel holds the auxiliary gate for tens of seconds at ff_hot while the output moves. The cascode gates are generated on the cell so that they track the corner: the n cascode gate is a long NMOS diode (0.42/8) standing on the tail node, and the p cascode gate a long PMOS diode (0.42/3) from `vdd`. The loads mirror a PMOS reference at a tenth of their current. The common-mode feedback senses the outputs with two NMOS pairs against `vcm` and steers part of the tail current (up to 4 uA beside a fixed 3 uA), so that the output common mode equals `vcm`. Every bias copies `ibias` through one NMOS mirror of L 2 um. With `en` low every branch is off: `ibias` is disconnected, the NMOS bias gates are pulled to `vss` and the PMOS bias gates to `vdd`. The logic PMOS devices have L of 1 um.
+`fe_ota` is the fully differential telescopic cascode of the front end, with an NMOS lvt input pair, NMOS cascodes and PMOS lvt cascodes and loads. Its sizes are read from `specs/fe_1v2.sizes.toml`. An auxiliary NMOS pair shares the cascodes and loads, and its gates hold the null voltage on MIM storage capacitors of the sized count per side, rounded up to a multiple of four for the common-centroid array. While `rst_null` is high, transmission gates feed each output back to the auxiliary gate of its own side, which closes a negative loop. Their PMOS is long, so that its off channel holds the auxiliary gate for tens of seconds at ff_hot while the output moves.
+
+The loads copy a reference that is a scaled copy of one load and its cascode: a PMOS of the loads' finger, in a count that carries one unit of `ibias` at the loads' current density, under a cascode on the same gate (`vpc`) as the PMOS cascodes. Its drain therefore sits where the loads' drains sit, and the loads carry their share of the budget at every corner. The reference is drawn by a sink of the NMOS mirror that stands under its own cascode (gate `vnc`), so that the sink's drain stays near the diode's. The n cascode gate is a long NMOS diode (two devices of 0.42/8 in series) standing on the tail node, and the p cascode gate a long PMOS diode (0.42/3) from `vdd`. The common-mode feedback senses the outputs with two NMOS pairs (0.42/0.5) against `vcm` and steers part of the tail current beside a fixed part, so that the output common mode equals `vcm`. Every bias copies `ibias` through one NMOS mirror of unit W 1 um and L 4 um. With `en` low every branch is off: the NMOS bias gates, `ibias` included, are pulled to `vss` and the PMOS bias gates to `vdd`. `ibias` has no series switch, because `fe_bias` turns its outputs off with the same `en`. The logic PMOS devices have L of 1 um.
 
 The ports are listed in the following table. The output `outp` falls when `inp` rises, so the feedback capacitor of each side runs from `outp` to `inp` and from `outn` to `inn`.
 
@@ -143,12 +147,12 @@ The ports are listed in the following table. The output `outp` falls when `inp` 
 | vcm | input | output common-mode reference (0.74 V) |
 | ibias | input | 250 nA bias current into the cell |
 | en | input | enable, active high |
-| rst | input | closes the nulling loop while high |
+| rst_null | input | closes the nulling loop while high, the first reset phase |
 | auxp, auxn | analog | auxiliary gates on their storage capacitors, for testbenches that hold them |
 
-The parts are stacked on the cell's axis (bias mirror, input pair, auxiliary pair, NMOS cascodes, PMOS cascodes, loads), with the bias and common-mode parts on the left and the switches, logic and storage capacitors on the right. Each matched group has its own guard ring, and the placement report of the cell lists every part. The router joins the parts. The drains of the input pair and the nodes between loads and PMOS cascodes are routed first as mirrored pairs, and so are the inputs from their port pins.
+The parts are stacked on the cell's axis from the bottom edge: the inverter of `rst_null`, the NMOS and PMOS release gates, the PMOS cascodes, the NMOS cascodes, the common-mode pairs, the auxiliary pair, the input pair, the bias mirror, the loads and, at the top, the storage array. The outputs are therefore drawn a few um from their port pins. The release gates, their inverter and the storage array straddle the axis with mirrored rails, so that `rst_null` and `rstb` couple alike onto `auxp` and `auxn`. The load reference, the cascode bias diodes and the common-mode mirror stand on the left, and the enable logic on the right. Each matched group has its own guard ring, and the placement report of the cell lists every part. The router joins the parts. The drains of the input pair and the nodes between loads and PMOS cascodes are routed first as mirrored pairs, and so are the inputs from their port pins.
 
-Three benches run on the extracted netlist. `benches/ota_ac.sp` holds the DC point by feeding the outputs back to the inputs through 1 GH and drives the inputs through 1 GF, with Cf, C1, C2, the summing-node wiring and both comparators as fe_comparator draws them as loads. It prints `gain_db` at 1 Hz, the unity-gain frequency of the loop gain at the network node (`ugf_mhz`) and its phase margin (`pm_deg`), which the row ota_dc_gain reads. `benches/ota_null.sp` holds the summing nodes at `vcm` while `rst` is high, releases them and the auxiliary gates at 4 us, and prints the summing-node residue 100 us later (`residue_mv`). The project row ota_null_residue runs it on 40 mismatch samples against ±0.2 mV at 3 sigma. `benches/ota_hold.sp` releases the nulled OTA in the same way, moves its outputs to the 65 mV threshold with a step behind C1 at 10 us, and prints the drift of the summing-node difference from 20 us to 100 ms (`drift_uv`), which the project row ota_hold_drift holds within ±100 uV at every corner.
+Three benches run on the extracted netlist. `benches/ota_ac.sp` holds the DC point by feeding the outputs back to the inputs through 1 GH and drives the inputs through 1 GF. Each output drives Cf of `fe_caps` into the summing-node network (C1 and C2a of `fe_caps`, with the switch network's 94.9 fF still lumped) and the INC and DEC `fe_comparator` cells, and `fe_bias` feeds the OTA and both comparators from the one `ibias`. It prints `gain_db` at 1 Hz, the unity-gain frequency of the loop gain at the network node (`ugf_mhz`), its phase margin (`pm_deg`) and `tau_ns` = 1/(2 pi f_u). A transient through the comparators' reset phases then prints the supply currents of the four cells while the comparators wait (`ota_ua`, `comp_ua`, `bias_ua` with `ibias`, and their sum `cells_ua`). The rows ota_dc_gain, ota_loop_tau (250 ns) and cells_current (9.3 uA) read it. `benches/ota_null.sp` holds the summing nodes at `vcm` while `rst_null` is high, releases them and the auxiliary gates at 4 us, and prints the summing-node residue 100 us later (`residue_mv`). The project row ota_null_residue runs it on 40 mismatch samples against ±0.2 mV at 3 sigma. `benches/ota_hold.sp` releases the nulled OTA in the same way, moves its outputs to the 65 mV threshold with a step behind C1 at 10 us, and prints the drift of the summing-node difference from 20 us to 100 ms (`drift_uv`), which the project row ota_hold_drift holds within ±100 uV at every corner. It sets gmin to 1e-15 S, because the default of 1e-12 S leaks the floating auxiliary gates faster than their junctions do.
 
 ## 10. Router
 
