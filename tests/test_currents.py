@@ -154,3 +154,10 @@ def test_unreachable_cmfb_budget_names_the_branch(measured):
     spec["bias"]["cmfb_a"] = 0.2e-6
     with pytest.raises(SizingError, match="common-mode feedback draws .* at tt"):
         currents.check(figures, spec)
+
+
+def test_spec_without_the_cells_bound_fails():
+    spec = copy.deepcopy(SPEC)
+    del spec["bounds"]["cells_a"]
+    with pytest.raises(SizingError, match="cells_a"):
+        currents.check({"tt": figures_at()}, spec)

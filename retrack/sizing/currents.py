@@ -1,7 +1,6 @@
 # ----------------------------------------------------------------------------
 # currents.py   branch currents of the cells at every corner
 # ----------------------------------------------------------------------------
-import concurrent.futures
 import math
 import re
 
@@ -14,10 +13,8 @@ OUTPUT   = BUILD / "fe_1v2.currents.txt"
 FOLDER   = spice.RUNS / "currents"
 CELLS    = ("fe_ota", "fe_comparator", "fe_bias", "fe_caps")
 CORNERS  = ("tt", "ss_cold", "ff_hot")
-WORKERS  = 2
 BUDGET   = 0.10        # relative, every budgeted branch
 AGREE    = 0.02        # ammeter against the summed groups
-BOUND    = 9.3e-6      # cells' total when [bounds] has no cells_a
 IBIAS    = 250e-9      # the bench's Ibias, outside every ammeter
 
 # The CMFB tails E and F take their whole current from vdd, through the cs
@@ -129,8 +126,7 @@ def job(corner_name, netlists, folder=FOLDER):
 def measure(netlists, corners=CORNERS, folder=FOLDER):
     """Figures in A of every group and ammeter, by corner."""
     jobs = [job(name, netlists, folder) for name in corners]
-    with concurrent.futures.ProcessPoolExecutor(min(WORKERS, len(jobs))) as pool:
-        runs = list(pool.map(spice.simulate, *zip(*(entry[:6] for entry in jobs))))
+    runs = spice.simulate_many([entry[:6] + ({},) for entry in jobs])
     figures = {}
     for entry, values in zip(jobs, runs):
         groups = entry[6]
@@ -178,7 +174,10 @@ def cells_total(figures, corner):
 
 
 def cells_bound(spec):
-    return float(spec.get("bounds", {}).get("cells_a", BOUND))
+    try:
+        return float(spec["bounds"]["cells_a"])
+    except (KeyError, TypeError, ValueError):
+        raise SizingError("[bounds] lacks cells_a, the bound of the cells' total") from None
 
 
 # ------------------------------------------------------------------ check ---
