@@ -6,6 +6,7 @@ from ..sizing.inputs import read_sizes
 from .bias import fe_bias
 from .comparator import fe_comparator
 from .ota import fe_ota
+from .switches import fe_switches
 
 
 def _sized(role):
@@ -39,6 +40,7 @@ CELLS = {
     "fe_ota":        fe_ota,
     "fe_input_pair": fe_input_pair,
     "fe_load_pair":  fe_load_pair,
+    "fe_switches":   fe_switches,
 }
 
 
