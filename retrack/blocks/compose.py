@@ -125,6 +125,12 @@ class Composite:
             x = round((index - (len(nets) - 1) / 2) * spacing, 6)
             self.port(net, "m3", (x - 0.2, y - 0.4, x + 0.2, y + 0.4))
 
+    def row_ports(self, nets, y, spacing):
+        """Port pins on met3 in a row at height y, symmetric about the axis."""
+        for index, net in enumerate(nets):
+            x = round((index - (len(nets) - 1) / 2) * spacing, 6)
+            self.port(net, "m3", (x - 0.2, y - 0.4, x + 0.2, y + 0.4))
+
     def port(self, net, layer, box):
         if net not in self.ports:
             raise ComposeError(f"{self.name}: {net} is not a port")

@@ -8,8 +8,8 @@ PFET = "pfet_01v8_lvt"
 
 # drivers: every PMOS at L of 1 um or more, because an off PMOS at L 0.35
 # leaks about 284 nA per um at ff_hot
-DRIVER_N = (NFET, 0.42, 0.5)
-DRIVER_P = (PFET, 0.42, 1.0)
+DRIVER_N = (NFET, 1.0, 0.5)
+DRIVER_P = (PFET, 2.0, 1.0)
 LETTERS  = "ABCEFGHIJKLMNOPQRSTUVWXYZ"
 
 
@@ -17,9 +17,10 @@ class SwitchError(ValueError):
     pass
 
 
-def gate_nets(phase):
-    """Nets of a phase that drive the NMOS (on) and PMOS (off) gates."""
-    return f"{phase}_on", f"{phase}_off"
+def gate_nets(phase, side=""):
+    """Nets of a phase that drive the NMOS (on) and PMOS (off) gates of one side."""
+    suffix = f"_{side}" if side else ""
+    return f"{phase}_on{suffix}", f"{phase}_off{suffix}"
 
 
 def _letters(count, name):
@@ -51,18 +52,28 @@ def _rail_order(nets, rails):
     return shared + [net for pair in zip(left, right) for net in pair]
 
 
+def _side(throw, sides):
+    """p for a throw whose nets lie on the left, n for the right, else none."""
+    found = {sides.get(net) for net in throw[:2]} - {None, "both"}
+    if len(found) > 1:
+        raise SwitchError(f"throw {throw[0]}-{throw[1]} joins nets of both sides")
+    return {"left": "p", "right": "n"}.get(found.pop(), "") if found else ""
+
+
 def switch_parts(gates, inputs, ors=None, name="switch", dummies=1, driver_n=DRIVER_N,
                  driver_p=DRIVER_P, sides=None):
     """(name, built, nets) of transmission gates and their drivers.
 
     gates lists (label, nmos, pmos, throws), one array pair of one size each;
     nmos and pmos are (device, w, l), and throws lists (a, z, phase), phase
-    being one of inputs or a key of ors. Each input has one inverter, so that
-    it sees one gate load, and a second inverter that drives the NMOS gates.
-    An OR phase is a NAND of its inputs' complements followed by an inverter.
-    The throws are drawn in the order given with the second half mirrored, so
-    twins listed at k and at half + k sit point-symmetric. sides maps a net
-    to its rail side in the gate arrays (both by default).
+    being one of inputs or a key of ors. sides maps a net to the left or right
+    rails, and a throw on a left net belongs to side p, on a right net to
+    side n. Each input has one inverter, so that it sees one gate load. Each
+    side then has its own inverter to the NMOS gates and one more to the PMOS
+    gates, so that the gate lines of the two sides are mirror images. An OR
+    phase is a NAND of its inputs' complements on each side. The throws are
+    drawn in the order given with the second half mirrored, so twins listed
+    at k and at half + k sit point-symmetric.
     """
     ors = ors or {}
     known = set(inputs) | set(ors)
@@ -71,10 +82,11 @@ def switch_parts(gates, inputs, ors=None, name="switch", dummies=1, driver_n=DRI
             raise SwitchError(f"{name}: OR phase {phase} needs two of the inputs, not {members}")
     if driver_p[2] < 1.0:
         raise SwitchError(f"{name}: a driver PMOS needs L of 1 um or more, not {driver_p[2]}")
-    sides = sides or {}
+    sides = dict(sides or {})
     found = []
 
     # transmission gates
+    used = {}
     for label, nmos, pmos, throws in gates:
         for a, z, phase in throws:
             if phase not in known:
@@ -84,43 +96,64 @@ def switch_parts(gates, inputs, ors=None, name="switch", dummies=1, driver_n=DRI
             raise SwitchError(f"{name}: the PMOS of a transmission gate needs L of 0.35 um "
                               f"or more, not {pmos[2]}")
         letters = _letters(len(throws), name)
+        marked = [(a, z, phase, _side((a, z), sides)) for a, z, phase in throws]
+        for _, _, phase, side in marked:
+            used.setdefault(phase, set()).add(side)
         for kind, (dev, w, l), ring, pick in (("n", nmos, "ptap", 0), ("p", pmos, "ntap", 1)):
-            devices = {letter: (a, gate_nets(phase)[pick], z, 1)
-                       for letter, (a, z, phase) in zip(letters, throws)}
+            devices = {letter: (a, gate_nets(phase, side)[pick], z, 1)
+                       for letter, (a, z, phase, side) in zip(letters, marked)}
             nets = []
-            for a, z, phase in throws:
-                nets += [net for net in (a, gate_nets(phase)[pick], z) if net not in nets]
+            for a, z, phase, side in marked:
+                nets += [net for net in (a, gate_nets(phase, side)[pick], z) if net not in nets]
             rails = {net: sides.get(net, "both") for net in nets}
+            for _, _, phase, side in marked:
+                for net in gate_nets(phase, side):
+                    rails[net] = {"p": "left", "n": "right"}.get(side, "both")
             built = matched_group(devices, dev, w, l, _mirrored(letters), dummies, ring,
-                                  f"{name}_{label}_{kind}", rails, centroid=False,
-                                  order=_rail_order(nets, rails))
+                                  f"{name}_{label}_{kind}", {net: rails[net] for net in nets},
+                                  centroid=False, order=_rail_order(nets, rails))
             found.append((f"{name}_{label}_{kind}", built,
                           {net: net for net in built.netlist.ports[:-1]} |
                           {"b": "vss" if kind == "n" else "vdd"}))
 
-    # drivers: in -> off -> on, and for an OR, NAND of the offs -> on -> off
-    devices_n, devices_p = {}, {}
+    # drivers: in -> in_b shared, then on each side in_b -> on -> off, and for
+    # an OR, NAND of the members' in_b -> on -> off
+    groups = {"p": ([], []), "": ([], []), "n": ([], [])}
     for phase in inputs:
-        on, off = gate_nets(phase)
-        devices_n[f"{phase}:1"] = (off, phase, "vss")
-        devices_n[f"{phase}:2"] = (on, off, "vss")
-        devices_p[f"{phase}:1"] = (off, phase, "vdd")
-        devices_p[f"{phase}:2"] = (on, off, "vdd")
+        low = f"{phase}_b"
+        groups[""][0].append((low, phase, "vss"))
+        groups[""][1].append((low, phase, "vdd"))
+        for side in sorted(used.get(phase, ())):
+            on, off = gate_nets(phase, side)
+            groups[side][0].extend([(on, low, "vss"), (off, on, "vss")])
+            groups[side][1].extend([(on, low, "vdd"), (off, on, "vdd")])
     for phase, (first, second) in ors.items():
-        on, off = gate_nets(phase)
-        middle = f"{phase}_nand"
-        devices_n[f"{phase}:1"] = (on, gate_nets(first)[1], middle)
-        devices_n[f"{phase}:2"] = (middle, gate_nets(second)[1], "vss")
-        devices_n[f"{phase}:3"] = (off, on, "vss")
-        devices_p[f"{phase}:1"] = (on, gate_nets(first)[1], "vdd")
-        devices_p[f"{phase}:2"] = (on, gate_nets(second)[1], "vdd")
-        devices_p[f"{phase}:3"] = (off, on, "vdd")
-    for kind, devices, (dev, w, l), ring, supply in (("n", devices_n, driver_n, "ptap", "vss"),
-                                                       ("p", devices_p, driver_p, "ntap", "vdd")):
-        letters = _letters(len(devices), name)
-        table = {letter: (*terminals, 1) for letter, terminals in zip(letters, devices.values())}
-        built = matched_group(table, dev, w, l, letters, 0, ring, f"{name}_drive_{kind}",
-                              centroid=False)
+        for side in sorted(used.get(phase, ())):
+            on, off = gate_nets(phase, side)
+            middle = f"{phase}_nand{'_' + side if side else ''}"
+            groups[side][0].extend([(on, f"{first}_b", middle), (middle, f"{second}_b", "vss"),
+                                    (off, on, "vss")])
+            groups[side][1].extend([(on, f"{first}_b", "vdd"), (on, f"{second}_b", "vdd"),
+                                    (off, on, "vdd")])
+    for kind, pick, (dev, w, l), ring, supply in (("n", 0, driver_n, "ptap", "vss"),
+                                                   ("p", 1, driver_p, "ntap", "vdd")):
+        left, middle, right = (groups[side][pick] for side in ("p", "", "n"))
+        ordered = left + middle + right
+        letters = _letters(len(ordered), name)
+        table = {letter: (*terminals, 1) for letter, terminals in zip(letters, ordered)}
+        pattern = letters[:len(left) + len(middle)] + letters[len(left) + len(middle):][::-1]
+        nets, rails = [], {}
+        for terminals, place in ([(t, "left") for t in left] + [(t, "both") for t in middle] +
+                                 [(t, "right") for t in right]):
+            for net in terminals:
+                if net not in rails:
+                    nets.append(net)
+                    rails[net] = place
+        for net in nets:
+            if net in (supply, *inputs) or net.endswith("_b"):
+                rails[net] = "both"
+        built = matched_group(table, dev, w, l, pattern, 0, ring, f"{name}_drive_{kind}",
+                              rails, centroid=False, order=_rail_order(nets, rails))
         found.append((f"{name}_drive_{kind}", built,
                       {net: net for net in built.netlist.ports[:-1]} | {"b": supply}))
     return found
@@ -173,18 +206,16 @@ def pseudo_parts(dev, w, l, stack, ends, name="pseudo"):
     devices = {letter: (*terminals, 1) for letter, terminals in zip(letters, entries)}
     pattern = _mirrored(letters) if len(ends) == 2 else letters
 
-    # the ends of the first pair on the left, of the second on the right, and
-    # the inner nodes on their buses only
+    # the nets of the first pair on the left and of the second on the right;
+    # an inner node needs its rail too, which joins its gate and strip buses
     nets, rails = [], {}
     for index, (top, bottom) in enumerate(ends):
-        for net in (top, bottom):
-            rails[net] = "left" if index == 0 else "right" if index == 1 else "both"
-            nets.append(net)
-    for terminals in entries:
-        for net in terminals:
-            if net not in rails:
-                rails[net] = None
-                nets.append(net)
+        side = "left" if index == 0 else "right" if index == 1 else "both"
+        for terminals in entries[2 * stack * index:2 * stack * (index + 1)]:
+            for net in terminals:
+                if net not in rails:
+                    rails[net] = side
+                    nets.append(net)
     built = matched_group(devices, dev, w, l, pattern, 1, "ptap", name, rails,
                           centroid=False, order=_rail_order(nets, rails))
     return [(name, built, {net: net for net in built.netlist.ports[:-1]} | {"b": "vss"})]
