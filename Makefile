@@ -13,16 +13,21 @@ space   := $(empty) $(empty)
 comma   := ,
 CHECKS  := $(subst $(space),$(comma),$(filter drc lvs pex,$(MAKECMDGOALS)))
 
-.PHONY: all gds test unit markers placement signoff pending sizing drc lvs pex only deps clean
+.PHONY: all digital gds test unit markers placement signoff pending sizing drc lvs pex only deps clean
 
 # ---------------------------------------------------------------- layouts ---
 
-all: deps
+all: deps digital
 	$(PYTHON) -m retrack.build --out $(BUILD)
 
 gds: deps
 	@test -n "$(CELL)" || { echo "usage: make gds CELL=name (cells: $(CELLS))"; exit 2; }
 	$(PYTHON) -m retrack.build --out $(BUILD) $(CELL)
+
+# --------------------------------------------------------- digital models ---
+
+digital:
+	$(PYTHON) -m retrack.digital --out $(BUILD)/digital
 
 # ------------------------------------------------------------------ tests ---
 

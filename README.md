@@ -198,3 +198,53 @@ The three benches below take the comparator's bias from `fe_bias` and release th
 | en | input | enable, active high |
 | ib_ota | output | 250 nA into the `ibias` port of `fe_ota` |
 | ib_inc, ib_dec | output | 125 nA into the `ibias` port of each comparator |
+
+## 13. Digital models
+
+The start-up sequencer, the phase generator and the Gray counter that drive the front end in the testbenches are Verilog models in `digital/`, run in ngspice through XSPICE `d_cosim` with Icarus Verilog. They belong to the testbenches, not to the block. `make digital`, which `make all` runs, compiles each model with `python3 -m retrack.digital` into `build/digital/NAME.vvp`. The phase generator takes its decision delay (`phase_s`) and gap (`nonoverlap_s`) from `specs/fe_1v2.toml` and its repeat wait (`repeat_wait_s` under `[loop]`) from `specs/fe_1v2.sizes.toml`, passed to iverilog as parameters in ns. The present wait of 750 ns misses the 0.6 us bound, which stands in `signoff/pending`.
+
+`sequencer` asserts rst_null, rst_cmp, rst_plate and rst_sum when `en` rises and releases them in that order. rst_cf is asserted at the fall of rst_null, never together with it, and released last. With `en` low every output is low. A fall of `en` in mid-sequence clears every phase at once, because the block is off, and the next rise starts the sequence from the beginning.
+
+`phase_gen` acts on the level of INC and DEC. While rst_sum is asserted both capacitors are in reset. The first event after the release takes C2a into integration in the direction asserted, and every later event takes the capacitor in reset into integration and returns the integrating one to reset. One decision delay after INC or DEC is asserted, the ph2 of the integrating capacitor and the ph1 of the other fall together. One gap later the new capacitor's ph2_up or ph2_dn rises with the old capacitor's ph1, so no top plate is on the summing node during the gap and ph1 and ph2 of a capacitor never overlap. The generator then waits for the repeat wait from the rise of ph2 and fires again if INC or DEC is still asserted, so a level held for three waits gives three events 790 ns apart. INC and DEC asserted together give no event. A rise of rst_sum aborts an event in progress. Every ph2 then falls at once, and both ph1 rise one gap later.
+
+`gray_counter` counts up on the rising edges of ph2a_up and ph2b_up and down on those of ph2a_dn and ph2b_dn, so the count follows the charge packets and not the comparators. It wraps in both directions and holds mid-code (binary 128, Gray 11000000) while rst_sum is asserted.
+
+The ports are listed in the following table.
+
+| Model | Port | Direction | Description |
+|---|---|---|---|
+| sequencer | en | input | enable, active high |
+| sequencer | rst_null, rst_cmp, rst_plate, rst_sum, rst_cf | output | start-up reset phases, released in that order |
+| phase_gen | inc, dec | input | comparator outputs, active high |
+| phase_gen | rst_sum | input | both capacitors in reset while high |
+| phase_gen | ph1a, ph1b | output | reset phase of C2a and C2b |
+| phase_gen | ph2a_up, ph2a_dn, ph2b_up, ph2b_dn | output | integrate phase of C2a and C2b, up or down |
+| gray_counter | ph2a_up, ph2a_dn, ph2b_up, ph2b_dn | input | events, counted on their rising edges |
+| gray_counter | rst_sum | input | mid-code while high |
+| gray_counter | gray[7:0] | output | count in Gray code |
+| frontend_logic | en, inc, dec | input | as above |
+| frontend_logic | the outputs of the three models | output | in the order above, gray[7] first |
+
+The timing parameters are given in the following table, in ns. The sequencer's defaults are the release times of section 3.8 of the architecture, counted from the rise of `en`.
+
+| Model | Parameter | Value | Source |
+|---|---|---|---|
+| phase_gen | DELAY | 30 | `phase_s` |
+| phase_gen | GAP | 10 | `nonoverlap_s` |
+| phase_gen | WAIT | 750 | `repeat_wait_s` |
+| sequencer | RELEASE_NULL, RELEASE_CMP, RELEASE_PLATE, RELEASE_SUM, RELEASE_CF | 4000, 4050, 4100, 4200, 4250 | default |
+
+A deck loads a model with `.model NAME d_cosim simulation="ivlng" sim_args=["$ROOT/build/digital/phase_gen.vvp"]`, and its instance lists the inputs and then the outputs in the order of the module's ports, a vector with its most significant bit first. ngspice's Icarus shim loads `ivlng.vpi` itself, so the vvp files need no `-m` option, but they must come from the Icarus release that ngspice's `libvvp` was built from (13 on this machine), because a vvp file of release 12 is refused. libvvp keeps global state, so one ngspice process runs only one Icarus model. A deck that needs more than one uses `frontend_logic`, in which rst_sum of the sequencer drives the phase generator and the counter and the ph2 outputs drive the counter.
+
+`benches/digital.sp` runs `frontend_logic` from PWL sources on `en`, INC and DEC through `adc_bridge` and `dac_bridge`. It holds `fe_bias` on the same `en` only because signoff runs decks that contain a cell of the library, and no specification row reads it. After `make all` it is run with `signoff sim signoff/tracking_frontend.toml digital --corner tt`, and it prints the figures in the following table, which are the same at every corner.
+
+| Figure | Value | Meaning |
+|---|---|---|
+| up_events | 5 | rising edges of ph2a_up and ph2b_up, INC held three waits and then two waits |
+| down_events | 1 | rising edges of ph2a_dn and ph2b_dn, DEC pulsed for 100 ns |
+| count | 132 | final count decoded from Gray, after an INC pulse under reset and INC and DEC held together |
+| cf_release_us | 4.25 | fall of rst_cf after the rise of rst_null |
+| repeat_ns | 790 | first to second up event |
+| gap_ns | 10 | fall of ph2a_up to the rise of ph2b_up |
+
+The Icarus testbenches in `tests/digital/` print every edge of the model and a mark at the start of each stimulus window, and `tests/test_digital.py` judges the traces. It checks the order of the releases with at least 50 ns between them, one bit changed per count and both wraps, the gap of 10 ns and the phases that never overlap, the number of events in each window, and events no closer together than the wait plus the decision delay and the gap. `tests/cases/phase_gen_edge_only.patch` is a deliberate test bug that makes the phase generator act on rising edges only, and the burst test must fail on a patched copy.
