@@ -7,7 +7,9 @@ NFET = "nfet_01v8_lvt"
 PFET = "pfet_01v8_lvt"
 
 # drivers: every PMOS at L of 1 um or more, because an off PMOS at L 0.35
-# leaks about 284 nA per um at ff_hot
+# leaks about 284 nA per um at ff_hot. The widths keep the gate edges of the
+# extracted fe_switches well inside the 10 ns gap; at 0.42 um the edges took
+# 10 to 40 ns and the per-event charge rose from 0.33 mV to 1.83 mV at tt.
 DRIVER_N = (NFET, 1.0, 0.5)
 DRIVER_P = (PFET, 2.0, 1.0)
 LETTERS  = "ABCEFGHIJKLMNOPQRSTUVWXYZ"
