@@ -13,7 +13,7 @@ space   := $(empty) $(empty)
 comma   := ,
 CHECKS  := $(subst $(space),$(comma),$(filter drc lvs pex,$(MAKECMDGOALS)))
 
-.PHONY: all digital gds test unit markers placement signoff pending sizing drc lvs pex only deps clean
+.PHONY: all digital gds test unit markers placement signoff characterise pending sizing drc lvs pex only deps clean
 
 # ---------------------------------------------------------------- layouts ---
 
@@ -31,7 +31,7 @@ digital:
 
 # ------------------------------------------------------------------ tests ---
 
-test: unit all markers placement signoff pending
+test: unit all markers placement signoff characterise pending
 
 unit: deps
 	$(PYTHON) -m pytest -q tests
@@ -44,6 +44,14 @@ placement: all
 
 signoff: all
 	signoff run signoff/tracking_frontend.toml
+
+# Figures that no row holds, printed at every corner. signoff run leaves out a
+# bench that no row reads, so the charge of the switch network is run here.
+characterise: all
+	@for corner in tt ss_cold ff_hot; do \
+	    signoff sim signoff/tracking_frontend.toml sw_inject --corner $$corner \
+	        --out $(BUILD)/characterise/sw_inject_$$corner || exit 1; \
+	done
 
 pending:
 	@echo "---- signoff/pending: open items ----"

@@ -397,3 +397,60 @@ Drawing the OTA to its budget found the cases below.
      - ``tests/test_ota_benches.py``.
 
 Two findings of section 7 were closed with this change. ota_hold sets gmin to 1e-15 S (finding 38), and its drift is now 0.34, 0.42 and 27.6 uV at tt, ss_cold and ff_hot. One ota_null sample took 22 s in ngspice, beyond the 15 s of section 4.4 of the plan (finding 31). With the largest time step set to 200 ns it takes 7.3 s and gives the same residue within 0.01 uV.
+
+9. The switch network and the digital models
+============================================
+
+``fe_switches`` was drawn from the switch and pseudo-resistor primitives (README section 14), and the sequencer, the phase generator and the counter were written as Verilog models for ``d_cosim`` (README section 13). The runs that now cover findings 12, 32, 34 and 35 of the plan's review are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 94
+
+   * - No.
+     - Covered now by
+   * - 12
+     - ``phase_gen`` acts on the level of INC and DEC. ``test_level_held_three_waits_gives_three_events`` in ``tests/test_digital.py`` holds a level for three waits and counts three events, and ``test_edge_only_generator_fails_the_burst`` applies ``tests/cases/phase_gen_edge_only.patch`` to a copy, on which the burst gives one event and the test fails as it must. The step_burst bench comes with the block.
+   * - 32
+     - The wait is a parameter of ``phase_gen`` taken from ``repeat_wait_s`` of the sizes (``python3 -m retrack.digital``), and ``test_repeat_waits_for_the_wait`` holds that no event comes before it. The sizes give 750 ns, above the 0.6 us bound, which the sizing reports and ``signoff/pending`` lists (rows ``unbuilt:study:hand_sizing`` and ``unbuilt:cell:tracking_frontend``).
+   * - 34
+     - ``fe_switches`` draws a gate across each Cf on ``rst_cf``. ``sequencer`` asserts ``rst_cf`` from the fall of ``rst_null`` and releases it last, and ``test_sequencer_releases_in_order`` with ``test_sequencer_check_fails_on_overlap_and_en_low`` holds that the two are never asserted together. The startup bench with its five samples comes with the block.
+   * - 35
+     - ``sequencer`` releases the five phases in order, each at least 50 ns after the one before (``test_sequencer_releases_in_order``, and ``test_sequencer_fails_at_49_ns`` in both gap positions).
+
+Drawing the switch network found the cases below. The charge figures are ``charge_mv`` of the sw_inject bench at tt on the extracted cell, each attempt with the same bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 54
+     - The first floorplan stacked every gate array on one axis with the drivers beside them and the ports along the bottom. The phase lines of C2a ran past the top plate of C2b (3.35 fF from ``ph2a_up_off`` to ``c2bp_top``, 2.0 fF from ``ph1a_on``). At each event the top plate of the entering capacitor floats for the gap while the leaving capacitor's lines switch, and it takes their coupled charge into the summing node. The bench gave 11.87 mV per event and steps of 74 mV instead of 100 mV.
+     - high
+     - Each capacitor's drivers and gates lie in their own band, and the summing-node gates between them. The charge fell to 2.54 mV.
+     - ``make characterise``.
+   * - 55
+     - One driver per phase fed the gates of both sides, and the router drew its lines differently toward the p and the n gates, so every phase edge coupled a different charge onto the two top plates (up to 0.69 fF on one side only).
+     - high
+     - Each side has its own second and third inverter, the router draws the two sides' gate lines as mirrored pairs, and each phase input still sees one inverter. The charge fell to 0.33 mV, and the couplings of every top plate and summing node to a gate line agree within 0.02 fF between the sides.
+     - ``test_sided_throws_get_mirrored_gate_lines`` and ``test_each_phase_input_sees_one_inverter`` in ``tests/test_switches.py``.
+   * - 56
+     - With drivers of 0.42 um the gate lines of 30 to 55 fF took 10 to 40 ns to switch, longer than the 10 ns gap, so the leaving and the entering gates overlapped. The charge was 1.83 mV, with a mean of 1.94 mV over 16 samples.
+     - medium
+     - Drivers of 1.0/0.5 (NMOS) and 2.0/1.0 (PMOS). Their off devices leak more at ff_hot than the 0.42 um drivers that the sizing counts.
+     - ``make characterise``.
+   * - 57
+     - The charge that each event leaves whatever its direction is +0.326, +0.077 and +0.513 mV at tt, ss_cold and ff_hot, and over 40 samples at tt its mean is +0.171 mV and its sigma 0.835 mV, -2.34 to +2.68 mV at 3 sigma, against the 0.1 mV share of section 3.2 of the plan. The sigma of each capacitor alone is 1.05 and 1.18 mV. A hand estimate puts one minimum top gate's channel charge mismatch at about 0.02 fC, 0.4 mV on C2, and four gates switch at each event. With the drawn switch network the step_asymmetry row (0.5 % at 3 sigma) cannot hold, whatever the OTA's residue.
+     - high
+     - Open. The three attempts are findings 54 to 56. Section 3.2 of the plan names the remedy that halves every charge error relative to a step: the reference doubled with C1 and Cf doubled. Shielding the top-plate nets, which the router cannot draw yet, would take out the part that the layout adds (sigma 0.376 mV on the schematic of the first floorplan).
+     - Row ``unbuilt:cell:tracking_frontend`` in ``signoff/pending``. ``test_opening_gate_against_half_its_channel_charge`` holds the bench against the hand value of an opening gate (an extra PMOS of 1/0.35: -17 mV against -9.8 mV).
+   * - 58
+     - ngspice's Icarus shim keeps global state, so a second ``d_cosim`` instance in one deck fails, whether it loads the same vvp file or another. signoff also runs no deck that holds none of the library's cells, and no bench that no row reads.
+     - low
+     - ``digital/frontend_logic.v`` joins the three models for the block's benches, and ``benches/digital.sp`` holds fe_bias on the same ``en``. The sw_inject bench runs from ``make characterise``, because a new row that is missed cannot stand in ``signoff/pending``.
+     - ``signoff sim signoff/tracking_frontend.toml digital`` prints the figures of README section 13 at every corner.

@@ -248,3 +248,34 @@ A deck loads a model with `.model NAME d_cosim simulation="ivlng" sim_args=["$RO
 | gap_ns | 10 | fall of ph2a_up to the rise of ph2b_up |
 
 The Icarus testbenches in `tests/digital/` print every edge of the model and a mark at the start of each stimulus window, and `tests/test_digital.py` judges the traces. It checks the order of the releases with at least 50 ns between them, one bit changed per count and both wraps, the gap of 10 ns and the phases that never overlap, the number of events in each window, and events no closer together than the wait plus the decision delay and the gap. `tests/cases/phase_gen_edge_only.patch` is a deliberate test bug that makes the phase generator act on rising edges only, and the burst test must fail on a patched copy.
+
+## 14. Switch network
+
+`fe_switches` holds the switches of the interleaved C2 integrator of both sides, the start-up gates of the summing nodes, the gates across Cf and the pseudo-resistors across Cf. Every switch is a transmission gate (NMOS 0.42/0.15, PMOS at L 0.35 um) drawn by `rc.primitives.switches.switch_parts`, with the sizes of `[switches]` in `specs/fe_1v2.sizes.toml`. Each phase input drives one inverter. On each side a second inverter drives the NMOS gates and a third the PMOS gates, and an OR phase (ph2a, which closes the top plate of C2a onto the summing node for either direction) is a NAND of the inputs' complements on each side. The gate lines of the p side are the mirror images of those of the n side, so that every phase edge couples the same charge onto both top plates. The driver devices are 1.0/0.5 (NMOS) and 2.0/1.0 (PMOS), which keep the gate edges of the extracted cell within a few ns of the 10 ns gap. The pseudo-resistors are the pairs of `[pseudo_resistor]`, drawn by `pseudo_parts` with the body at `vss` and the gates on the middle node.
+
+The throws are given in the following table, for the p side. The n side takes the twin nets and swaps vrefp and vrefn.
+
+| Gate | Throw | Closed while |
+|---|---|---|
+| top, C2a | c2ap_top to sump | ph2a_up or ph2a_dn |
+| top, C2a | c2ap_top to vcm | ph1a |
+| bottom, C2a | c2ap_bot to vcm | ph1a |
+| bottom, C2a | c2ap_bot to vrefp | ph2a_up |
+| bottom, C2a | c2ap_bot to vrefn | ph2a_dn |
+| top and bottom, C2b | as for C2a | ph1b, ph2b_up, ph2b_dn |
+| start-up | sump to vcm | rst_sum |
+| across Cf | sump to outp | rst_cf |
+| pseudo-resistor | sump to outp | always |
+
+The cell is drawn in bands on one axis, from the bottom: the drivers of C2a, its bottom and top gates, the pseudo-resistors, the drivers and gates of the start-up and Cf resets, the top and bottom gates of C2b and its drivers. The phase lines of one capacitor therefore never pass the top plate of the other, which floats for the gap at every event. The plate ports face their gates on the left (p) and right (n) edges, the phase ports of C2a lie below and those of C2b above. The extracted cell measures 3.4 fF from each summing node to its output and 2.2 to 2.3 fF from each top plate to its summing node.
+
+`benches/sw_inject.sp` runs the extracted fe_switches with fe_caps and an ideal amplifier of gain 1e4 in place of fe_ota, which belongs to the bench only. After the start-up reset it forces five events 1 us apart (C2a up, C2b down, C2a down, C2b up, C2a up), with the phase edges of the phase generator, and reads the differential output after each. Over the last four events each capacitor enters and leaves once in each direction, so the mean of their four steps is the charge that every event leaves whatever its direction. The bench prints it as `charge_pct`, in percent of the mean step, and as `charge_mv`, the summing-node voltage that would leave the same charge on C2 at the 100 mV reference. `make characterise`, which `make test` runs, prints it at the three corners with `signoff sim`, because signoff runs no bench that no row reads. The figures are given in the following table (`make characterise` on the extracted cell, and `signoff sim signoff/tracking_frontend.toml sw_inject --samples 40` for the mismatch run).
+
+| Figure | tt | ss_cold | ff_hot | 40 samples at tt |
+|---|---|---|---|---|
+| step (mV) | -96.67 | -96.52 | -96.48 | mean -96.65, sigma 0.24 |
+| charge_mv | +0.326 | +0.077 | +0.513 | mean +0.171, sigma 0.835 |
+| C2a alone (mV) | -0.567 | -0.688 | -0.434 | mean -0.685, sigma 1.049 |
+| C2b alone (mV) | +1.220 | +0.842 | +1.460 | mean +1.027, sigma 1.183 |
+
+The charge misses the 0.1 mV share of the step_asymmetry budget at every corner and by far under mismatch (-2.34 to +2.68 mV at 3 sigma). The schematic gives +0.001 mV at tt and a sigma of 0.376 mV over the same 40 samples, so the layout adds the larger part. The step lies 3.3 % below the 100 mV of the references, because each gate's own lines couple onto its top plate while it leaves the summing node (design review section 9).
