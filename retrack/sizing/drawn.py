@@ -22,6 +22,11 @@ LOGIC_P      = (PFET, 0.42, 1.0)
 ENABLE       = (NFET, 2.0, 0.5, 2)    # passes ibias at ss_cold with ibias below vdd
 CUT          = (NFET, 1.0, 0.15, 1)
 
+# ----------------------------------------------------- fe_switches drivers ---
+
+DRIVER_N     = (NFET, 0.42, 0.5)
+DRIVER_P     = (PFET, 0.42, 1.0)
+
 # The resistor between the preamp outputs sets the gain to 8 or more and clamps
 # the swing at the tail current times half of it, so the preamp never rails.
 LOAD_RES     = (62, 10.64)            # units and body, 1.9 MOhm a half at the sheet value

@@ -9,6 +9,7 @@ from .comparator import CHP_MOST, ComparatorSizing, routable
 from .gmid import corners
 from .inputs import SPEC, SizingError, load_spec, mim_terms, passives, read_sizes, unit_cap
 from .loop import LoopSizing
+from .network import NetworkSizing
 from .ota import OtaSizing
 from .points import drawn_device, pair_point, point
 from .report import ReportText, off_current
@@ -20,7 +21,7 @@ __all__ = ["CHP_MOST", "OXIDE_F", "SPEC", "Design", "Report", "SizingError", "dr
            "read_sizes", "routable", "unit_cap"]
 
 
-class Design(ComparatorSizing, OtaSizing, SwitchSizing, LoopSizing):
+class Design(ComparatorSizing, OtaSizing, SwitchSizing, NetworkSizing, LoopSizing):
     def __init__(self, spec, comparator_netlist=None):
         self.spec = spec
         self.comparator_netlist = comparator_netlist
@@ -127,6 +128,7 @@ class Design(ComparatorSizing, OtaSizing, SwitchSizing, LoopSizing):
         self.ota()
         self.aux_pair(3 * self.pelgrom_offset())
         self.release()
+        self.switch_network()
 
         self.report_ota()
         self.report_aux(montecarlo)
@@ -138,6 +140,7 @@ class Design(ComparatorSizing, OtaSizing, SwitchSizing, LoopSizing):
         self.report_window()
         self.report_current()
         self.report_fault()
+        self.report_network()
         return self
 
 

@@ -55,7 +55,7 @@ REQUIRED = {
                    "null_residue_v": NUMBER, "injection_v": NUMBER, "droop_v": NUMBER,
                    "droop_differential": NUMBER, "null_noise_v": NUMBER,
                    "release_tau_s": NUMBER, "tracking_error_lsb": NUMBER, "static_a": NUMBER,
-                   "cells_a": NUMBER},
+                   "cells_a": NUMBER, "transfer_tau_s": NUMBER, "reset_tau_s": NUMBER},
 }
 
 

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# switches.py   release and summing gates, storage, pseudo-resistors
+# switches.py   release gates, storage, pseudo-resistors
 # ----------------------------------------------------------------------------
 import itertools
 import math
@@ -303,18 +303,17 @@ class SwitchSizing:
         summing_pseudo = self.measure(spice.junction_leakage, self.sizes["pseudo_resistor"], hot,
                                       self.vcm)
 
-        # the reset gate and the two C2 gates of a summing node share its pseudo-resistor
-        nmos = device(self.kinds["release_n"], 0.42, 0.15)
-        summing, summing_gate = self.balanced_gate(nmos, summing_pseudo / 3)
-        self.sizes["summing_gate_n"], self.sizes["summing_gate_p"] = nmos, summing
+        # two top gates, the rst_sum and rst_cf gates and the pseudo-resistor
+        summing = summing_pseudo + sum(
+            self.switch_leakage(self.sizes[f"{kind}_n"], self.sizes[f"{kind}_p"])
+            for kind in ("top", "top", "reset", "reset"))
         unit = self.units[hot.name]
         pair = self.ota_points(hot.name)[0]["input_pair"]
         summing_c = unit * (caps["c1_units"] + caps["cf_units"] + caps["c2_units"]) + pair.cgg
         storage_c = self.storage_units * unit
 
-        # the reset gate and the two C2 gates sit on each summing node
-        nodes = [("summing node", 3 * summing_gate, summing_c,
-                  "reset gate, two C2 gates, pseudo-resistor"),
+        nodes = [("summing node", summing, summing_c,
+                  "two top gates, rst_sum and rst_cf gates, pseudo-resistor"),
                  ("auxiliary gate", gate, storage_c, "release gate"),
                  ("comparator gate", self.storage_net, self.gate_c[hot.name],
                   "storage gate")]
@@ -326,5 +325,4 @@ class SwitchSizing:
             self.shifts[label] = shift
             self.say(f"{label:<18} {current * 1e12:+7.3f} pA on {capacitance * 1e15:7.1f} fF  "
                      f"shift {shift * 1e3:+7.1f} mV  ({parts})")
-        self.say(f"summing node gates           {describe(self.sizes['summing_gate_p'])} beside "
-                 f"{describe(self.sizes['summing_gate_n'])}")
+        self.say("The gates of the summing node are those of the switch network (section 14).")

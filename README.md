@@ -117,11 +117,12 @@ Every size, capacitor and reference of the front end is derived in code from the
 | auxiliary pair and tail | the least gm_aux/gm_main that keeps 39 dB of auxiliary gain at the null and every headroom |
 | release gates and storage | the net junction leakage and the off channel toward an output held at a threshold, the droop, the frozen noise and a nulling loop damped to 0.7 |
 | pseudo-resistors | R times Cf of 60 ms and a coupling time constant of 300 ms at every corner |
-| reset and C2 gates | the PMOS width whose junction leakage cancels the NMOS junctions of the node, and for the comparator's reset gate an off channel within half of what the coupling time constant allows |
+| comparator storage gates | the PMOS width whose junction leakage cancels the NMOS junction of the gate |
+| C2 and summing-node gates of fe_switches | NMOS of 0.42/0.15 and PMOS of L 0.35 um. The top and bottom gates are the pair of least gate area whose charge transfer, the top gate at vcm, the worse bottom gate and the 10 kOhm source in series with C2, settles within 25 ns at ss_cold. The rst_sum and rst_cf gates are the least whose time constant with C1, Cf and C2 stays within 0.4 us at ss_cold |
 | threshold divider | equal elements whose taps trip at ±65 mV at the OTA output |
 | loop delay and repeat wait | the comparator, phase and gap delays, and the time for the output to fall back past the trip point by 10 mV after one step plus the comparator delay, with the delay of fe_comparator and the loop time constant of fe_ota (ota_loop_tau) measured on the extracted netlists at their slowest corner |
 
-The report also gives the OTA DC gain at every corner from the tables, beside the transistor-level gain, the offset from a 40-sample Monte Carlo, the nulled residue, the leakage shift of every high-impedance node over 100 ms at ff_hot, the headroom of every saturated device, the window margin and peak tracking error, the static current and the gain change of the half-width fault. It names each bound that it misses, with the reason.
+The report also gives the OTA DC gain at every corner from the tables, beside the transistor-level gain, the offset from a 40-sample Monte Carlo, the nulled residue, the leakage shift of every high-impedance node over 100 ms at ff_hot, the on-resistance and off leakage of every gate of fe_switches with the off leakage of its drivers, the headroom of every saturated device, the window margin and peak tracking error, the static current and the gain change of the half-width fault. It names each bound that it misses, with the reason.
 
 `make sizing` then runs `python3 -m retrack.size currents`, which reads the current of every branch of `fe_ota`, both `fe_comparator` cells and `fe_bias` from transistor-level runs of their schematics at every corner, in the circuit of the ota_ac bench, and writes `doc/fe_1v2_currents.txt`. It fails and names the branch when the main branches (the loads, which carry both pairs), the nulling pair or the common-mode feedback lie more than 10 % from their budget in the design inputs, or when the cells together exceed 9.3 uA.
 
