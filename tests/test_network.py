@@ -234,11 +234,14 @@ def logic(asserted):
     levels = {"vss": False, "vdd": True}
     for phase in network.INPUTS:
         levels[phase] = phase in asserted
-        levels[f"{phase}_off"] = not levels[phase]
-        levels[f"{phase}_on"] = levels[phase]
+        levels[f"{phase}_b"] = not levels[phase]
+        for side in "pn":
+            levels[f"{phase}_on_{side}"] = levels[phase]
+            levels[f"{phase}_off_{side}"] = not levels[phase]
     for phase, (first, second) in network.ORS.items():
-        levels[f"{phase}_on"] = levels[first] or levels[second]
-        levels[f"{phase}_off"] = not levels[f"{phase}_on"]
+        for side in "pn":
+            levels[f"{phase}_on_{side}"] = levels[first] or levels[second]
+            levels[f"{phase}_off_{side}"] = not levels[f"{phase}_on_{side}"]
     return levels
 
 
@@ -252,7 +255,15 @@ def test_driver_off_count_against_the_drawn_drivers(asserted):
         high = levels[nets.get(device.g, device.g)]
         if high == (kind == "p"):
             off[kind] += 1
-    assert (off["n"], off["p"]) == network.driver_off(network.INPUTS, network.ORS)
+    assert (off["n"], off["p"]) == network.driver_off(network.INPUTS, network.ORS, asserted)
+
+
+def test_driver_off_worst_case_takes_each_type_at_its_own_state():
+    most_n, most_p = network.driver_off(network.INPUTS, network.ORS)
+    assert most_n == network.driver_off(network.INPUTS, network.ORS, ())[0]
+    assert most_p == network.driver_off(network.INPUTS, network.ORS, network.INPUTS)[1]
+    assert most_n > network.driver_off(network.INPUTS, network.ORS, ("ph1a",))[0]
+    assert most_p > network.driver_off(network.INPUTS, network.ORS, ("ph1a",))[1]
 
 
 # ------------------------------------------------- second simulation ---

@@ -1,17 +1,9 @@
 # ----------------------------------------------------------------------------
 # switches.py   transmission gates with drivers, pseudo-resistors
 # ----------------------------------------------------------------------------
+from ..sizing.drawn import DRIVER_N, DRIVER_P
 from .pairs import matched_group
 
-NFET = "nfet_01v8_lvt"
-PFET = "pfet_01v8_lvt"
-
-# drivers: every PMOS at L of 1 um or more, because an off PMOS at L 0.35
-# leaks about 284 nA per um at ff_hot. The widths keep the gate edges of the
-# extracted fe_switches well inside the 10 ns gap; at 0.42 um the edges took
-# 10 to 40 ns and the per-event charge rose from 0.33 mV to 1.83 mV at tt.
-DRIVER_N = (NFET, 1.0, 0.5)
-DRIVER_P = (PFET, 2.0, 1.0)
 LETTERS  = "ABCEFGHIJKLMNOPQRSTUVWXYZ"
 
 
@@ -218,6 +210,8 @@ def pseudo_parts(dev, w, l, stack, ends, name="pseudo"):
                 if net not in rails:
                     rails[net] = side
                     nets.append(net)
+    if len(ends) == 1:
+        rails = {net: "both" for net in nets} | {ends[0][0]: "left", ends[0][1]: "right"}
     built = matched_group(devices, dev, w, l, pattern, 1, "ptap", name, rails,
                           centroid=False, order=_rail_order(nets, rails))
     return [(name, built, {net: net for net in built.netlist.ports[:-1]} | {"b": "vss"})]

@@ -24,8 +24,11 @@ CUT          = (NFET, 1.0, 0.15, 1)
 
 # ----------------------------------------------------- fe_switches drivers ---
 
-DRIVER_N     = (NFET, 0.42, 0.5)
-DRIVER_P     = (PFET, 0.42, 1.0)
+# The widths keep the gate edges of the extracted fe_switches well inside the
+# 10 ns gap; at 0.42 um the edges took 10 to 40 ns and the charge per event
+# rose from 0.33 mV to 1.83 mV at tt.
+DRIVER_N     = (NFET, 1.0, 0.5)
+DRIVER_P     = (PFET, 2.0, 1.0)
 
 # The resistor between the preamp outputs sets the gain to 8 or more and clamps
 # the swing at the tail current times half of it, so the preamp never rails.

@@ -30,14 +30,22 @@ def throws(side):
                     ("rst_cf", "reset", f"sum{side}", f"out{side}", "rst_cf")]
 
 
-def driver_off(inputs, ors):
-    """Off NMOS and PMOS of the drivers, which is the same count in every state.
+def driver_off(inputs, ors, asserted=None, sides=2):
+    """Off NMOS and PMOS of the drivers with the asserted inputs high.
 
-    Each input's two inverters leave one NMOS and one PMOS off. An OR phase
-    leaves one NMOS and two PMOS off whether or not one of its inputs is
-    asserted, counting its NAND and its inverter together.
+    Each input's own inverter leaves its PMOS off while the input is high and
+    its NMOS off while it is low. On each side its two inverters leave one
+    NMOS and one PMOS off, and an OR phase, NAND and inverter together, one
+    NMOS and two PMOS in every state. With asserted None the larger count of
+    each type is given, which the NMOS reach with every input low and the
+    PMOS with every input high.
     """
-    return len(inputs) + len(ors), len(inputs) + 2 * len(ors)
+    if asserted is None:
+        return (driver_off(inputs, ors, (), sides)[0],
+                driver_off(inputs, ors, tuple(inputs), sides)[1])
+    high = sum(1 for phase in inputs if phase in asserted)
+    shared = sides * len(inputs) + sides * len(ors)
+    return shared + len(inputs) - high, shared + high + sides * len(ors)
 
 
 def size_text(entry):
