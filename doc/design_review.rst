@@ -442,13 +442,13 @@ Drawing the switch network found the cases below. The charge figures are ``charg
    * - 56
      - With drivers of 0.42 um the gate lines of 30 to 55 fF took 10 to 40 ns to switch, longer than the 10 ns gap, so the leaving and the entering gates overlapped. The charge was 1.83 mV, with a mean of 1.94 mV over 16 samples.
      - medium
-     - Drivers of 1.0/0.5 (NMOS) and 2.0/1.0 (PMOS). Their off devices leak more at ff_hot than the 0.42 um drivers that the sizing counts.
+     - Drivers of 1.0/0.5 (NMOS) and 2.0/1.0 (PMOS). Drivers of 0.84/0.5 and 1.26/1.0 gave 0.33 mV at tt and, over 40 samples, a mean of 0.37 mV and a sigma of 0.94 mV. While tracking, 26 driver PMOS of 2.0 um are off, 52 um against the 13 um of the leakage budget, and the sizing report gives their leakage at ff_hot and the miss (section 14). The static bench of the block will read it.
      - ``make characterise``.
    * - 57
-     - The charge that each event leaves whatever its direction is +0.326, +0.077 and +0.513 mV at tt, ss_cold and ff_hot, and over 40 samples at tt its mean is +0.171 mV and its sigma 0.835 mV, -2.34 to +2.68 mV at 3 sigma, against the 0.1 mV share of section 3.2 of the plan. The sigma of each capacitor alone is 1.05 and 1.18 mV. A hand estimate puts one minimum top gate's channel charge mismatch at about 0.02 fC, 0.4 mV on C2, and four gates switch at each event. With the drawn switch network the step_asymmetry row (0.5 % at 3 sigma) cannot hold, whatever the OTA's residue.
+     - The charge that each event leaves whatever its direction is +0.326, +0.077 and +0.513 mV at tt, ss_cold and ff_hot, and over 40 samples at tt its mean is +0.171 mV and its sigma 0.835 mV, -2.34 to +2.68 mV at 3 sigma, against the 0.1 mV share of section 3.2 of the plan. The sigma of each capacitor alone is 1.05 and 1.18 mV. With the drawn switch network the step_asymmetry row (0.5 % at 3 sigma) cannot hold, whatever the OTA's residue.
      - high
-     - Open. The three attempts are findings 54 to 56. Section 3.2 of the plan names the remedy that halves every charge error relative to a step: the reference doubled with C1 and Cf doubled. Shielding the top-plate nets, which the router cannot draw yet, would take out the part that the layout adds (sigma 0.376 mV on the schematic of the first floorplan).
-     - Row ``unbuilt:cell:tracking_frontend`` in ``signoff/pending``. ``test_opening_gate_against_half_its_channel_charge`` holds the bench against the hand value of an opening gate (an extra PMOS of 1/0.35: -17 mV against -9.8 mV).
+     - Open. Findings 54 to 56 are the first three attempts. A fourth drove both sides from one driver again and drew each gate line as two mirrored halves joined in the driver, with the bottom gates leaving their reference only after the top gates had left the summing node and the top gates leaving vcm only after the bottom gates. It gave -2.21 mV at tt and, over 40 samples, a mean of -2.52 mV and a sigma of 1.42 mV, because the reference nets still coupled unequally onto the two top plates (2.98 against 1.93 fF to vcm), and with the references drawn as mirrored halves too the router found no path (commit b9b5c79). The schematic separates the causes. Over 40 samples at tt the drawn network gives a sigma of 0.77 mV, one driver for both sides 0.41 mV with the drawn driver sizes and 0.36 mV with drivers of 0.42 um, and the late bottom and top gates 0.49 and 0.42 mV. The mismatch of the two sides' drivers therefore doubles the sigma, and the gates alone leave about 0.36 mV. Section 3.2 of the plan names the remedy that halves every charge error relative to a step: the reference doubled with C1 and Cf doubled. One driver for both sides with gate lines and references drawn as mirrored halves needs a router that can reach rails packed on both sides of the drivers.
+     - Row ``unbuilt:cell:tracking_frontend`` in ``signoff/pending``. ``test_opening_gate_against_half_its_channel_charge`` holds the bench against the hand value of an opening gate (an extra PMOS of 1/0.35: -17.1 mV against -9.8 mV).
    * - 58
      - ngspice's Icarus shim keeps global state, so a second ``d_cosim`` instance in one deck fails, whether it loads the same vvp file or another. signoff also runs no deck that holds none of the library's cells, and no bench that no row reads.
      - low

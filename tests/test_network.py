@@ -29,10 +29,12 @@ class Network(frontend.Design):
         self.spec, self.bounds, self.kinds = spec, spec["bounds"], spec["devices"]
         self.vcm = VCM
         self.corners = {name: find_corner(name) for name in ("ss_cold", "ff_hot")}
-        self.units = {"ss_cold": UNIT}
+        self.units = {"ss_cold": UNIT, "ff_hot": UNIT}
+        self.rcf = {"ss_cold": 1.0, "ff_hot": 1.0}
         self.sizes, self.misses, self.lines = {}, [], []
         self.resistance = resistance or {}
         self.conductance = conductance or {}
+        self.off_by_length = {}
 
     def prefetch(self, function, calls):
         pass
@@ -43,6 +45,8 @@ class Network(frontend.Design):
             return self.resistance[(pmos["w"], round(level, 3))]
         if function is spice.off_conductance:
             entry, _, low, across = args
+            if entry["l"] in self.off_by_length:
+                return self.off_by_length[entry["l"]]
             return self.conductance.get((round(low, 3), round(across, 3)), 1e-12)
         raise AssertionError(f"no stand-in for {function.__name__}")
 
@@ -124,8 +128,8 @@ def test_transfer_gates_that_never_meet_are_a_miss_and_take_the_fastest():
 
 @pytest.mark.parametrize("value, width", [(11.7e3, 0.42), (11.8e3, 0.84)])
 def test_reset_gate_just_past_its_bound_takes_the_next_width(value, width):
-    design = Network(table({0.42: value, 0.84: value / 2}))
-    design.reset_gates([0.42, 0.84])
+    design = quiet(Network(table({0.42: value, 0.84: value / 2})), {0.35: 0.0})
+    design.reset_gates([0.42, 0.84], lengths=(0.35,))
     assert design.sizes["reset_p"]["w"] == width
     assert design.sizes["reset_n"]["w"] == 0.42
     assert not design.misses
@@ -139,11 +143,35 @@ def test_reset_gate_is_the_least_width_in_either_order(widths):
 
 
 def test_reset_gate_that_never_meets_is_a_miss_and_takes_the_fastest():
-    design = Network(table({0.42: 40e3, 0.84: 30e3}))
-    design.reset_gates([0.42, 0.84])
+    design = quiet(Network(table({0.42: 40e3, 0.84: 30e3})), {0.35: 0.0})
+    design.reset_gates([0.42, 0.84], lengths=(0.35,))
     assert design.sizes["reset_p"]["w"] == 0.84
     assert design.reset["tau"] == pytest.approx(30e3 * 34e-12)
     assert len(design.misses) == 1 and "reset" in design.misses[0]
+
+
+def quiet(design, lengths):
+    """Off channels by PMOS length; the NMOS, at L 0.15, leaks nothing."""
+    design.off_by_length = {0.15: 0.0, **lengths}
+    return design
+
+
+# Cf of 1 pF with the pseudo-resistor at 1 s holds 60 ms while the off gate
+# conducts at most 1 / 60 ms - 1 / 1 s of a pF, 15.67 pS
+
+@pytest.mark.parametrize("leak, length", [(15.6e-12, 0.35), (15.8e-12, 0.5)])
+def test_reset_gate_just_past_the_feedback_bound_takes_a_longer_one(leak, length):
+    design = quiet(Network(table({0.42: 11e3, 0.84: 5e3})), {0.35: leak, 0.5: 1e-13,
+                                                             1.0: 1e-14})
+    design.reset_gates([0.42, 0.84], lengths=(0.35, 0.5, 1.0))
+    assert design.sizes["reset_p"]["l"] == length
+    assert not design.misses
+
+
+def test_reset_gate_that_always_leaks_too_much_is_a_miss():
+    design = quiet(Network(table({0.42: 11e3})), {0.35: 1e-10, 0.5: 1e-10})
+    design.reset_gates([0.42], lengths=(0.35, 0.5))
+    assert len(design.misses) == 1 and "R times Cf" in design.misses[0]
 
 
 def test_no_width_to_choose_from_fails():
@@ -258,12 +286,11 @@ def test_driver_off_count_against_the_drawn_drivers(asserted):
     assert (off["n"], off["p"]) == network.driver_off(network.INPUTS, network.ORS, asserted)
 
 
-def test_driver_off_worst_case_takes_each_type_at_its_own_state():
-    most_n, most_p = network.driver_off(network.INPUTS, network.ORS)
-    assert most_n == network.driver_off(network.INPUTS, network.ORS, ())[0]
-    assert most_p == network.driver_off(network.INPUTS, network.ORS, network.INPUTS)[1]
-    assert most_n > network.driver_off(network.INPUTS, network.ORS, ("ph1a",))[0]
-    assert most_p > network.driver_off(network.INPUTS, network.ORS, ("ph1a",))[1]
+def test_driver_off_count_is_the_same_in_every_tracking_state():
+    counts = {network.driver_off(network.INPUTS, network.ORS, state)
+              for state in (("ph1a", "ph2b_up"), ("ph1b", "ph2a_dn"), ("ph2a_up", "ph1b"))}
+    assert counts == {network.driver_off(network.INPUTS, network.ORS, network.TRACKING)}
+    assert network.driver_off(network.INPUTS, network.ORS, ("ph1a",)) != counts.pop()
 
 
 # ------------------------------------------------- second simulation ---

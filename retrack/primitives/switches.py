@@ -156,14 +156,18 @@ def switch_parts(gates, inputs, ors=None, name="switch", dummies=1, driver_n=DRI
 def switch(nmos, pmos, throws, inputs=("ctl",), ors=None, name="switch", dummies=1,
            driver_n=DRIVER_N, driver_p=DRIVER_P):
     """Transmission gates with their own drivers, placed and routed as one cell."""
-    from ..blocks.compose import PITCH, Composite
-
     parts = switch_parts([("gate", nmos, pmos, throws)], inputs, ors, name, dummies, driver_n,
                          driver_p)
     ends = []
     for a, z, _ in throws:
         ends += [net for net in (a, z) if net not in ends]
-    ports = ["vdd", "vss", *inputs, *ends]
+    return _routed(name, ["vdd", "vss", *inputs, *ends], parts)
+
+
+def _routed(name, ports, parts):
+    """One cell of parts stacked on the axis, its ports in a row below."""
+    from ..blocks.compose import PITCH, Composite
+
     cell = Composite(name, ports)
     for part, built, nets in parts:
         cell.add(part, built, nets)
@@ -219,15 +223,5 @@ def pseudo_parts(dev, w, l, stack, ends, name="pseudo"):
 
 def pseudo_resistor(dev, w, l, stack, ends=(("a", "z"),), name="pseudo"):
     """Pseudo-resistors between each pair of ends, as one cell with body at vss."""
-    from ..blocks.compose import PITCH, Composite
-
-    parts = pseudo_parts(dev, w, l, stack, ends, name)
     ports = ["vss"] + [net for pair in ends for net in pair]
-    cell = Composite(name, ports)
-    for part, built, nets in parts:
-        cell.add(part, built, nets)
-    cell.stack([part for part, _, _ in parts], [], [], 3 * PITCH)
-    cell.bottom_ports(ports, 6 * PITCH, 4 * PITCH)
-    inner = sorted({nets[port] for _, built, nets in parts for port in built.pins} - set(ports))
-    cell.wire(inner + ports)
-    return cell.built()
+    return _routed(name, ports, pseudo_parts(dev, w, l, stack, ends, name))

@@ -128,12 +128,14 @@ class Design(ComparatorSizing, OtaSizing, SwitchSizing, NetworkSizing, LoopSizin
         self.ota()
         self.aux_pair(3 * self.pelgrom_offset())
         self.release()
-        self.switch_network()
 
         self.report_ota()
         self.report_aux(montecarlo)
         self.report_release()
         self.report_pseudo()
+
+        # the rst_cf gate lies across Cf beside the pseudo-resistor
+        self.switch_network()
         self.report_shifts()
         self.report_headroom()
         self.report_timing()

@@ -11,7 +11,13 @@ from .report import off_current
 
 WIDTHS   = tuple(round(0.42 * step, 2) for step in range(1, 9))
 LENGTH_P = 0.35
+# The reset gates may be longer, because the rst_cf gate lies across Cf, where
+# its off channel at L 0.35 (1.5 pS at ff_hot) outweighs the pseudo-resistor.
+RESET_LENGTHS = (0.35, 0.5, 1.0)
 INPUTS   = ("ph1a", "ph2a_up", "ph2a_dn", "ph1b", "ph2b_up", "ph2b_dn", "rst_sum", "rst_cf")
+# while tracking, one capacitor is in reset and the other integrates, and every
+# state of that kind holds the same count of off drivers
+TRACKING = ("ph1a", "ph2b_up")
 ORS      = {"ph2a": ("ph2a_up", "ph2a_dn"), "ph2b": ("ph2b_up", "ph2b_dn")}
 
 
@@ -30,19 +36,14 @@ def throws(side):
                     ("rst_cf", "reset", f"sum{side}", f"out{side}", "rst_cf")]
 
 
-def driver_off(inputs, ors, asserted=None, sides=2):
+def driver_off(inputs, ors, asserted, sides=2):
     """Off NMOS and PMOS of the drivers with the asserted inputs high.
 
     Each input's own inverter leaves its PMOS off while the input is high and
     its NMOS off while it is low. On each side its two inverters leave one
     NMOS and one PMOS off, and an OR phase, NAND and inverter together, one
-    NMOS and two PMOS in every state. With asserted None the larger count of
-    each type is given, which the NMOS reach with every input low and the
-    PMOS with every input high.
+    NMOS and two PMOS in every state.
     """
-    if asserted is None:
-        return (driver_off(inputs, ors, (), sides)[0],
-                driver_off(inputs, ors, tuple(inputs), sides)[1])
     high = sum(1 for phase in inputs if phase in asserted)
     shared = sides * len(inputs) + sides * len(ors)
     return shared + len(inputs) - high, shared + high + sides * len(ors)
@@ -62,8 +63,8 @@ class NetworkSizing:
     def switch_nmos(self):
         return {"device": self.kinds["release_n"], "w": 0.42, "l": 0.15, "fingers": 1}
 
-    def switch_pmos(self, width):
-        return {"device": self.kinds["release_p"], "w": width, "l": LENGTH_P, "fingers": 1}
+    def switch_pmos(self, width, length=LENGTH_P):
+        return {"device": self.kinds["release_p"], "w": width, "l": length, "fingers": 1}
 
     def on_resistance(self, pmos, level):
         return self.measure(spice.transmission_gate_resistance, self.switch_nmos(), pmos,
@@ -78,6 +79,13 @@ class NetworkSizing:
                       [(self.switch_nmos(), self.switch_pmos(width), self.cold, level)
                        for width in widths for level in self.levels().values()])
         self.transfer_gates(widths)
+        candidates = [self.switch_pmos(width, length)
+                      for length in RESET_LENGTHS for width in widths]
+        self.prefetch(spice.transmission_gate_resistance,
+                      [(self.switch_nmos(), pmos, self.cold, self.vcm) for pmos in candidates])
+        self.prefetch(spice.off_conductance,
+                      [(entry, name, self.vcm, 0.01) for entry in [self.switch_nmos()] + candidates
+                       for name in self.corners])
         self.reset_gates(widths)
 
     def transfer_gates(self, widths):
@@ -111,24 +119,44 @@ class NetworkSizing:
         self.transfer = {"top": top[top_w], "bottom": bottom[bottom_w], "source": source,
                          "capacitance": capacitance, "tau": tau}
 
-    def reset_gates(self, widths):
+    def reset_gates(self, widths, lengths=RESET_LENGTHS):
+        """The least reset gate within the reset time constant whose off channel
+        keeps R times Cf at its bound at every corner beside the pseudo-resistor."""
         caps, bound = self.spec["capacitors"], self.bounds["reset_tau_s"]
         capacitance = (caps["c1_units"] + caps["cf_units"] + caps["c2_units"]) * \
             self.units[self.cold.name]
         best = None
-        for width in widths:
-            resistance = self.on_resistance(self.switch_pmos(width), self.vcm)
+        for length, width in itertools.product(lengths, widths):
+            pmos = self.switch_pmos(width, length)
+            resistance = self.on_resistance(pmos, self.vcm)
             tau = resistance * capacitance
-            score = (False, width, tau) if tau <= bound else (True, tau, width)
+            held = min(self.feedback_product(self.switch_nmos(), pmos, name)
+                       for name in self.corners)
+            met = tau <= bound and held >= self.bounds["rcf_s"]
+            score = (False, width * length, tau) if met else \
+                (True, max(tau / bound, self.bounds["rcf_s"] / held), width * length)
             if best is None or score < best[0]:
-                best = (score, width, resistance, tau)
-        _, width, resistance, tau = best
+                best = (score, pmos, resistance, tau, held)
+        _, pmos, resistance, tau, held = best
         if tau > bound:
             self.miss(f"the summing node reset takes {tau * 1e9:.0f} ns at ss_cold with the "
-                      f"fastest gate tried (PMOS {width:g} um), above {bound * 1e9:.0f} ns: "
+                      f"best gate tried (PMOS {size_text(pmos)}), above {bound * 1e9:.0f} ns: "
                       "C1 loads the reset gate, and the NMOS barely conducts at vcm at ss_cold")
-        self.sizes.update(reset_n=self.switch_nmos(), reset_p=self.switch_pmos(width))
+        if held < self.bounds["rcf_s"]:
+            self.miss(f"R times Cf falls to {held * 1e3:.1f} ms with the rst_cf gate off "
+                      f"(PMOS {size_text(pmos)}), below {self.bounds['rcf_s'] * 1e3:.0f} ms: "
+                      "a longer gate conducts less when off but more slowly when on")
+        self.sizes.update(reset_n=self.switch_nmos(), reset_p=pmos)
         self.reset = {"resistance": resistance, "capacitance": capacitance, "tau": tau}
+
+    def feedback_product(self, nmos, pmos, name):
+        """R times Cf at one corner with an off gate beside the pseudo-resistor."""
+        feedback = self.spec["capacitors"]["cf_units"] * self.units[name]
+        return feedback / (feedback / self.rcf[name] + self.off_shunt(nmos, pmos, name))
+
+    def off_shunt(self, nmos, pmos, name):
+        return sum(self.measure(spice.off_conductance, entry, name, self.vcm, 0.01)
+                   for entry in (nmos, pmos))
 
     # ------------------------------------------------------------- leakage ---
 
@@ -210,8 +238,8 @@ class NetworkSizing:
                       [(self.sizes[role], self.hot, self.vcm) for role in
                        ("top_n", "top_p", "bottom_p", "reset_p")])
         self.prefetch(spice.off_conductance,
-                      [(self.sizes[role], name, self.vcm) for role in ("reset_n", "reset_p")
-                       for name in self.corners])
+                      [(self.sizes[role], name, self.vcm, 0.01)
+                       for role in ("reset_n", "reset_p") for name in self.corners])
         self.prefetch(off_current, [(kind, length, self.hot, width)
                                     for kind, width, length in (DRIVER_N, DRIVER_P)])
 
@@ -224,7 +252,9 @@ class NetworkSizing:
                  "with the top gate at vcm, the worse bottom gate at vrefp, vrefn or vcm and "
                  "the source in series with C2. On equal area the narrower top gate is taken, "
                  "because its channel charge lands on the summing node. The reset gates are the "
-                 "least whose time constant with C1, Cf and C2 meets its bound.")
+                 "least, at L 0.35, 0.5 or 1 um, whose time constant with C1, Cf and C2 meets "
+                 "its bound and whose off channel keeps R times Cf at its bound beside the "
+                 "pseudo-resistor.")
         for role in ("top", "bottom", "reset"):
             for polarity, label in (("n", "NMOS"), ("p", "PMOS")):
                 gate = self.sizes[f"{role}_{polarity}"]
@@ -275,30 +305,24 @@ class NetworkSizing:
 
         # drivers
         leakage = self.spec["leakage"]
-        count_n, count_p = driver_off(INPUTS, ORS)
+        count_n, count_p = driver_off(INPUTS, ORS, TRACKING)
         for label, (kind, width, length), count, budget in (
                 ("NMOS", DRIVER_N, count_n, leakage["nmos_off_um"]),
                 ("PMOS", DRIVER_P, count_p, leakage["pmos_off_um"])):
             total = count * width
             current = count * self.measure(off_current, kind, length, self.hot, width)
-            self.say(f"driver {label} off              {count:3d} x {width:g}/{length:g}, "
+            self.say(f"driver {label} off, tracking    {count:3d} x {width:g}/{length:g}, "
                      f"{total:5.2f} um of the {budget:g} um budget, {current * 1e9:7.3f} nA "
                      "at ff_hot")
             if total > budget:
                 self.miss(f"the drivers of fe_switches hold {total:.2f} um of {label} off, "
                           f"above the {budget:g} um of the leakage budget")
 
-        # the off rst_cf gate across Cf
+        # the off rst_cf gate across Cf, whose bound reset_gates holds
         self.rcf_reset = {}
         for name in self.corners:
-            feedback = caps["cf_units"] * self.units[name]
-            shunt = self.off_channel(self.sizes["reset_n"], self.sizes["reset_p"], name)
-            self.rcf_reset[name] = feedback / (feedback / self.rcf[name] + shunt)
+            nmos, pmos = self.sizes["reset_n"], self.sizes["reset_p"]
+            self.rcf_reset[name] = self.feedback_product(nmos, pmos, name)
             self.say(f"{name:<8} R x Cf with rst_cf off  {self.rcf_reset[name] * 1e3:9.1f} ms  "
-                     f"(off channel {shunt * 1e12:.4f} pS beside the pseudo-resistor)")
-            if self.rcf_reset[name] < self.bounds["rcf_s"]:
-                self.miss(f"R times Cf {self.rcf_reset[name] * 1e3:.1f} ms at {name} with the "
-                          f"rst_cf gate off across Cf is below {self.bounds['rcf_s'] * 1e3:.0f} "
-                          f"ms: the off channel of its PMOS of L {LENGTH_P:g} um "
-                          f"({shunt * 1e12:.2f} pS) outweighs the pseudo-resistor, and a longer "
-                          "PMOS would leak far less")
+                     f"(off channel {self.off_shunt(nmos, pmos, name) * 1e12:.4f} pS beside "
+                     "the pseudo-resistor)")

@@ -11,7 +11,7 @@ The library builds the fully differential analog core of the tracking converter 
 | fe_input_pair | nfet_01v8_lvt | 4.0 um | 0.5 um | 12 | ABBA/BAAB | 1 each side of each row | ptap |
 | fe_load_pair | pfet_01v8_lvt | 4.0 um | 4.0 um | 80 | ABBA/BAAB | 1 each side of each row | ntap |
 
-The capacitor array `fe_caps` holds, on each side (p and n), C1 of 32 units and Cf, C2a and C2b of one unit each, all `cap_mim_m3_1` units of 5 um by 5 um. It is described in section 4. The OTA `fe_ota` is placed from the primitives and wired by the project's router, and it is described in section 9. The comparator `fe_comparator`, which stores its offset and threshold on its coupling capacitors, is described in section 11, and the bias cell `fe_bias` in section 12.
+The capacitor array `fe_caps` holds, on each side (p and n), C1 of 32 units and Cf, C2a and C2b of one unit each, all `cap_mim_m3_1` units of 5 um by 5 um. It is described in section 4. The OTA `fe_ota` is placed from the primitives and wired by the project's router, and it is described in section 9. The comparator `fe_comparator`, which stores its offset and threshold on its coupling capacitors, is described in section 11, the bias cell `fe_bias` in section 12, and the switch network `fe_switches` of the interleaved integrator in section 14. The testbenches' sequencer, phase generator and counter are described in section 13.
 
 A pair has the ports `da`, `db`, `ga`, `gb`, `s` and `b`. Drains and gates of A sit on met3 rails on the left, those of B on the right, and the common source on both sides. The body `b` is the guard ring, labelled on met1.
 
@@ -50,7 +50,7 @@ The devices that the generators accept are given below with the L range of their
 | pfet_01v8_lvt | sky130_fd_pr__pfet_01v8_lvt | 0.35 to 8 um | 0.42 to 100 um |
 | nfet_03v3_nvt | sky130_fd_pr__nfet_03v3_nvt | 0.5 to 0.9 um | 0.42 to 100 um |
 
-Beside the pair and the mirror, `rc.primitives` draws a cascode pair on one gate (`cascode_pair`, ports `da`, `db`, `g`, `sa`, `sb`), a mirror with several outputs (`mirror`, a reference and any number of output nets), a single device (`single`) and the two devices of a transmission gate (`transmission_gate`, whose PMOS must have L of 0.35 um or more). `rc.primitives.divider.divider` draws a chain of equal `res_xhigh_po_0p35` units (2 kOhm per square, W 0.35 um) joined head to head on met1, with shorted dummy units at both ends, taps brought out by node number and a ptap ring. All the MOS primitives are cases of `matched_group`, which draws devices of one type and size from a map of letter to drain, gate, source and fingers, with a rail for every net. Rails and ring bands sit on the router's 0.8 um grid, and every primitive lists them in `pins` for the router.
+`rc.primitives.switches` draws transmission gates with their drivers (`switch`, or `switch_parts` for the parts of a larger cell), in which each phase input drives one inverter and the PMOS of every driver has L of 1 um or more, and pseudo-resistors (`pseudo_resistor`), NMOS pairs with the body at `vss` and the gates on the middle node, stacked by count. Beside the pair and the mirror, `rc.primitives` draws a cascode pair on one gate (`cascode_pair`, ports `da`, `db`, `g`, `sa`, `sb`), a mirror with several outputs (`mirror`, a reference and any number of output nets), a single device (`single`) and the two devices of a transmission gate (`transmission_gate`, whose PMOS must have L of 0.35 um or more). `rc.primitives.divider.divider` draws a chain of equal `res_xhigh_po_0p35` units (2 kOhm per square, W 0.35 um) joined head to head on met1, with shorted dummy units at both ends, taps brought out by node number and a ptap ring. All the MOS primitives are cases of `matched_group`, which draws devices of one type and size from a map of letter to drain, gate, source and fingers, with a rail for every net. Rails and ring bands sit on the router's 0.8 um grid, and every primitive lists them in `pins` for the router.
 
 A pattern has one row per `/` and one letter per slot, and `D` is a dummy. `fingers` is the number of gate fingers of each device and `w` the width of one finger. Each letter places an equal share of its device's fingers, so ABBA/BAAB with 8 fingers places 2 fingers per letter. Odd rows are mirrored so that the gates of two rows face each other across their gate buses. Dummies share the end strip of their row and are shorted onto it, with their gates tied to the ring, and they appear in the netlist as such.
 
@@ -252,7 +252,7 @@ The Icarus testbenches in `tests/digital/` print every edge of the model and a m
 
 ## 14. Switch network
 
-`fe_switches` holds the switches of the interleaved C2 integrator of both sides, the start-up gates of the summing nodes, the gates across Cf and the pseudo-resistors across Cf. Every switch is a transmission gate (NMOS 0.42/0.15, PMOS at L 0.35 um) drawn by `rc.primitives.switches.switch_parts`, with the sizes of `[switches]` in `specs/fe_1v2.sizes.toml`. Each phase input drives one inverter. On each side a second inverter drives the NMOS gates and a third the PMOS gates, and an OR phase (ph2a, which closes the top plate of C2a onto the summing node for either direction) is a NAND of the inputs' complements on each side. The gate lines of the p side are the mirror images of those of the n side, so that every phase edge couples the same charge onto both top plates. The driver devices are 1.0/0.5 (NMOS) and 2.0/1.0 (PMOS), which keep the gate edges of the extracted cell within a few ns of the 10 ns gap. The pseudo-resistors are the pairs of `[pseudo_resistor]`, drawn by `pseudo_parts` with the body at `vss` and the gates on the middle node.
+`fe_switches` holds the switches of the interleaved C2 integrator of both sides, the start-up gates of the summing nodes, the gates across Cf and the pseudo-resistors across Cf. Every switch is a transmission gate (NMOS 0.42/0.15, PMOS at L 0.35 um) drawn by `rc.primitives.switches.switch_parts`, with the sizes of `[switches]` in `specs/fe_1v2.sizes.toml`. Each phase input drives one inverter. On each side a second inverter drives the NMOS gates and a third the PMOS gates, and an OR phase (ph2a, which closes the top plate of C2a onto the summing node for either direction) is a NAND of the inputs' complements on each side. The gate lines of the p side are the mirror images of those of the n side, so that every phase edge couples the same charge onto both top plates. The driver devices are 1.0/0.5 (NMOS) and 2.0/1.0 (PMOS), which keep the gate edges of the extracted cell within a few ns of the 10 ns gap. The pseudo-resistors are the pairs of `[pseudo_resistor]`, drawn by `pseudo_parts` with the body at `vss` and the gates on the middle node. No dummy switches are drawn. The sizing report (section 14) puts the net channel charge of an opening top gate at 8.35 mV on C2 at tt, but both sides carry the same charge, and a dummy would take back only that common part, while the differential charge comes from mismatch (design review finding 57).
 
 The throws are given in the following table, for the p side. The n side takes the twin nets and swaps vrefp and vrefn.
 
@@ -279,4 +279,4 @@ The cell is drawn in bands on one axis, from the bottom: the drivers of C2a, its
 | C2a alone (mV) | -0.567 | -0.688 | -0.434 | mean -0.685, sigma 1.049 |
 | C2b alone (mV) | +1.220 | +0.842 | +1.460 | mean +1.027, sigma 1.183 |
 
-The charge misses the 0.1 mV share of the step_asymmetry budget at every corner and by far under mismatch (-2.34 to +2.68 mV at 3 sigma). The schematic gives +0.001 mV at tt and a sigma of 0.376 mV over the same 40 samples, so the layout adds the larger part. The step lies 3.3 % below the 100 mV of the references, because each gate's own lines couple onto its top plate while it leaves the summing node (design review section 9).
+The charge misses the 0.1 mV share of the step_asymmetry budget at every corner and by far under mismatch (-2.34 to +2.68 mV at 3 sigma). The schematic of the same cell gives +0.43 mV at tt and a sigma of 0.77 mV over 40 samples, most of it from the mismatch of the two sides' drivers (design review section 9, finding 57). The step lies 3.3 % below the 100 mV of the references, because each gate's own lines couple onto its top plate while it leaves the summing node.
