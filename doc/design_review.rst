@@ -445,7 +445,7 @@ Drawing the switch network found the cases below. The charge figures are ``charg
      - Drivers of 1.0/0.5 (NMOS) and 2.0/1.0 (PMOS). Drivers of 0.84/0.5 and 1.26/1.0 gave 0.33 mV at tt and, over 40 samples, a mean of 0.37 mV and a sigma of 0.94 mV. While tracking, 26 driver PMOS of 2.0 um are off, 52 um against the 13 um of the leakage budget, and the sizing report gives their leakage at ff_hot and the miss (section 14). The static bench of the block will read it.
      - ``make characterise``.
    * - 57
-     - The charge that each event leaves whatever its direction is +0.326, +0.077 and +0.513 mV at tt, ss_cold and ff_hot, and over 40 samples at tt its mean is +0.171 mV and its sigma 0.835 mV, -2.34 to +2.68 mV at 3 sigma, against the 0.1 mV share of section 3.2 of the plan. The sigma of each capacitor alone is 1.05 and 1.18 mV. With the drawn switch network the step_asymmetry row (0.5 % at 3 sigma) cannot hold, whatever the OTA's residue.
+     - The charge that each event leaves whatever its direction is +0.326, +0.077 and +0.513 mV at tt, ss_cold and ff_hot, and over 40 samples at tt its mean is +0.557 mV and its sigma 0.627 mV, -1.32 to +2.44 mV at 3 sigma, against the 0.1 mV share of section 3.2 of the plan. The sigma of each capacitor alone is 0.91 and 1.11 mV. With the reset gates at 0.42/0.35, before finding 59, the same run gave a mean of +0.171 mV and a sigma of 0.835 mV, because the kit's draws follow the devices of the deck (finding 53). With the drawn switch network the step_asymmetry row (0.5 % at 3 sigma) cannot hold, whatever the OTA's residue.
      - high
      - Open. Findings 54 to 56 are the first three attempts. A fourth drove both sides from one driver again and drew each gate line as two mirrored halves joined in the driver, with the bottom gates leaving their reference only after the top gates had left the summing node and the top gates leaving vcm only after the bottom gates. It gave -2.21 mV at tt and, over 40 samples, a mean of -2.52 mV and a sigma of 1.42 mV, because the reference nets still coupled unequally onto the two top plates (2.98 against 1.93 fF to vcm), and with the references drawn as mirrored halves too the router found no path (commit b9b5c79). The schematic separates the causes. Over 40 samples at tt the drawn network gives a sigma of 0.77 mV, one driver for both sides 0.41 mV with the drawn driver sizes and 0.36 mV with drivers of 0.42 um, and the late bottom and top gates 0.49 and 0.42 mV. The mismatch of the two sides' drivers therefore doubles the sigma, and the gates alone leave about 0.36 mV. Section 3.2 of the plan names the remedy that halves every charge error relative to a step: the reference doubled with C1 and Cf doubled. One driver for both sides with gate lines and references drawn as mirrored halves needs a router that can reach rails packed on both sides of the drivers.
      - Row ``unbuilt:cell:tracking_frontend`` in ``signoff/pending``. ``test_opening_gate_against_half_its_channel_charge`` holds the bench against the hand value of an opening gate (an extra PMOS of 1/0.35: -17.1 mV against -9.8 mV).
@@ -454,3 +454,13 @@ Drawing the switch network found the cases below. The charge figures are ``charg
      - low
      - ``digital/frontend_logic.v`` joins the three models for the block's benches, and ``benches/digital.sp`` holds fe_bias on the same ``en``. The sw_inject bench runs from ``make characterise``, because a new row that is missed cannot stand in ``signoff/pending``.
      - ``signoff sim signoff/tracking_frontend.toml digital`` prints the figures of README section 13 at every corner.
+   * - 59
+     - ``make sizing`` found the rst_cf gate of 0.42/0.35 conducting 1.54 pS when off at ff_hot, ten times the pseudo-resistor beside it across Cf, so that R times Cf fell to 26.9 ms against 60 ms.
+     - high
+     - The reset gates are chosen at L 0.35, 0.5 or 1 um with that bound. The sizing takes 1.26/0.5, which keeps 122.2 ms at ff_hot and resets the summing node in 289 ns at ss_cold.
+     - ``make sizing`` (section 14) and ``test_reset_gate_just_past_the_feedback_bound_takes_a_longer_one`` in ``tests/test_network.py``.
+   * - 60
+     - The minimum gates on each summing node leak 1.30 pA at ff_hot, which the old model of a gate with a balancing 8 um PMOS had cancelled, so the summing nodes drift -80 mV in 100 ms and the auxiliary pair keeps 0.099 V of headroom against 0.1 V. A balancing PMOS would carry the channel charge of finding 57 at every event.
+     - medium
+     - Open. The miss is named in the row ``unbuilt:study:hand_sizing``.
+     - ``make sizing`` (sections 8 and 9).

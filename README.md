@@ -118,7 +118,7 @@ Every size, capacitor and reference of the front end is derived in code from the
 | release gates and storage | the net junction leakage and the off channel toward an output held at a threshold, the droop, the frozen noise and a nulling loop damped to 0.7 |
 | pseudo-resistors | R times Cf of 60 ms and a coupling time constant of 300 ms at every corner |
 | comparator storage gates | the PMOS width whose junction leakage cancels the NMOS junction of the gate |
-| C2 and summing-node gates of fe_switches | NMOS of 0.42/0.15 and PMOS of L 0.35 um. The top and bottom gates are the pair of least gate area whose charge transfer, the top gate at vcm, the worse bottom gate and the 10 kOhm source in series with C2, settles within 25 ns at ss_cold. The rst_sum and rst_cf gates are the least whose time constant with C1, Cf and C2 stays within 0.4 us at ss_cold |
+| C2 and summing-node gates of fe_switches | NMOS of 0.42/0.15 and PMOS of L 0.35 um. The top and bottom gates are the pair of least gate area whose charge transfer, the top gate at vcm, the worse bottom gate and the 10 kOhm source in series with C2, settles within 25 ns at ss_cold. The rst_sum and rst_cf gates are the least, at L 0.35, 0.5 or 1 um, whose time constant with C1, Cf and C2 stays within 0.4 us at ss_cold and whose off channel keeps R times Cf at 60 ms beside the pseudo-resistor at every corner |
 | threshold divider | equal elements whose taps trip at ±65 mV at the OTA output |
 | loop delay and repeat wait | the comparator, phase and gap delays, and the time for the output to fall back past the trip point by 10 mV after one step plus the comparator delay, with the delay of fe_comparator and the loop time constant of fe_ota (ota_loop_tau) measured on the extracted netlists at their slowest corner |
 
@@ -252,7 +252,7 @@ The Icarus testbenches in `tests/digital/` print every edge of the model and a m
 
 ## 14. Switch network
 
-`fe_switches` holds the switches of the interleaved C2 integrator of both sides, the start-up gates of the summing nodes, the gates across Cf and the pseudo-resistors across Cf. Every switch is a transmission gate (NMOS 0.42/0.15, PMOS at L 0.35 um) drawn by `rc.primitives.switches.switch_parts`, with the sizes of `[switches]` in `specs/fe_1v2.sizes.toml`. Each phase input drives one inverter. On each side a second inverter drives the NMOS gates and a third the PMOS gates, and an OR phase (ph2a, which closes the top plate of C2a onto the summing node for either direction) is a NAND of the inputs' complements on each side. The gate lines of the p side are the mirror images of those of the n side, so that every phase edge couples the same charge onto both top plates. The driver devices are 1.0/0.5 (NMOS) and 2.0/1.0 (PMOS), which keep the gate edges of the extracted cell within a few ns of the 10 ns gap. The pseudo-resistors are the pairs of `[pseudo_resistor]`, drawn by `pseudo_parts` with the body at `vss` and the gates on the middle node. No dummy switches are drawn. The sizing report (section 14) puts the net channel charge of an opening top gate at 8.35 mV on C2 at tt, but both sides carry the same charge, and a dummy would take back only that common part, while the differential charge comes from mismatch (design review finding 57).
+`fe_switches` holds the switches of the interleaved C2 integrator of both sides, the start-up gates of the summing nodes, the gates across Cf and the pseudo-resistors across Cf. Every switch is a transmission gate drawn by `rc.primitives.switches.switch_parts` with the sizes that `make sizing` writes to `[switches]` in `specs/fe_1v2.sizes.toml`: NMOS of 0.42/0.15 throughout, PMOS of 0.42/0.35 on the top plates, 0.84/0.35 on the bottom plates and 1.26/0.5 in the start-up and Cf reset gates, whose off channel must not shunt the pseudo-resistor across Cf. Each phase input drives one inverter. On each side a second inverter drives the NMOS gates and a third the PMOS gates, and an OR phase (ph2a, which closes the top plate of C2a onto the summing node for either direction) is a NAND of the inputs' complements on each side. The gate lines of the p side are the mirror images of those of the n side, so that every phase edge couples the same charge onto both top plates. The driver devices are 1.0/0.5 (NMOS) and 2.0/1.0 (PMOS), which keep the gate edges of the extracted cell within a few ns of the 10 ns gap. The pseudo-resistors are the pairs of `[pseudo_resistor]`, drawn by `pseudo_parts` with the body at `vss` and the gates on the middle node. No dummy switches are drawn. The sizing report (section 14) puts the net channel charge of an opening top gate at 8.35 mV on C2 at tt, but both sides carry the same charge, and a dummy would take back only that common part, while the differential charge comes from mismatch (design review finding 57).
 
 The throws are given in the following table, for the p side. The n side takes the twin nets and swaps vrefp and vrefn.
 
@@ -274,9 +274,9 @@ The cell is drawn in bands on one axis, from the bottom: the drivers of C2a, its
 
 | Figure | tt | ss_cold | ff_hot | 40 samples at tt |
 |---|---|---|---|---|
-| step (mV) | -96.67 | -96.52 | -96.48 | mean -96.65, sigma 0.24 |
-| charge_mv | +0.326 | +0.077 | +0.513 | mean +0.171, sigma 0.835 |
-| C2a alone (mV) | -0.567 | -0.688 | -0.434 | mean -0.685, sigma 1.049 |
-| C2b alone (mV) | +1.220 | +0.842 | +1.460 | mean +1.027, sigma 1.183 |
+| step (mV) | -96.60 | -96.47 | -96.41 | mean -96.59, sigma 0.24 |
+| charge_mv | +0.326 | +0.077 | +0.513 | mean +0.557, sigma 0.627 |
+| C2a alone (mV) | -0.553 | -0.683 | -0.405 | mean -0.182, sigma 0.908 |
+| C2b alone (mV) | +1.205 | +0.837 | +1.432 | mean +1.296, sigma 1.106 |
 
-The charge misses the 0.1 mV share of the step_asymmetry budget at every corner and by far under mismatch (-2.34 to +2.68 mV at 3 sigma). The schematic of the same cell gives +0.43 mV at tt and a sigma of 0.77 mV over 40 samples, most of it from the mismatch of the two sides' drivers (design review section 9, finding 57). The step lies 3.3 % below the 100 mV of the references, because each gate's own lines couple onto its top plate while it leaves the summing node.
+The charge misses the 0.1 mV share of the step_asymmetry budget at every corner and by far under mismatch (-1.32 to +2.44 mV at 3 sigma). The schematic of the same cell gives +0.43 mV at tt and a sigma of 0.77 mV over 40 samples, most of it from the mismatch of the two sides' drivers (design review section 9, finding 57). The step lies 3.4 % below the 100 mV of the references, because each gate's own lines couple onto its top plate while it leaves the summing node. The cell measures 74.4 um by 275.2 um.
