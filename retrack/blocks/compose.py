@@ -120,10 +120,7 @@ class Composite:
     def bottom_ports(self, nets, below, spacing):
         """Port pins on met3 in a row below every part, symmetric about the axis."""
         low = min(part.offset[1] + self.size(part.built)[1] for part in self.parts)
-        y = on_grid(low - below, math.floor)
-        for index, net in enumerate(nets):
-            x = round((index - (len(nets) - 1) / 2) * spacing, 6)
-            self.port(net, "m3", (x - 0.2, y - 0.4, x + 0.2, y + 0.4))
+        self.row_ports(nets, on_grid(low - below, math.floor), spacing)
 
     def row_ports(self, nets, y, spacing):
         """Port pins on met3 in a row at height y, symmetric about the axis."""

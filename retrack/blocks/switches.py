@@ -135,8 +135,7 @@ def floorplan(cell):
     # nets on the edges facing their gates, references and resets beside the
     # summing-node gates
     edge = on_grid(widest + 2 * GAP, math.ceil)
-    bottom = min(part.offset[1] + cell.size(part.built)[1] for part in cell.parts)
-    cell.row_ports(BELOW, on_grid(bottom - 2 * GAP, math.floor), 4 * PITCH)
+    cell.bottom_ports(BELOW, 2 * GAP, 4 * PITCH)
     cell.row_ports(ABOVE, on_grid(y + GAP, math.ceil), 4 * PITCH)
     for net, band in EDGES:
         part = by_name[band]

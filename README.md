@@ -268,7 +268,7 @@ The throws are given in the following table, for the p side. The n side takes th
 | across Cf | sump to outp | rst_cf |
 | pseudo-resistor | sump to outp | always |
 
-The cell is drawn in bands on one axis, from the bottom: the drivers of C2a, its bottom and top gates, the pseudo-resistors, the drivers and gates of the start-up and Cf resets, the top and bottom gates of C2b and its drivers. The phase lines of one capacitor therefore never pass the top plate of the other, which floats for the gap at every event. The plate ports face their gates on the left (p) and right (n) edges, the phase ports of C2a lie below and those of C2b above. The extracted cell measures 3.4 fF from each summing node to its output and 2.2 to 2.3 fF from each top plate to its summing node.
+The cell is drawn in bands on one axis, from the bottom: the drivers of C2a, its bottom and top gates, the pseudo-resistors, the drivers and gates of the start-up and Cf resets, the top and bottom gates of C2b and its drivers. The phase lines of one capacitor therefore never pass the top plate of the other, which floats for the gap at every event. The plate ports face their gates on the left (p) and right (n) edges, the phase ports of C2a lie below and those of C2b above. The extracted cell (`signoff extract`) holds 3.32 and 3.11 fF from the p and n summing nodes to their outputs, and 0.62 to 0.86 fF from each top plate to its summing node.
 
 `benches/sw_inject.sp` runs the extracted fe_switches with fe_caps and an ideal amplifier of gain 1e4 in place of fe_ota, which belongs to the bench only. After the start-up reset it forces five events 1 us apart (C2a up, C2b down, C2a down, C2b up, C2a up), with the phase edges of the phase generator, and reads the differential output after each. Over the last four events each capacitor enters and leaves once in each direction, so the mean of their four steps is the charge that every event leaves whatever its direction. The bench prints it as `charge_pct`, in percent of the mean step, and as `charge_mv`, the summing-node voltage that would leave the same charge on C2 at the 100 mV reference. `make characterise`, which `make test` runs, prints it at the three corners with `signoff sim`, because signoff runs no bench that no row reads. The figures are given in the following table (`make characterise` on the extracted cell, and `signoff sim signoff/tracking_frontend.toml sw_inject --samples 40` for the mismatch run).
 
@@ -279,4 +279,4 @@ The cell is drawn in bands on one axis, from the bottom: the drivers of C2a, its
 | C2a alone (mV) | -0.553 | -0.683 | -0.405 | mean -0.182, sigma 0.908 |
 | C2b alone (mV) | +1.205 | +0.837 | +1.432 | mean +1.296, sigma 1.106 |
 
-The charge misses the 0.1 mV share of the step_asymmetry budget at every corner and by far under mismatch (-1.32 to +2.44 mV at 3 sigma). The schematic of the same cell gives +0.43 mV at tt and a sigma of 0.77 mV over 40 samples, most of it from the mismatch of the two sides' drivers (design review section 9, finding 57). The step lies 3.4 % below the 100 mV of the references, because each gate's own lines couple onto its top plate while it leaves the summing node. The cell measures 74.4 um by 275.2 um.
+The charge misses the 0.1 mV share of the step_asymmetry budget at every corner and by far under mismatch (-1.32 to +2.44 mV at 3 sigma). The schematic of the same cell gives +0.43 mV at tt and a sigma of 0.77 mV over 40 samples, most of it from the mismatch of the two sides' drivers (design review section 9, finding 57). The step lies 3.4 % below the 100 mV of the references, because each gate's own lines couple onto its top plate while it leaves the summing node. The cell measures 74.4 um by 276.0 um (20534 um2).
