@@ -62,12 +62,13 @@ let s2 = v2 - v1
 let s3 = v3 - v2
 let s4 = v4 - v3
 let s5 = v5 - v4
+let reference_mv = 100
 let step        = (s4 + s5 - s2 - s3) / 4
 let step_mv     = 1000 * step
 let charge_pct  = 100 * (s2 + s3 + s4 + s5) / 4 / step
-let charge_mv   = charge_pct * 100 / 100
-let charge_a_mv = 100 * (s3 + s5) / 2 / step
-let charge_b_mv = 100 * (s2 + s4) / 2 / step
+let charge_mv   = reference_mv * (s2 + s3 + s4 + s5) / 4 / step
+let charge_a_mv = reference_mv * (s3 + s5) / 2 / step
+let charge_b_mv = reference_mv * (s2 + s4) / 2 / step
 print step_mv charge_mv charge_pct charge_a_mv charge_b_mv
 .endc
 .end

@@ -319,10 +319,9 @@ class NetworkSizing:
                           f"above the {budget:g} um of the leakage budget")
 
         # the off rst_cf gate across Cf, whose bound reset_gates holds
-        self.rcf_reset = {}
+        nmos, pmos = self.sizes["reset_n"], self.sizes["reset_p"]
         for name in self.corners:
-            nmos, pmos = self.sizes["reset_n"], self.sizes["reset_p"]
-            self.rcf_reset[name] = self.feedback_product(nmos, pmos, name)
-            self.say(f"{name:<8} R x Cf with rst_cf off  {self.rcf_reset[name] * 1e3:9.1f} ms  "
+            product = self.feedback_product(nmos, pmos, name)
+            self.say(f"{name:<8} R x Cf with rst_cf off  {product * 1e3:9.1f} ms  "
                      f"(off channel {self.off_shunt(nmos, pmos, name) * 1e12:.4f} pS beside "
                      "the pseudo-resistor)")
