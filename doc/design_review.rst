@@ -464,3 +464,8 @@ Drawing the switch network found the cases below. The charge figures are ``charg
      - medium
      - Open. The miss is named in the row ``unbuilt:study:hand_sizing``.
      - ``make sizing`` (sections 8 and 9).
+   * - 61
+     - fe_ota rested without current after ``en`` rose.
+     - high
+     - A copy of the load reference against 1/16 of ``ibias`` pulls ``vpl`` and lifts ``vnc`` until it carries an eighth.
+     - ota_ac's copies started by ``en`` (ota_dc_gain).

@@ -25,7 +25,8 @@ def figures_at(**scales):
              "pair_b": BIAS["ota_tail_a"] / 2, "null_tail": BIAS["aux_tail_a"],
              "cmfb_e": BIAS["cmfb_a"] / 2, "cmfb_f": BIAS["cmfb_a"] / 2,
              "load_ref": 0.25e-6, "vnc_bias": 0.125e-6, "vpc_bias": 0.25e-6,
-             "cmfb_mirror": 0.15e-6, "ota_a": 6.3e-6, "cmp_a": 1.0e-6, "bias_a": 0.5e-6}
+             "cmfb_mirror": 0.15e-6, "start_copy": 0.07e-6, "ota_a": 6.3e-6, "cmp_a": 1.0e-6,
+             "bias_a": 0.5e-6}
     for key, scale in scales.items():
         found[key] *= scale
     found["ota_a"] = sum(found[key] for key, *_, supply in currents.GROUPS if supply)
@@ -161,3 +162,11 @@ def test_spec_without_the_cells_bound_fails():
     del spec["bounds"]["cells_a"]
     with pytest.raises(SizingError, match="cells_a"):
         currents.check({"tt": figures_at()}, spec)
+
+
+def test_circuit_holds_the_first_copy_only():
+    lines = currents.circuit(find_corner("tt"), ["x.spice"])
+    instances = [line.split()[-1] for line in lines if line.startswith("X")]
+    assert instances.count("fe_ota") == 1 and instances.count("fe_bias") == 1
+    assert any(line.startswith(".nodeset") for line in lines)
+    assert not any(line.startswith("+") for line in lines)

@@ -236,3 +236,70 @@ def test_hold_drift_against_the_off_channel(schematic):
     assert abs(found["held"]) == pytest.approx(0.065, rel=0.1)
     assert found["drift"] * hand > 0
     assert 0.5 < found["drift"] / hand < 2.0
+
+
+# ------------------------------------------------------------ enable case ---
+
+def enable_case(corner, schematic):
+    """The supplies of ota_ac and its copy that starts from en with ideal references."""
+    lines = bench_circuit("ota_ac", corner, schematic)
+    supplies = ("Vdd ", "Vss ", "Vcm ", ".include")
+    kept, inside = [], False
+    for line in lines:
+        if line.startswith(("Vrpi", "Vrni", "Rrpi", "Rrni", "Veni", "Vrsti", "Vrci", "Vrpli", "Votai", "Iotai", "Iinci",
+                            "Ideci", "Xduti", "Xinci", "Xdeci", "Vinpi", "Vinni", "Rinpi",
+                            "Rinni")):
+            inside = True
+            kept.append(line)
+        elif line.startswith("+"):
+            if inside:
+                kept.append(line)
+        else:
+            inside = False
+            if line.startswith(supplies):
+                kept.append(line)
+    return kept
+
+
+def test_enable_gain_against_the_small_signal_gain(schematic):
+    # With en high from the operating point the square steps of the enable case
+    # read the DC gain of the nulled OTA, which an AC run of the same circuit
+    # gives with the auxiliary gates held where the null left them.
+    folder, path = schematic
+    corner = find_corner("tt")
+    circuit = [line for line in enable_case(corner, path) if not line.startswith("Veni")]
+    circuit.append(f"Veni eni 0 {corner.vdd:g}")
+    control = ["tran 20n 201u 0 200n",
+               "let voi = v(outpi) - v(outni)",
+               "let vii = v(inpi) - v(inni)",
+               *[f"meas tran o{n} find voi at={at}" for n, at in ((1, "80u"), (2, "140u"),
+                                                                (3, "200u"))],
+               *[f"meas tran i{n} find vii at={at}" for n, at in ((1, "80u"), (2, "140u"),
+                                                                (3, "200u"))],
+               "meas tran auxp_v find v(auxpi) at=200u",
+               "meas tran auxn_v find v(auxni) at=200u",
+               "let stepped_db = 20 * log10(abs(((o1 + o3) / 2 - o2) / ((i1 + i3) / 2 - i2)))",
+               "print stepped_db auxp_v auxn_v"]
+    stepped = spice.simulate(folder / "enable_op", corner, "ota enable from op", circuit,
+                             control, ["stepped_db", "auxp_v", "auxn_v"])
+
+    held = [line for line in circuit
+            if not line.startswith(("Vinpi", "Vinni", "Vrsti", "Vrci", "Vrpli", "+"))]
+    held += ["Vrsti rsti 0 0", "Vrci rci 0 0", "Vrpli rpli 0 0",
+             "Vinpi dpi 0 dc 0.74 ac 0.5", "Vinni dni 0 dc 0.74 ac -0.5",
+             f"Vauxp auxpi 0 {stepped['auxp_v']:.6f}", f"Vauxn auxni 0 {stepped['auxn_v']:.6f}"]
+    control = ["ac lin 1 1 1",
+               "let small_db = db(-(v(outpi) - v(outni)) / (v(inpi) - v(inni)))",
+               "print small_db"]
+    small = spice.simulate(folder / "enable_ac", corner, "ota enable small signal", held,
+                           control, ["small_db"])
+    print(f"tt: stepped gain {stepped['stepped_db']:.2f} dB, small-signal gain "
+          f"{small['small_db']:.2f} dB")
+    assert abs(stepped["stepped_db"] - small["small_db"]) < 2.0
+
+
+def test_enable_case_holds_its_own_lines():
+    lines = enable_case(find_corner("tt"), Path("x.spice"))
+    assert any(line.startswith("Xduti") for line in lines)
+    assert not any(line.startswith(("Xdut ", "Xdutb", "Xbiasb")) for line in lines)
+    assert sum(line.startswith("+") for line in lines) == 2

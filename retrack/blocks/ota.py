@@ -21,6 +21,11 @@ LOGIC_N     = (NFET, 0.42, 0.15)
 LOGIC_P     = (PFET, 0.42, 1.0)
 REFERENCE_A = 0.25e-6                # one unit of the n bias mirror
 
+# start-up: a copy of the load reference against a sink of 1/16 of ibias, so
+# that the pull on vpl lets go at an eighth of the reference current
+START_SINK  = (NFET, 1.0, 8.0, 2)    # in series
+START_COPY  = 16                     # fingers of the load's size
+
 GAP = 3 * PITCH
 
 
@@ -114,9 +119,25 @@ def parts(sizes=None):
     diode = single(*VPC_DIODE, 1, ring="ntap", name="ota_vpc_diode")
     found.append(("vpc_diode", diode, {"d": "vpc", "g": "vpc", "s": "vdd", "b": "vdd"}))
     # two long devices in series make one diode of twice the L at half the current
-    diode = matched_group({"A": ("vnc", "vnc", "vncm", 1), "B": ("vncm", "vnc", "tail", 1)},
-                          *VNC_DIODE, "AB", dummies=0, name="ota_vnc_diode", centroid=False)
+    diode = matched_group({"A": ("vnc", "vnc", "vncm", 1), "B": ("vncm", "vnc", "tail", 1),
+                           "C": ("vpl", "kick", "vss", 1)},
+                          *VNC_DIODE, "ABC", dummies=0, name="ota_vnc_diode", centroid=False)
     found.append(("vnc_diode", diode, own_nets(diode, b="vss")))
+
+    # start-up. With en high and vpl above its bias the copy carries less than
+    # the sink, sense falls, and kick pulls vpl down through C of the diode
+    # group and lifts vnc through H of logic_n, until the copy carries an
+    # eighth of the reference. The loops then settle from there. With en low
+    # sense is held high and kick low.
+    copy = matched_group({"A": ("sense", "vpl", "vdd", START_COPY)}, PFET, load["w"], load["l"],
+                         "A", dummies=0, ring="ntap", name="ota_start_copy", centroid=False,
+                         sides={"sense": "right", "vpl": "left", "vdd": "both"})
+    found.append(("start_copy", copy, own_nets(copy, b="vdd")))
+    sink = matched_group({"A": ("sense", "ibias", "start1", 1),
+                          "B": ("start1", "ibias", "vss", 1)},
+                         *START_SINK[:3], "AB", dummies=0, name="ota_start_sink",
+                         centroid=False)
+    found.append(("start_sink", sink, own_nets(sink, b="vss")))
 
     # common-mode feedback
     cmfb = matched_group({"A": ("cs", "outp", "ct1", 2), "B": ("vdd", "vcm", "ct1", 2),
@@ -149,12 +170,14 @@ def parts(sizes=None):
 
     # enable logic
     logic = matched_group({"A": ("enb", "en", "vss", 1), "C": ("ibias", "enb", "vss", 1),
-                           "E": ("vtc", "enb", "vss", 1), "F": ("vnc", "enb", "vss", 1)},
-                          *LOGIC_N, "ACEF", dummies=0, name="ota_logic_n", centroid=False)
+                           "E": ("vtc", "enb", "vss", 1), "F": ("vnc", "enb", "vss", 1),
+                           "G": ("kick", "sense", "vss", 1), "H": ("vdd", "kick", "vnc", 1)},
+                          *LOGIC_N, "ACEFGH", dummies=0, name="ota_logic_n", centroid=False)
     found.append(("logic_n", logic, own_nets(logic, b="vss")))
     logic = matched_group({"A": ("enb", "en", "vdd", 1), "C": ("vpl", "en", "vdd", 1),
-                           "E": ("vpc", "en", "vdd", 1), "F": ("cs", "en", "vdd", 1)},
-                          *LOGIC_P, "ACEF", dummies=0, ring="ntap", name="ota_logic_p",
+                           "E": ("vpc", "en", "vdd", 1), "F": ("cs", "en", "vdd", 1),
+                           "G": ("sense", "en", "vdd", 1), "H": ("kick", "sense", "en", 1)},
+                          *LOGIC_P, "ACEFGH", dummies=0, ring="ntap", name="ota_logic_p",
                           centroid=False)
     found.append(("logic_p", logic, own_nets(logic, b="vdd")))
 
@@ -202,8 +225,8 @@ def fe_ota(sizes=None, route=True):
 # matched nets first, mirrored about the axis, and the supplies last
 PAIRS = [("drp", "drn"), ("plp", "pln"), ("inp", "inn")]
 ORDER = ["outp", "outn", "auxp", "auxn", "tail", "atail", "vnc", "vncm", "vpc", "vpl", "dref",
-         "gsink", "cs", "vtc", "ct1", "ct2", "enb", "rstb", "en", "rst_null", "ibias", "vcm",
-         "vss", "vdd"]
+         "gsink", "cs", "vtc", "ct1", "ct2", "enb", "rstb", "sense", "kick", "start1", "en",
+         "rst_null", "ibias", "vcm", "vss", "vdd"]
 
 # ports along the bottom edge, matched pairs mirrored about the axis
 BOTTOM = ["vss", "ibias", "en", "auxp", "outp", "inp", "inn", "outn", "auxn", "rst_null", "vcm",
@@ -215,6 +238,6 @@ def floorplan(cell):
     cell.stack(["inv_n", "inv_p", "release_n", "release_p", "casc_p", "casc_n", "cmfb",
                 "pair_aux", "pair_in", "bias_n", "load_p", "storage"],
                ["cmfb_p", "bias_p", "vnc_diode", "vpc_diode"],
-               ["logic_n", "logic_p"], GAP,
+               ["logic_n", "logic_p", "start_copy", "start_sink"], GAP,
                centred=["inv_n", "inv_p", "release_n", "release_p", "cmfb", "storage"])
     cell.bottom_ports(BOTTOM, 2 * GAP, 4 * PITCH)
