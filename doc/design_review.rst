@@ -469,3 +469,8 @@ Drawing the switch network found the cases below. The charge figures are ``charg
      - high
      - A copy of the load reference against 1/16 of ``ibias`` pulls ``vpl`` and lifts ``vnc`` until it carries an eighth.
      - ota_ac's copies started by ``en`` (ota_dc_gain).
+   * - 62
+     - fe_bias rested without current after ``en`` rose or the supply came up.
+     - high
+     - A unit copy on ``pref`` against 1/16 of ``nref`` pulls ``pref`` until it carries a quarter.
+     - ota_ac's copy fed by fe_bias (ota_dc_gain) and ``tests/test_bias.py``.

@@ -139,3 +139,63 @@ def test_outputs_hold_their_share_at_every_corner(tmp_path, built):
         assert figures["dec_na"] == pytest.approx(figures["inc_na"], rel=0.01), name
         # the enable switch passes the reference below the supply
         assert figures["ibias_v"] < find_corner(name).vdd - 0.1, name
+
+
+# --------------------------------------------------------------- start-up ---
+
+STARTS = {
+    # en rises at 1 us on a settled supply
+    "en": ["Vdd vdd 0 {vdd}", "Ven en 0 pwl(0 0 1u 0 1.002u {vdd})"],
+    # the supply ramps in 1 us with en tied to it
+    "supply": ["Vdd vdd 0 pwl(0 0 1u 0 2u {vdd})", "Ven en vdd 0"],
+}
+LOADED = ["Vss vss 0 0", "Ibias vdd ibias 250n", "Xbias vdd vss ibias en ota inc dec fe_bias",
+          "Vota ota 0 0.5", "Vinc inc 0 0.5", "Vdec dec 0 0.5"]
+
+
+@pytest.mark.parametrize("start", list(STARTS))
+def test_outputs_start_at_every_corner(tmp_path, built, start):
+    # The cascode loop has a state with no current, in which the cell rested
+    # after en rose at tt and ss_cold before the start-up was drawn, with the
+    # outputs below 5 % of their values. From 9 to 11 us they hold their values
+    # within 3 %, averaged, because the branch current of a source read at one
+    # time point rings with the time step.
+    from retrack.sizing import spice
+    from retrack.sizing.gmid import find_corner
+    cells = tmp_path / "fe_bias.spice"
+    cells.write_text(built.spice)
+    jobs = []
+    for name in ("tt", "ss_cold", "ff_hot"):
+        corner = find_corner(name)
+        circuit = ([f".include {cells}"]
+                   + [line.format(vdd=f"{corner.vdd:g}") for line in STARTS[start]] + LOADED)
+        control = ["tran 10n 11u 0 50n",
+                   "meas tran ota_a avg i(vota) from=9u to=11u",
+                   "meas tran inc_a avg i(vinc) from=9u to=11u",
+                   "meas tran dec_a avg i(vdec) from=9u to=11u",
+                   "let ota_na = ota_a * 1e9",
+                   "let inc_na = inc_a * 1e9",
+                   "let dec_na = dec_a * 1e9",
+                   "print ota_na inc_na dec_na"]
+        jobs.append((tmp_path / name, corner, "fe_bias start", circuit, control,
+                     ["ota_na", "inc_na", "dec_na"], {}))
+    for name, figures in zip(("tt", "ss_cold", "ff_hot"), spice.simulate_many(jobs)):
+        print(start, name, figures)
+        assert figures["ota_na"] == pytest.approx(250, rel=0.03), name
+        assert figures["inc_na"] == pytest.approx(125, rel=0.03), name
+        assert figures["dec_na"] == pytest.approx(125, rel=0.03), name
+
+
+def test_nothing_flows_with_en_low(tmp_path, built):
+    from retrack.sizing import spice
+    from retrack.sizing.gmid import find_corner
+    cells = tmp_path / "fe_bias.spice"
+    cells.write_text(built.spice)
+    corner = find_corner("ff_hot")
+    circuit = [f".include {cells}", f"Vdd vdd 0 {corner.vdd:g}", "Ven en 0 0"] + LOADED
+    control = ["op", "let cell_na = -i(vdd) * 1e9 - 250", "print cell_na"]
+    figures = spice.simulate(tmp_path / "off", corner, "fe_bias off", circuit, control,
+                             ["cell_na"])
+    print(figures)
+    # the 250 nA reference has nowhere to go but the cell's junctions
+    assert figures["cell_na"] < 5

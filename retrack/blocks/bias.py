@@ -17,6 +17,7 @@ CASCODE_N     = MIRROR_N
 LOGIC_N       = (NFET, 0.42, 0.15)
 LOGIC_P       = (PFET, 0.42, 1.0)
 ENABLE_SWITCH = (NFET, 2.0, 0.5, 2)     # L 0.15 starves the reference at ss_cold
+START_PULL    = (NFET, 0.42, 8.0)
 
 # The comparator outputs C and E take mirror-image slots in two rows, so both
 # are point-symmetric about the array centre and each sees the other's
@@ -69,14 +70,31 @@ def parts():
     feed = single(*MIRROR_P, 1, ring="ntap", name="bias_feed")
     found.append(("feed", feed, {"d": "vcasn", "g": "pref", "s": "vdd", "b": "vdd"}))
 
+    # start-up. With en high and pref above its bias the copy carries less
+    # than the sink of 1/16 of nref, sense stays low, and kick pulls pref down
+    # until the copy carries a quarter of its bias current. pref recovers from
+    # below within a fraction of a microsecond, so the pull needs no precision.
+    # With en low sense and kick are held low.
+    copy = single(*MIRROR_P, 1, ring="ntap", name="bias_start_copy")
+    found.append(("start_copy", copy, {"d": "sense", "g": "pref", "s": "vdd", "b": "vdd"}))
+    sink = matched_group({"A": ("sense", "nref", "start1", 1), "B": ("start1", "nref", "start2", 1),
+                          "C": ("start2", "nref", "start3", 1), "E": ("start3", "nref", "vss", 1)},
+                         *MIRROR_N, "ABCE", dummies=0, name="bias_start_sink", centroid=False)
+    found.append(("start_sink", sink, own_nets(sink, b="vss")))
+    pull = single(*START_PULL, 1, ring="ptap", name="bias_start_pull")
+    found.append(("start_pull", pull, {"d": "pref", "g": "kick", "s": "vss", "b": "vss"}))
+
     # enable switch and power-down
     switch = single(*ENABLE_SWITCH, ring="ptap", name="bias_enable")
     found.append(("enable", switch, {"d": "ibias", "g": "en", "s": "nref", "b": "vss"}))
-    logic = matched_group({"A": ("enb", "en", "vss", 1), "B": ("nref", "enb", "vss", 1)},
-                          *LOGIC_N, "AB", dummies=0, name="bias_logic_n", centroid=False)
+    logic = matched_group({"A": ("enb", "en", "vss", 1), "B": ("nref", "enb", "vss", 1),
+                           "C": ("sense", "enb", "vss", 1), "E": ("kick", "sense", "vss", 1),
+                           "F": ("kick", "enb", "vss", 1)},
+                          *LOGIC_N, "ABCEF", dummies=0, name="bias_logic_n", centroid=False)
     found.append(("logic_n", logic, own_nets(logic, b="vss")))
-    logic = matched_group({"A": ("enb", "en", "vdd", 1), "B": ("pref", "en", "vdd", 1)},
-                          *LOGIC_P, "AB", dummies=0, ring="ntap", name="bias_logic_p",
+    logic = matched_group({"A": ("enb", "en", "vdd", 1), "B": ("pref", "en", "vdd", 1),
+                           "C": ("kick", "sense", "en", 1)},
+                          *LOGIC_P, "ABC", dummies=0, ring="ntap", name="bias_logic_p",
                           centroid=False)
     found.append(("logic_p", logic, own_nets(logic, b="vdd")))
     return found
@@ -94,13 +112,13 @@ def fe_bias(route=True):
 
 # comparator outputs mirrored about the axis, supplies last
 PAIRS = [("ib_inc", "ib_dec")]
-ORDER = ["nref", "pref", "ndrain", "vcasn", "vstack", "ib_ota", "enb", "en", "ibias", "vss",
-         "vdd"]
+ORDER = ["nref", "pref", "ndrain", "vcasn", "vstack", "ib_ota", "sense", "kick", "start1",
+         "start2", "start3", "enb", "en", "ibias", "vss", "vdd"]
 BOTTOM = ["vss", "ibias", "ib_inc", "ib_ota", "ib_dec", "en", "vdd"]
 
 
 def floorplan(cell):
     """Mirrors on the axis, enable and cascode on the left, logic and feed on the right."""
-    cell.stack(["mirror_n", "mirror_p"], ["enable", "cascode"], ["logic_n", "logic_p", "feed"],
-               GAP)
+    cell.stack(["mirror_n", "mirror_p"], ["enable", "cascode", "start_pull"],
+               ["logic_n", "logic_p", "feed", "start_copy", "start_sink"], GAP)
     cell.bottom_ports(BOTTOM, 2 * GAP, 4 * PITCH)

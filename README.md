@@ -192,7 +192,7 @@ The three benches below take the comparator's bias from `fe_bias` and release th
 
 ## 12. Bias
 
-`fe_bias` takes the block's single 250 nA reference current on `ibias` and sources 250 nA into `ib_ota` and 125 nA into each of `ib_inc` and `ib_dec`. An NMOS mirror of unit fingers (W 1 um, L 4 um, 62.5 nA a finger) feeds a PMOS reference of the same unit, whose mirror drives the three outputs. A cascode, biased from a stack of two unit diodes, holds the NMOS output at the drain voltage of its diode, so every output lies within 3 % of its value at every corner. The two comparator outputs take mirror-image places in the PMOS array. With `en` low `ibias` is disconnected and both mirrors are turned off. The ports are listed in the following table.
+`fe_bias` takes the block's single 250 nA reference current on `ibias` and sources 250 nA into `ib_ota` and 125 nA into each of `ib_inc` and `ib_dec`. An NMOS mirror of unit fingers (W 1 um, L 4 um, 62.5 nA a finger) feeds a PMOS reference of the same unit, whose mirror drives the three outputs. A cascode, biased from a stack of two unit diodes, holds the NMOS output at the drain voltage of its diode, so every output lies within 3 % of its value at every corner. The two comparator outputs take mirror-image places in the PMOS array. With `en` low `ibias` is disconnected and both mirrors are turned off. The cascode gate `vcasn` is fed from `pref` and `pref` carries current only through the cascode, so the cell also has a state with no current. A start-up circuit compares one PMOS unit on `pref` with a sink of 1/16 of `nref` (four NMOS units in series) at `sense`, which is held low while `en` is low. While the copy carries less than a quarter of its bias current, an inverter supplied from `en` raises `kick`, which pulls `pref` down through an NMOS of 0.42/8. `pref` then recovers from below within a fraction of a microsecond, and in the biased state the comparison draws its sink's 1/16 of the reference. The ports are listed in the following table.
 
 | Port | Direction | Description |
 |---|---|---|
