@@ -307,7 +307,7 @@ Drawing the comparator of section 6 and running its benches found the cases belo
      - A single mismatch sample can show a stored offset above its unstored one. In seed 11 the DEC comparator's own offset is -0.8 mV, and its output stage leaves 4.4 mV after storage.
      - low
      - None. The rows over 40 samples compare the distributions.
-     - ``test_stored_dec_offset_is_smaller_than_unstored`` in ``tests/test_comparator.py`` is a listed miss (strict xfail), beside the INC case of the same sample (-0.100 LSB unstored against -0.010 LSB stored).
+     - ``test_stored_dec_offset_is_smaller_than_unstored`` in ``tests/test_comparator.py``. Since fe_bias has its start-up, seed 11 draws another sample, in which the DEC offset is -0.062 LSB unstored against 0.014 LSB stored, so the test passes and is no longer marked.
    * - 43
      - ``retrack.devices.poly_res.nominal_ohm`` gives a unit's resistance from the sheet value alone, while the kit's model of ``res_xhigh_po_0p35`` adds the end resistance of the heads. An ngspice run of the model at tt gives 79.4 kOhm for the clamp resistor's unit (L 10.8 um) against 61.7 kOhm, and 32.2 kOhm for the divider's unit (L 4.4 um) against 25.1 kOhm. The divider's taps are ratios of equal units and do not move, but the sizing takes the preamp gain about 22 % low and the stored offset about as much high.
      - low

@@ -292,11 +292,12 @@ def test_stored_offset_is_smaller_than_unstored(one_sample):
     assert abs(stored["inc_offset_lsb"]) < abs(bare["inc_offset_lsb"])
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "in this sample the DEC comparator's own offset is -0.8 mV unstored, below the 4.4 mV "
-    "that its output stage leaves after storage, so storing cannot show on one sample; the "
-    "40-sample rows hold the comparison"))
 def test_stored_dec_offset_is_smaller_than_unstored(one_sample):
+    # The comparison depends on the sample. The kit's draws follow the devices
+    # of the deck, and since fe_bias has its start-up the seed draws a sample
+    # in which storing shows; the sample drawn before had a DEC offset of
+    # -0.8 mV unstored, below the 4.4 mV that the output stage leaves after
+    # storage. The 40-sample rows hold the comparison.
     stored, bare = one_sample
     assert abs(stored["dec_offset_lsb"]) < abs(bare["dec_offset_lsb"])
 
