@@ -36,7 +36,7 @@ The findings of the first review are listed in the table below.
    * - 3
      - Halving the OTA input pair W cannot fail the gain row, because the pair runs in weak inversion.
      - medium
-     - None. The fault stays in the list, the sizing report predicts its effect, and its miss will be listed in ``signoff/pending``. The OTA is never sized toward 40 dB to catch it.
+     - None. The fault stays in the list and the sizing report predicts its effect. The OTA is never sized toward 40 dB to catch it.
      - The sizing report (``make sizing``, section 14) predicts a gain change of -0.13 to -0.21 dB across the corners. In ``signoff run signoff/tracking_frontend.toml`` the extracted DC gain moves by -0.01 to +0.34 dB, but the fault is caught by ota_ac's copy started from ``en`` with ideal references, which gives 24.2 dB at tt because its OTA has not started (1.71 uA 38 us after ``en``) and 33.7 dB at ss_cold (finding 61).
    * - 4
      - ABAB/BABA has a zero centroid error over the array, so a rule on the whole array accepts it.
@@ -304,7 +304,7 @@ Drawing the comparator of section 6 and running its benches found the cases belo
      - Open. Three attempts were recorded on the extracted cell, each with ``signoff sim signoff/tracking_frontend.toml comp_delay`` at the three corners (tt, ss_cold, ff_hot). The first placement, with the output stage in the side column, gave 535, 657 and 473 ns. (1) The output stage, its inverters and the clamp resistor placed on the axis beside the preamp gave 482, 572 and 433 ns. (2) A gain near 5 (1.23 MOhm halves) with the output stage's tail at 187 nA gave 354, 418 and 329 ns, but an offset sigma of 0.048 LSB (39 samples). (3) A gain near 3.7 gave 335, 397 and 314 ns, and a gain near 5 with an output stage four times larger 454, 533 and 412 ns with a sigma of 0.021 LSB on the schematic. The cell keeps a gain near 8 with the 187 nA tail, which meets the offset target. A faster comparator at 1 uA needs much less wiring on the preamp outputs than the rail-and-bus parts give.
      - Row ``tracking_frontend:spec:comparator_delay`` in ``signoff/pending``. With the measured delay of 498 ns the sizing report (``make sizing``, sections 10 and 11) gives a loop delay of 538 ns, a repeat wait of 780 ns and a peak tracking error of 1.13 to 1.14 LSB. ``model_cases.py`` on the same sizes gives a peak tracking error of the -6 dBFS startup tone of 1.00 LSB over 0.25 ms with the trip points at ±75 mV and 0.79 LSB at ±55 mV, and 60.0 dB of SFDR at 0 dBFS.
    * - 42
-     - A single mismatch sample can show a stored offset above its unstored one. In seed 11 the DEC comparator's own offset is -0.8 mV, and its output stage leaves 4.4 mV after storage.
+     - A single mismatch sample can show a stored offset above its unstored one. In the sample that seed 11 drew before fe_bias had its start-up, the DEC comparator's own offset was -0.8 mV, and its output stage left 4.4 mV after storage.
      - low
      - None. The rows over 40 samples compare the distributions.
      - ``test_stored_dec_offset_is_smaller_than_unstored`` in ``tests/test_comparator.py``. Since fe_bias has its start-up, seed 11 draws another sample, in which the DEC offset is -0.062 LSB unstored against 0.014 LSB stored, so the test passes and is no longer marked.
