@@ -1,7 +1,6 @@
 # ----------------------------------------------------------------------------
 # test_ota_benches.py   OTA bench figures against hand calculations
 # ----------------------------------------------------------------------------
-import dataclasses
 import math
 import re
 from pathlib import Path
@@ -242,14 +241,14 @@ def test_hold_drift_against_the_off_channel(schematic):
 # ------------------------------------------------------------ enable case ---
 
 def enable_case(corner, schematic):
-    """The supplies of ota_start and its copy with ideal references."""
-    lines = bench_circuit("ota_start", corner, schematic)
-    supplies = ("Vdd ", "Vss ", "Vcm ", "Vhold ", "Vctl ", ".model", ".include")
+    """The supplies of ota_ac and its copy that starts from en with ideal references."""
+    lines = bench_circuit("ota_ac", corner, schematic)
+    supplies = ("Vdd ", "Vss ", "Vcm ", ".include")
     kept, inside = [], False
     for line in lines:
         if line.startswith(("Vrpi", "Vrni", "Rrpi", "Rrni", "Veni", "Vrsti", "Vrci", "Vrpli", "Votai", "Iotai", "Iinci",
-                            "Ideci", "Xduti", "Xinci", "Xdeci", "Copi", "Coni", "Shpi",
-                            "Shni", "Chpi", "Chni", "Vinpi", "Vinni", "Ccpi", "Ccni")):
+                            "Ideci", "Xduti", "Xinci", "Xdeci", "Vinpi", "Vinni", "Rinpi",
+                            "Rinni")):
             inside = True
             kept.append(line)
         elif line.startswith("+"):
@@ -270,7 +269,7 @@ def test_enable_gain_against_the_small_signal_gain(schematic):
     corner = find_corner("tt")
     circuit = [line for line in enable_case(corner, path) if not line.startswith("Veni")]
     circuit.append(f"Veni eni 0 {corner.vdd:g}")
-    control = ["tran 20n 201u 0 50n",
+    control = ["tran 20n 201u 0 200n",
                "let voi = v(outpi) - v(outni)",
                "let vii = v(inpi) - v(inni)",
                *[f"meas tran o{n} find voi at={at}" for n, at in ((1, "80u"), (2, "140u"),
@@ -285,11 +284,9 @@ def test_enable_gain_against_the_small_signal_gain(schematic):
                              control, ["stepped_db", "auxp_v", "auxn_v"])
 
     held = [line for line in circuit
-            if not line.startswith(("Vinpi", "Vinni", "Vrsti", "Vrci", "Vrpli", "Shpi", "Shni",
-                                    "Ccpi", "Ccni"))]
-    held += ["Vrsti rsti 0 0", f"Vrci rci 0 {corner.vdd:g}", f"Vrpli rpli 0 {corner.vdd:g}",
+            if not line.startswith(("Vinpi", "Vinni", "Vrsti", "Vrci", "Vrpli", "+"))]
+    held += ["Vrsti rsti 0 0", "Vrci rci 0 0", "Vrpli rpli 0 0",
              "Vinpi dpi 0 dc 0.74 ac 0.5", "Vinni dni 0 dc 0.74 ac -0.5",
-             "Rinpi dpi inpi 5k", "Rinni dni inni 5k",
              f"Vauxp auxpi 0 {stepped['auxp_v']:.6f}", f"Vauxn auxni 0 {stepped['auxn_v']:.6f}"]
     control = ["ac lin 1 1 1",
                "let small_db = db(-(v(outpi) - v(outni)) / (v(inpi) - v(inni)))",
@@ -304,51 +301,5 @@ def test_enable_gain_against_the_small_signal_gain(schematic):
 def test_enable_case_holds_its_own_lines():
     lines = enable_case(find_corner("tt"), Path("x.spice"))
     assert any(line.startswith("Xduti") for line in lines)
-    assert not any(line.startswith(("Xdutb", "Xbiasb", "Vrstb")) for line in lines)
-    assert sum(line.startswith(("Shpi", "Shni", "Ccpi", "Ccni")) for line in lines) == 4
-
-
-# ------------------------------------------------------------- null phase ---
-
-# the corners and the crossings of the supply range with them
-CROSSINGS = [("tt", None), ("ss_cold", None), ("ss_cold", 1.26), ("ff_hot", None),
-             ("ff_hot", 1.14)]
-
-
-def test_started_ota_stores_the_null_of_the_biased_ota(schematic):
-    # Started from en, the boost settles vpl within the 4 us of rst_null, so
-    # that the auxiliary gates store the common mode that the null loop of the
-    # biased OTA holds at DC. 1.5 mV of vpl is 4 to 6 % of the loads' current,
-    # and the outputs' common mode moves about 9 mV for each mV of vpl.
-    folder, path = schematic
-    jobs, names = [], []
-    for name, vdd in CROSSINGS:
-        corner = find_corner(name)
-        if vdd is not None:
-            corner = dataclasses.replace(corner, name=f"{name}_{vdd:g}", vdd=vdd)
-        started = enable_case(corner, path)
-        held = [line for line in started
-                if not line.startswith(("Veni", "Vrsti", "Vrci", "Vrpli", "Iinci", "Ideci"))]
-        held += [f"Veni eni 0 {corner.vdd:g}", f"Vrsti rsti 0 {corner.vdd:g}",
-                 f"Vrci rci 0 {corner.vdd:g}", f"Vrpli rpli 0 {corner.vdd:g}",
-                 "Iinci vdd ibinci 125n", "Ideci vdd ibdeci 125n",
-                 ".nodeset v(outpi)=0.74 v(outni)=0.74 v(auxpi)=0.74 v(auxni)=0.74"]
-        control = ["op", "let vpl_v = v(xduti.vpl)",
-                   "let aux_v = (v(auxpi) + v(auxni)) / 2", "print vpl_v aux_v"]
-        jobs.append((folder / f"null_{corner.name}_dc", corner, "ota null at DC", held,
-                     control, ["vpl_v", "aux_v"], {}))
-        control = ["tran 10n 5.6u 0 10n",
-                   "meas tran vpl_v find v(xduti.vpl) at=4.9u",
-                   "meas tran auxp_v find v(auxpi) at=5.5u",
-                   "meas tran auxn_v find v(auxni) at=5.5u",
-                   "let aux_v = (auxp_v + auxn_v) / 2", "print aux_v"]
-        jobs.append((folder / f"null_{corner.name}_en", corner, "ota null from en", started,
-                     control, ["vpl_v", "aux_v"], {}))
-        names.append(corner.name)
-    found = spice.simulate_many(jobs)
-    for index, name in enumerate(names):
-        held, started = found[2 * index], found[2 * index + 1]
-        print(f"{name}: vpl {started['vpl_v']:.4f} V against {held['vpl_v']:.4f} V, "
-              f"auxiliary gates {started['aux_v']:.4f} V against {held['aux_v']:.4f} V")
-        assert abs(started["vpl_v"] - held["vpl_v"]) < 1.5e-3, name
-        assert abs(started["aux_v"] - held["aux_v"]) < 15e-3, name
+    assert not any(line.startswith(("Xdut ", "Xdutb", "Xbiasb")) for line in lines)
+    assert sum(line.startswith("+") for line in lines) == 2

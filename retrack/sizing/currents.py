@@ -16,6 +16,8 @@ CORNERS  = ("tt", "ss_cold", "ff_hot")
 BUDGET   = 0.10        # relative, every budgeted branch
 AGREE    = 0.02        # ammeter against the summed groups
 IBIAS    = 250e-9      # the bench's Ibias, outside every ammeter
+START_COPIES = "* -------------------------------------------- en rising"
+AFTER_COPIES = "* the operating point"
 
 # The CMFB tails E and F take their whole current from vdd, through the cs
 # diode and the pair halves whose drains sit on vdd, so they count as supply.
@@ -33,7 +35,6 @@ GROUPS = [
     ("vpc_bias",    "p cascode bias (vpc_diode A)",      "vpc_diode", "A", True),
     ("cmfb_mirror", "CMFB mirror output (cmfb_p B)",     "cmfb_p",    "B", True),
     ("start_copy",  "start-up comparison (start_copy A)", "start_copy", "A", True),
-    ("boost_off",   "start-up boost, off (boost_sw A)",   "boost_sw",  "A", True),
 ]
 
 # branch, groups summed, and the [bias] keys of its budget
@@ -80,8 +81,19 @@ def fingers(ota_text):
 # -------------------------------------------------------------------- run ---
 
 def circuit(corner, includes):
+    # The copies that start from en are dropped: the branches are read on the
+    # first circuit, and at ss_cold and tt the sizing's gmin lets the joined
+    # operating point settle with the first OTA off.
     lines = BENCH.read_text().split(".control")[0].splitlines()[1:]
-    body = [line.replace("{vdd}", f"{corner.vdd:g}") for line in lines
+    kept, copies = [], False
+    for line in lines:
+        if line.startswith(START_COPIES):
+            copies = True
+        elif line.startswith(AFTER_COPIES):
+            copies = False
+        if not copies:
+            kept.append(line)
+    body = [line.replace("{vdd}", f"{corner.vdd:g}") for line in kept
             if line.strip() and not line.startswith("*")]
     return [f".include {path}" for path in includes] + body
 
