@@ -37,7 +37,7 @@ The findings of the first review are listed in the table below.
      - Halving the OTA input pair W cannot fail the gain row, because the pair runs in weak inversion.
      - medium
      - None. The fault stays in the list and the sizing report predicts its effect. The OTA is never sized toward 40 dB to catch it.
-     - The sizing report (``make sizing``, section 14) predicts a gain change of -0.13 to -0.21 dB across the corners. In ``signoff run signoff/tracking_frontend.toml`` on commit f915933 the extracted DC gain moved by -0.01 to +0.34 dB. The fault is caught by ota_ac's copy started from ``en`` with ideal references, which gave 24.2 dB at tt because its OTA had not started (1.71 uA 38 us after ``en``) and 33.7 dB at ss_cold (finding 61).
+     - The sizing report (``make sizing``, section 14) predicts a gain change of -0.13 to -0.21 dB across the corners. In ``signoff run signoff/tracking_frontend.toml`` the extracted DC gain moves by -0.01 to +0.34 dB, but the fault is caught by ota_ac's copy started from ``en`` with ideal references, which gives 24.2 dB at tt because its OTA has not started (1.71 uA 38 us after ``en``) and 33.7 dB at ss_cold (finding 61).
    * - 4
      - ABAB/BABA has a zero centroid error over the array, so a rule on the whole array accepts it.
      - high
@@ -475,7 +475,7 @@ Drawing the switch network found the cases below. The charge figures are ``charg
      - A unit copy on ``pref`` against 1/16 of ``nref`` pulls ``pref`` until it carries a quarter.
      - ota_ac's copy fed by fe_bias (ota_dc_gain) and ``tests/test_bias.py``.
    * - 63
-     - Started from ``en`` at ss, 1.26 V, -40 C, ``vpl`` settles after ``rst_null`` falls: 31.5 dB.
+     - Fed by fe_bias at ss, 1.26 V, -40 C, ``vpl`` settles after ``rst_null`` falls: 31.5 dB.
      - high
-     - Open: a reference boost met 40 dB but raised the null residue to 0.42 mV.
+     - Open: a reference boost met 40 dB, but the null residue reached -0.42 mV at 3 sigma.
      - No row: ota_start of commit bcdfb18.
