@@ -475,7 +475,7 @@ Drawing the switch network found the cases below. The charge figures are ``charg
      - A unit copy on ``pref`` against 1/16 of ``nref`` pulls ``pref`` until it carries a quarter.
      - ota_ac's copy fed by fe_bias (ota_dc_gain) and ``tests/test_bias.py``.
    * - 63
-     - Fed by fe_bias at ss, 1.26 V, -40 C, ``vpl`` settles after ``rst_null`` falls: 31.5 dB.
+     - Fed by fe_bias at ss, 1.26 V, -40 C, ``vpl`` settles after ``rst_null`` falls: 33.4 dB.
      - high
      - Open: a reference boost met 40 dB, but the null residue reached -0.42 mV at 3 sigma.
-     - No row: ota_start of commit bcdfb18.
+     - ota_start_gain, in ``signoff/pending``.

@@ -240,15 +240,30 @@ def test_hold_drift_against_the_off_channel(schematic):
 
 # ------------------------------------------------------------ enable case ---
 
-def enable_case(corner, schematic):
-    """The supplies of ota_ac and its copy that starts from en with ideal references."""
-    lines = bench_circuit("ota_ac", corner, schematic)
-    supplies = ("Vdd ", "Vss ", "Vcm ", ".include")
+# the lines of each bench's copy that starts from en with ideal references:
+# its supplies, its own lines, and the state of its comparators after the null
+ENABLE = {
+    "ota_ac": dict(supplies=("Vdd ", "Vss ", "Vcm ", ".include"),
+                   own=("Vrpi", "Vrni", "Rrpi", "Rrni", "Veni", "Vrsti", "Vrci", "Vrpli",
+                        "Votai", "Iotai", "Iinci", "Ideci", "Xduti", "Xinci", "Xdeci", "Vinpi",
+                        "Vinni", "Rinpi", "Rinni"),
+                   drive=("Vinpi", "Vinni", "Rinpi", "Rinni"), comparators="released"),
+    "ota_start": dict(supplies=("Vdd ", "Vss ", "Vcm ", "Vhold ", "Vctl ", ".model", ".include"),
+                      own=("Vrpi", "Vrni", "Rrpi", "Rrni", "Veni", "Vrsti", "Vrci", "Vrpli",
+                           "Votai", "Iotai", "Iinci", "Ideci", "Xduti", "Xinci", "Xdeci", "Copi",
+                           "Coni", "Shpi", "Shni", "Chpi", "Chni", "Vinpi", "Vinni", "Ccpi",
+                           "Ccni"),
+                      drive=("Vinpi", "Vinni", "Shpi", "Shni", "Ccpi", "Ccni"),
+                      comparators="in reset"),
+}
+
+
+def enable_case(bench, corner, schematic):
+    """The supplies of a bench and its copy that starts from en with ideal references."""
+    lines = bench_circuit(bench, corner, schematic)
     kept, inside = [], False
     for line in lines:
-        if line.startswith(("Vrpi", "Vrni", "Rrpi", "Rrni", "Veni", "Vrsti", "Vrci", "Vrpli", "Votai", "Iotai", "Iinci",
-                            "Ideci", "Xduti", "Xinci", "Xdeci", "Vinpi", "Vinni", "Rinpi",
-                            "Rinni")):
+        if line.startswith(ENABLE[bench]["own"]):
             inside = True
             kept.append(line)
         elif line.startswith("+"):
@@ -256,20 +271,21 @@ def enable_case(corner, schematic):
                 kept.append(line)
         else:
             inside = False
-            if line.startswith(supplies):
+            if line.startswith(ENABLE[bench]["supplies"]):
                 kept.append(line)
     return kept
 
 
-def test_enable_gain_against_the_small_signal_gain(schematic):
+@pytest.mark.parametrize("bench", sorted(ENABLE))
+def test_enable_gain_against_the_small_signal_gain(schematic, bench):
     # With en high from the operating point the square steps of the enable case
     # read the DC gain of the nulled OTA, which an AC run of the same circuit
     # gives with the auxiliary gates held where the null left them.
     folder, path = schematic
     corner = find_corner("tt")
-    circuit = [line for line in enable_case(corner, path) if not line.startswith("Veni")]
+    circuit = [line for line in enable_case(bench, corner, path) if not line.startswith("Veni")]
     circuit.append(f"Veni eni 0 {corner.vdd:g}")
-    control = ["tran 20n 201u 0 200n",
+    control = ["tran 20n 201u 0 50n",
                "let voi = v(outpi) - v(outni)",
                "let vii = v(inpi) - v(inni)",
                *[f"meas tran o{n} find voi at={at}" for n, at in ((1, "80u"), (2, "140u"),
@@ -280,26 +296,32 @@ def test_enable_gain_against_the_small_signal_gain(schematic):
                "meas tran auxn_v find v(auxni) at=200u",
                "let stepped_db = 20 * log10(abs(((o1 + o3) / 2 - o2) / ((i1 + i3) / 2 - i2)))",
                "print stepped_db auxp_v auxn_v"]
-    stepped = spice.simulate(folder / "enable_op", corner, "ota enable from op", circuit,
-                             control, ["stepped_db", "auxp_v", "auxn_v"])
+    stepped = spice.simulate(folder / f"{bench}_enable_op", corner, "ota enable from op",
+                             circuit, control, ["stepped_db", "auxp_v", "auxn_v"])
 
+    level = 0 if ENABLE[bench]["comparators"] == "released" else corner.vdd
     held = [line for line in circuit
-            if not line.startswith(("Vinpi", "Vinni", "Vrsti", "Vrci", "Vrpli", "+"))]
-    held += ["Vrsti rsti 0 0", "Vrci rci 0 0", "Vrpli rpli 0 0",
+            if not line.startswith(ENABLE[bench]["drive"] + ("Vrsti", "Vrci", "Vrpli", "+"))]
+    held += ["Vrsti rsti 0 0", f"Vrci rci 0 {level:g}", f"Vrpli rpli 0 {level:g}",
              "Vinpi dpi 0 dc 0.74 ac 0.5", "Vinni dni 0 dc 0.74 ac -0.5",
+             "Rinpi dpi inpi 5k", "Rinni dni inni 5k",
              f"Vauxp auxpi 0 {stepped['auxp_v']:.6f}", f"Vauxn auxni 0 {stepped['auxn_v']:.6f}"]
     control = ["ac lin 1 1 1",
                "let small_db = db(-(v(outpi) - v(outni)) / (v(inpi) - v(inni)))",
                "print small_db"]
-    small = spice.simulate(folder / "enable_ac", corner, "ota enable small signal", held,
-                           control, ["small_db"])
-    print(f"tt: stepped gain {stepped['stepped_db']:.2f} dB, small-signal gain "
+    small = spice.simulate(folder / f"{bench}_enable_ac", corner, "ota enable small signal",
+                           held, control, ["small_db"])
+    print(f"{bench} tt: stepped gain {stepped['stepped_db']:.2f} dB, small-signal gain "
           f"{small['small_db']:.2f} dB")
     assert abs(stepped["stepped_db"] - small["small_db"]) < 2.0
 
 
 def test_enable_case_holds_its_own_lines():
-    lines = enable_case(find_corner("tt"), Path("x.spice"))
+    lines = enable_case("ota_ac", find_corner("tt"), Path("x.spice"))
     assert any(line.startswith("Xduti") for line in lines)
     assert not any(line.startswith(("Xdut ", "Xdutb", "Xbiasb")) for line in lines)
     assert sum(line.startswith("+") for line in lines) == 2
+    lines = enable_case("ota_start", find_corner("tt"), Path("x.spice"))
+    assert any(line.startswith("Xduti") for line in lines)
+    assert not any(line.startswith(("Xdutb", "Xbiasb", "Vrstb")) for line in lines)
+    assert sum(line.startswith(("Shpi", "Shni", "Ccpi", "Ccni")) for line in lines) == 4
