@@ -116,6 +116,10 @@ Vinnb   dnb    0      pwl(0 0.74 20u 0.74 20.1u 0.739975 80u 0.739975 80.1u 0.74
 Rinpb   dpb    inpb   5k
 Rinnb   dnb    innb   5k
 
+* ngspice's KLU solver: with the default solver the run of the extracted
+* cells at ss_cold takes more than the 30 minutes of a run (README section 9)
+.options klu
+
 * the operating point at ss_cold needs a start near the common mode
 .nodeset v(outp)=0.74 v(outn)=0.74 v(inp)=0.74 v(inn)=0.74 v(sump)=0.74 v(sumn)=0.74
 

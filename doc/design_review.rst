@@ -467,7 +467,7 @@ Drawing the switch network found the cases below. The charge figures are ``charg
    * - 61
      - fe_ota rested without current after ``en`` rose.
      - high
-     - A copy of the reference against 1/16 of ``ibias`` pulls ``vpl`` and lifts ``vnc``. The half-width pair still fails to start at tt. ``vpl`` still settles late (finding 63).
+     - A copy of the reference against 1/16 of ``ibias`` pulls ``vpl`` and lifts ``vnc``, and a timed boost settles ``vpl`` (finding 63). The half-width pair starts too, so ota_dc_gain no longer catches it (``signoff/pending``).
      - ota_ac's copies started by ``en`` (ota_dc_gain).
    * - 62
      - fe_bias rested without current after ``en`` rose or the supply came up.
@@ -475,7 +475,7 @@ Drawing the switch network found the cases below. The charge figures are ``charg
      - A unit copy on ``pref`` against 1/16 of ``nref`` pulls ``pref`` until it carries a quarter.
      - ota_ac's copy fed by fe_bias (ota_dc_gain) and ``tests/test_bias.py``.
    * - 63
-     - Fed by fe_bias at ss, 1.26 V, -40 C, ``vpl`` settles after ``rst_null`` falls: 33.4 dB.
+     - Fed by fe_bias at ss, 1.26 V, -40 C, ``vpl`` settled after ``rst_null`` fell: 33.4 dB.
      - high
-     - Open: a reference boost met 40 dB, but the null residue reached -0.42 mV at 3 sigma.
-     - ota_start_gain, in ``signoff/pending``.
+     - A boost of the load reference, ended by a timer from ``en``, settles ``vpl`` first: 51.1 to 57.4 dB.
+     - ota_start_gain; ``test_started_ota_stores_the_null_of_the_biased_ota``.

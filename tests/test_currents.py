@@ -25,8 +25,8 @@ def figures_at(**scales):
              "pair_b": BIAS["ota_tail_a"] / 2, "null_tail": BIAS["aux_tail_a"],
              "cmfb_e": BIAS["cmfb_a"] / 2, "cmfb_f": BIAS["cmfb_a"] / 2,
              "load_ref": 0.25e-6, "vnc_bias": 0.125e-6, "vpc_bias": 0.25e-6,
-             "cmfb_mirror": 0.15e-6, "start_copy": 0.07e-6, "ota_a": 6.3e-6, "cmp_a": 1.0e-6,
-             "bias_a": 0.5e-6}
+             "cmfb_mirror": 0.15e-6, "start_copy": 0.07e-6, "boost_off": 0.01e-6,
+             "ota_a": 6.3e-6, "cmp_a": 1.0e-6, "bias_a": 0.5e-6}
     for key, scale in scales.items():
         found[key] *= scale
     found["ota_a"] = sum(found[key] for key, *_, supply in currents.GROUPS if supply)

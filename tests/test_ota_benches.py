@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # test_ota_benches.py   OTA bench figures against hand calculations
 # ----------------------------------------------------------------------------
+import dataclasses
 import math
 import re
 from pathlib import Path
@@ -325,3 +326,54 @@ def test_enable_case_holds_its_own_lines():
     assert any(line.startswith("Xduti") for line in lines)
     assert not any(line.startswith(("Xdutb", "Xbiasb", "Vrstb")) for line in lines)
     assert sum(line.startswith(("Shpi", "Shni", "Ccpi", "Ccni")) for line in lines) == 4
+
+
+# ------------------------------------------------------------- null phase ---
+
+# the corners and the crossings of the supply range with them
+CROSSINGS = [("tt", None), ("ss_cold", None), ("ss_cold", 1.26), ("ff_hot", None),
+             ("ff_hot", 1.14)]
+
+
+def test_started_ota_stores_the_null_of_the_biased_ota(schematic):
+    # Started from en, the boost settles vpl early in the 4 us of rst_null and
+    # vpl then settles on the reference diode alone, so that at the release
+    # the auxiliary gates store about the common mode that the null loop of
+    # the biased OTA holds at DC, where the timer has run out and the boost is
+    # off. 2.5 mV of vpl is about 10 % of the loads' current at ss_cold.
+    folder, path = schematic
+    jobs, names = [], []
+    for name, vdd in CROSSINGS:
+        corner = find_corner(name)
+        if vdd is not None:
+            corner = dataclasses.replace(corner, name=f"{name}_{vdd:g}", vdd=vdd)
+        started = enable_case("ota_start", corner, path)
+        held = [line for line in started
+                if not line.startswith(("Veni", "Vrsti", "Vrci", "Vrpli", "Iinci", "Ideci"))]
+        held += [f"Veni eni 0 {corner.vdd:g}", f"Vrsti rsti 0 {corner.vdd:g}",
+                 f"Vrci rci 0 {corner.vdd:g}", f"Vrpli rpli 0 {corner.vdd:g}",
+                 "Iinci vdd ibinci 125n", "Ideci vdd ibdeci 125n",
+                 ".nodeset v(outpi)=0.74 v(outni)=0.74 v(auxpi)=0.74 v(auxni)=0.74"]
+        control = ["op", "let vpl_v = v(xduti.vpl)", "let tmr_v = v(xduti.tmr)",
+                   "let aux_v = (v(auxpi) + v(auxni)) / 2", "print vpl_v aux_v tmr_v"]
+        jobs.append((folder / f"null_{corner.name}_dc", corner, "ota null at DC", held,
+                     control, ["vpl_v", "aux_v", "tmr_v"], {}))
+        control = ["tran 10n 5.6u 0 10n",
+                   "meas tran vpl_v find v(xduti.vpl) at=4.9u",
+                   "meas tran auxp_v find v(auxpi) at=5.5u",
+                   "meas tran auxn_v find v(auxni) at=5.5u",
+                   "meas tran boost_end when v(xduti.tmre)=0.6 rise=1",
+                   "let aux_v = (auxp_v + auxn_v) / 2", "print aux_v boost_end"]
+        jobs.append((folder / f"null_{corner.name}_en", corner, "ota null from en", started,
+                     control, ["vpl_v", "aux_v", "boost_end"], {}))
+        names.append(corner.name)
+    found = spice.simulate_many(jobs)
+    for index, name in enumerate(names):
+        held, started = found[2 * index], found[2 * index + 1]
+        print(f"{name}: vpl {started['vpl_v']:.4f} V against {held['vpl_v']:.4f} V, "
+              f"auxiliary gates {started['aux_v']:.4f} V against {held['aux_v']:.4f} V, "
+              f"boost ends {(started['boost_end'] - 1e-6) * 1e6:.2f} us after en")
+        assert held["tmr_v"] < 0.1, name
+        assert 1.5e-6 < started["boost_end"] - 1e-6 < 3.5e-6, name
+        assert abs(started["vpl_v"] - held["vpl_v"]) < 2.5e-3, name
+        assert abs(started["aux_v"] - held["aux_v"]) < 40e-3, name

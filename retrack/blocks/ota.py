@@ -26,6 +26,18 @@ REFERENCE_A = 0.25e-6                # one unit of the n bias mirror
 START_SINK  = (NFET, 1.0, 8.0, 2)    # in series
 START_COPY  = 16                     # fingers of the load's size
 
+# For a fixed time after en rises a copy of the load reference of BOOST
+# fingers of the load's size joins the reference diode, fed by as many units
+# of the n mirror as keep the loads' density, so that vpl settles early in the
+# null phase; the timer ends it about a microsecond before rst_null falls, and
+# vpl then settles on the reference diode alone. At the operating point the
+# timer has run out and the boost is off.
+BOOST        = 24                    # fingers of the load's size
+BOOST_SWITCH = (PFET, 4.0, 1.0, 4)   # from vdd to the copy's sources
+BOOST_GATE   = (NFET, 2.0, 0.5, 2)   # from the sink's sources to vss
+TIMER_SINK   = (NFET, 1.0, 8.0, 2)   # in series, from the timer node
+TIMER_CAP    = (NFET, 4.0, 6.0)      # gate on the timer node
+
 GAP = 3 * PITCH
 
 
@@ -120,15 +132,15 @@ def parts(sizes=None):
     found.append(("vpc_diode", diode, {"d": "vpc", "g": "vpc", "s": "vdd", "b": "vdd"}))
     # two long devices in series make one diode of twice the L at half the current
     diode = matched_group({"A": ("vnc", "vnc", "vncm", 1), "B": ("vncm", "vnc", "tail", 1),
-                           "C": ("vpl", "kick", "vss", 1)},
-                          *VNC_DIODE, "ABC", dummies=0, name="ota_vnc_diode", centroid=False)
+                           "C": ("vpl", "kick", "vss", 1), "E": ("vpc", "kick", "vss", 1)},
+                          *VNC_DIODE, "ABCE", dummies=0, name="ota_vnc_diode", centroid=False)
     found.append(("vnc_diode", diode, own_nets(diode, b="vss")))
 
-    # start-up. With en high and vpl above its bias the copy carries less than
-    # the sink, sense falls, and kick pulls vpl down through C of the diode
-    # group and lifts vnc through H of logic_n, until the copy carries an
-    # eighth of the reference. The loops then settle from there. With en low
-    # sense is held high and kick low.
+    # start-up. With en low sense and kick are held low. Once en rises, and
+    # for as long as the copy carries less than the sink, kick pulls vpl and
+    # vpc down through C and E of the diode group and lifts vnc through H of
+    # logic_n, until the copy carries an eighth of the reference. The boost
+    # below settles vpl from there within the null phase.
     copy = matched_group({"A": ("sense", "vpl", "vdd", START_COPY)}, PFET, load["w"], load["l"],
                          "A", dummies=0, ring="ntap", name="ota_start_copy", centroid=False,
                          sides={"sense": "right", "vpl": "left", "vdd": "both"})
@@ -138,6 +150,39 @@ def parts(sizes=None):
                          *START_SINK[:3], "AB", dummies=0, name="ota_start_sink",
                          centroid=False)
     found.append(("start_sink", sink, own_nets(sink, b="vss")))
+
+    # boost of the load reference while the timer runs: the copy's sources
+    # reach vdd through boost_sw, and its sink reaches vss through boost_gate.
+    # With en low tmr is held at vdd; once en rises the timer sink discharges
+    # it. Three inverters follow: tmrd, high while the boost runs, closes the
+    # sink's switch, and tmre, its inverse one stage later, the sources'
+    # switch, so that the sink stops before the sources open. Once off, the
+    # sources are held at vss, where the copy's gate and drain on vpl keep it
+    # off; its channel then leaks a few nA from vpl to vss at ff_hot, and
+    # nothing leaks from vdd into vpl.
+    if BOOST % reference:
+        raise ValueError(f"fe_ota: a boost of {BOOST} load fingers is no whole number of "
+                         f"references of {reference}")
+    boost = matched_group({"A": ("vpl", "vpl", "bsrc", BOOST)}, PFET, load["w"], load["l"],
+                          "A/A", ring="ntap", name="ota_boost_p", centroid=False,
+                          sides={"vpl": "left", "bsrc": "right"})
+    found.append(("boost_p", boost, own_nets(boost, b="vdd")))
+    switch = single(*BOOST_SWITCH, ring="ntap", name="ota_boost_sw")
+    found.append(("boost_sw", switch, {"d": "bsrc", "g": "tmre", "s": "vdd", "b": "vdd"}))
+    boost_sink = matched_group({"A": ("vpl", "ibias", "btail", BOOST // reference)},
+                               *BIAS_UNIT, "A", dummies=0, name="ota_boost_sink",
+                               centroid=False,
+                               sides={"vpl": "left", "ibias": "right", "btail": "right"})
+    found.append(("boost_sink", boost_sink, own_nets(boost_sink, b="vss")))
+    gate = single(*BOOST_GATE, name="ota_boost_gate")
+    found.append(("boost_gate", gate, {"d": "btail", "g": "tmrd", "s": "vss", "b": "vss"}))
+    timer = matched_group({"A": ("tmr", "ibias", "tmr1", 1), "B": ("tmr1", "ibias", "vss", 1)},
+                          *TIMER_SINK[:3], "AB", dummies=0, name="ota_timer_sink",
+                          centroid=False)
+    found.append(("timer_sink", timer, own_nets(timer, b="vss")))
+    cap = matched_group({"A": ("vss", "tmr", "vss", 1)}, *TIMER_CAP, "A", dummies=0,
+                        name="ota_timer_cap", centroid=False)
+    found.append(("timer_cap", cap, own_nets(cap, b="vss")))
 
     # common-mode feedback
     cmfb = matched_group({"A": ("cs", "outp", "ct1", 2), "B": ("vdd", "vcm", "ct1", 2),
@@ -171,13 +216,19 @@ def parts(sizes=None):
     # enable logic
     logic = matched_group({"A": ("enb", "en", "vss", 1), "C": ("ibias", "enb", "vss", 1),
                            "E": ("vtc", "enb", "vss", 1), "F": ("vnc", "enb", "vss", 1),
-                           "G": ("kick", "sense", "vss", 1), "H": ("vdd", "kick", "vnc", 1)},
-                          *LOGIC_N, "ACEFGH", dummies=0, name="ota_logic_n", centroid=False)
+                           "G": ("kick", "sense", "vss", 1), "H": ("vdd", "kick", "vnc", 1),
+                           "I": ("sense", "enb", "vss", 1), "J": ("kick", "enb", "vss", 1),
+                           "K": ("bsrc", "tmre", "vss", 1), "L": ("tmrb", "tmr", "vss", 1),
+                           "M": ("tmrd", "tmrb", "vss", 1), "N": ("tmre", "tmrd", "vss", 1)},
+                          *LOGIC_N, "ACEFGHIJKLMN", dummies=0, name="ota_logic_n",
+                          centroid=False)
     found.append(("logic_n", logic, own_nets(logic, b="vss")))
     logic = matched_group({"A": ("enb", "en", "vdd", 1), "C": ("vpl", "en", "vdd", 1),
                            "E": ("vpc", "en", "vdd", 1), "F": ("cs", "en", "vdd", 1),
-                           "G": ("sense", "en", "vdd", 1), "H": ("kick", "sense", "en", 1)},
-                          *LOGIC_P, "ACEFGH", dummies=0, ring="ntap", name="ota_logic_p",
+                           "G": ("tmr", "en", "vdd", 1), "H": ("kick", "sense", "en", 1),
+                           "I": ("tmrb", "tmr", "vdd", 1), "J": ("tmrd", "tmrb", "vdd", 1),
+                           "K": ("tmre", "tmrd", "vdd", 1)},
+                          *LOGIC_P, "ACEFGHIJK", dummies=0, ring="ntap", name="ota_logic_p",
                           centroid=False)
     found.append(("logic_p", logic, own_nets(logic, b="vdd")))
 
@@ -225,7 +276,8 @@ def fe_ota(sizes=None, route=True):
 # matched nets first, mirrored about the axis, and the supplies last
 PAIRS = [("drp", "drn"), ("plp", "pln"), ("inp", "inn")]
 ORDER = ["outp", "outn", "auxp", "auxn", "tail", "atail", "vnc", "vncm", "vpc", "vpl", "dref",
-         "gsink", "cs", "vtc", "ct1", "ct2", "enb", "rstb", "sense", "kick", "start1", "en",
+         "gsink", "cs", "vtc", "ct1", "ct2", "enb", "rstb", "sense", "kick", "start1", "bsrc",
+         "btail", "tmr", "tmr1", "tmrb", "tmrd", "tmre", "en",
          "rst_null", "ibias", "vcm", "vss", "vdd"]
 
 # ports along the bottom edge, matched pairs mirrored about the axis
@@ -238,6 +290,7 @@ def floorplan(cell):
     cell.stack(["inv_n", "inv_p", "release_n", "release_p", "casc_p", "casc_n", "cmfb",
                 "pair_aux", "pair_in", "bias_n", "load_p", "storage"],
                ["cmfb_p", "bias_p", "vnc_diode", "vpc_diode"],
-               ["logic_n", "logic_p", "start_copy", "start_sink"], GAP,
+               ["logic_n", "logic_p", "start_copy", "start_sink", "timer_sink", "timer_cap",
+                "boost_gate", "boost_sink", "boost_sw", "boost_p"], GAP,
                centred=["inv_n", "inv_p", "release_n", "release_p", "cmfb", "storage"])
     cell.bottom_ports(BOTTOM, 2 * GAP, 4 * PITCH)

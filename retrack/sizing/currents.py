@@ -35,6 +35,7 @@ GROUPS = [
     ("vpc_bias",    "p cascode bias (vpc_diode A)",      "vpc_diode", "A", True),
     ("cmfb_mirror", "CMFB mirror output (cmfb_p B)",     "cmfb_p",    "B", True),
     ("start_copy",  "start-up comparison (start_copy A)", "start_copy", "A", True),
+    ("boost_off",   "start-up boost, off (boost_sw A)",   "boost_sw",  "A", True),
 ]
 
 # branch, groups summed, and the [bias] keys of its budget

@@ -138,7 +138,9 @@ Layer numbers and the design rules used by the generators live in `retrack/tech/
 
 The loads copy a reference that is a scaled copy of one load and its cascode: a PMOS of the loads' finger, in a count that carries one unit of `ibias` at the loads' current density, under a cascode on the same gate (`vpc`) as the PMOS cascodes. Its drain therefore sits where the loads' drains sit, and the loads carry their share of the budget at every corner. The reference is drawn by a sink of the NMOS mirror that stands under its own cascode (gate `vnc`), so that the sink's drain stays near the diode's. The n cascode gate is a long NMOS diode (two devices of 0.42/8 in series) standing on the tail node, and the p cascode gate a long PMOS diode (0.42/3) from `vdd`. The common-mode feedback senses the outputs with two NMOS pairs (0.42/0.5) against `vcm` and steers part of the tail current beside a fixed part, so that the output common mode equals `vcm`. Every bias copies `ibias` through one NMOS mirror of unit W 1 um and L 4 um. With `en` low every branch is off: the NMOS bias gates, `ibias` included, are pulled to `vss` and the PMOS bias gates to `vdd`. `ibias` has no series switch, because `fe_bias` turns its outputs off with the same `en`. The logic PMOS devices have L of 1 um.
 
-The load reference and the n cascode gate feed each other, so the reference has a second state with no current, in which `vpl` sits at `vdd` and `vnc` at `vss`, and it rests there after `en` rises. A start-up circuit takes it out of that state. A copy of the load reference (16 fingers of the loads' size on `vpl`) is compared with a sink of 1/16 of `ibias` (two NMOS of W 1 um and L 8 um in series) at the node `sense`, which is held high while `en` is low. While the copy carries less than the sink, `sense` is low and an inverter supplied from `en` raises `kick`, which pulls `vpl` down through an NMOS of 0.42/8 and lifts `vnc` through an NMOS follower. Both let go once the copy carries an eighth of the reference current, and the loops settle from there. In the biased state the comparison draws 70 to 71 nA (`doc/fe_1v2_currents.txt`) and `kick` stays at `vss`. The load reference drives the gates of the loads, 2560 um2 in all, with the 250 nA of one unit, so by hand `vpl` settles with a time constant of about 2.7 us once the start-up has let go, which is long against the 4 us of the null phase.
+The load reference and the n cascode gate feed each other, so the reference has a second state with no current, in which `vpl` sits at `vdd` and `vnc` at `vss`, and it rests there after `en` rises. A start-up circuit takes it out of that state. A copy of the load reference (16 fingers of the loads' size on `vpl`) is compared with a sink of 1/16 of `ibias` (two NMOS of W 1 um and L 8 um in series) at the node `sense`, which is held low while `en` is low. As soon as `en` rises, an inverter supplied from `en` therefore raises `kick`, which pulls `vpl` and `vpc` down through NMOS of 0.42/8 and lifts `vnc` through an NMOS follower. All three let go once the copy carries an eighth of the reference current. In the biased state the comparison draws 70 to 71 nA (`doc/fe_1v2_currents.txt`) and `kick` stays at `vss`.
+
+The load reference drives the gates of the loads, 2560 um2 in all, with the 250 nA of one unit, so on its own `vpl` settles with a time constant of about 1.3 us at ss, 1.26 V, -40 C and 2.8 us at ff, 1.14 V, 85 C (read on the extracted netlist with the boost's devices added, after the boost ends). That is long against the 4 us of the null phase, and at ss_cold each mV of `vpl` moves the output common mode by tens of mV, which the null would store on the auxiliary gates. A boost therefore joins the reference for a fixed time after `en` rises. It is a copy of the reference diode, 24 fingers of the loads' size, fed by three units of the mirror, so that `vpl` sees four times the conductance at the loads' current density. A timer sets its length. Its node `tmr` is held at `vdd` while `en` is low, and then a third sink of 1/16 of `ibias` discharges it into the gate of an NMOS of 4/6. Three inverters follow it. The third inverter's input `tmrd` drives the sink's switch (NMOS, 2 fingers of 2/0.5), and its output `tmre` drives the PMOS switch between `vdd` and the copy's sources (4 fingers of 4/1). So the sink stops before the sources open, and once off the sources are held at `vss`. The boost ends about a microsecond before `rst_null` falls, and `vpl` then settles on the reference diode alone. At the operating point the timer has run out and the boost is off, so the null, the gain and the currents see only its off devices. The off copy leaks a few nA from `vpl` at ff_hot, which lowers `vpl` by about 1.3 mV there and raises the loads' current (`doc/fe_1v2_currents.txt`). On the schematic (`test_started_ota_stores_the_null_of_the_biased_ota` in `tests/test_ota_benches.py`) the boost ends 2.61 to 2.86 us after `en` at tt, ss_cold, ss at 1.26 V, ff_hot and ff at 1.14 V, `vpl` is within 1.6 mV of its biased value 0.1 us before the release, and the auxiliary gates store 7 to 25 mV above the common mode that the biased null stores.
 
 The ports are listed in the following table. The output `outp` falls when `inp` rises, so the feedback capacitor of each side runs from `outp` to `inp` and from `outn` to `inn`.
 
@@ -155,7 +157,7 @@ The ports are listed in the following table. The output `outp` falls when `inp` 
 
 The parts are stacked on the cell's axis from the bottom edge: the inverter of `rst_null`, the NMOS and PMOS release gates, the PMOS cascodes, the NMOS cascodes, the common-mode pairs, the auxiliary pair, the input pair, the bias mirror, the loads and, at the top, the storage array. The outputs are therefore drawn a few um from their port pins. The release gates, their inverter and the storage array straddle the axis with mirrored rails, so that `rst_null` and `rstb` couple alike onto `auxp` and `auxn`. The load reference, the cascode bias diodes and the common-mode mirror stand on the left, and the enable logic on the right. Each matched group has its own guard ring, and the placement report of the cell lists every part. The router joins the parts. The drains of the input pair and the nodes between loads and PMOS cascodes are routed first as mirrored pairs, and so are the inputs from their port pins.
 
-Four benches run on the extracted netlist. `benches/ota_ac.sp` holds the DC point by feeding the outputs back to the inputs through 1 GH and drives the inputs through 1 GF. Each output drives Cf of `fe_caps` into the summing-node network (C1 and C2a of `fe_caps`, with the switch network's 94.9 fF still lumped) and the INC and DEC `fe_comparator` cells, and `fe_bias` feeds the OTA and both comparators from the one `ibias`. It prints `gain_db` at 1 Hz, the unity-gain frequency of the loop gain at the network node (`ugf_mhz`), its phase margin (`pm_deg`) and `tau_ns` = 1/(2 pi f_u). A transient through the comparators' reset phases then prints the supply currents of the four cells while the comparators wait (`ota_ua`, `comp_ua`, `bias_ua` with `ibias`, and their sum `cells_ua`). Two more copies of the OTA with both comparators start from `en` on a settled supply, once from ideal references (`start_ideal_db`) and once fed by their own `fe_bias` from the one 250 nA reference (`start_bias_db`). `en` rises at 1 us with the reset phases, which fall at the sequencer's times, each summing node sits at `vcm` through 5 kOhm, and from 20 us the inputs differ by +50, -50 and +50 uV for 60 us each. The gain is the output's swing against the input's, with the two positive levels averaged so that a steady drift cancels, and both are printed as `gain_db` too. The project row ota_start_gain holds the same two cases at both ends of the supply range in `benches/ota_start.sp`, and there the copy fed by `fe_bias` misses 40 dB at ss, 1.26 V, -40 C with 33.4 dB. The bench also prints each copy's supply current 38 us after the rise of `en` (`ota_start_ua`, `ota_start_b_ua`) and the output currents of the second `fe_bias` then, in percent from their values (`ib_ota_pct`, `ib_inc_pct`, `ib_dec_pct`). The rows ota_dc_gain, ota_loop_tau (250 ns) and cells_current (9.3 uA) read it. On the extracted cells (`signoff run` on the tree of commit f915933) the started copies give 44.4, 44.2 and 58.1 dB with ideal references and 55.4, 53.9 and 55.4 dB fed by `fe_bias` at tt, ss_cold and ff_hot. Run again with reltol 1e-4 and the largest step halved to 100 ns, the copy fed by `fe_bias` moves by less than 0.8 dB, but the copy with ideal references gives 53.4 dB at tt, so that figure is not shown converged; the start of that copy at tt depends on the time step. `benches/ota_start.sp` starts the two copies from `en` as the front end does before tracking: both comparators stay in their reset phases, each output carries 0.2 pF for Cf and the summing-node network, each summing node sits at 0.74 V through 10 kOhm until 6 us and is then held on 1 pF, and from 20 us a step behind 1 pF on each node gives the same +50, -50 and +50 uV. It prints both gains as `gain_db`, and the common mode that the auxiliary gates store, 0.5 us after the release (`aux_ideal_v`, `aux_bias_v`). A time point every 10 ns from 0.5 to 7.5 us resolves the start, and the largest step is 50 ns. The project row ota_start_gain (40 dB) runs it at 1.14 and 1.26 V at each corner. On the extracted cells of commit 8b9faf9 (`signoff sim signoff/tracking_frontend.toml ota_start --at vdd=1.14,1.26`) the copy fed by `fe_bias` gives 33.4 dB at ss, 1.26 V, -40 C, with the auxiliary gates stored at 1.02 V, because the OTA reaches its bias only as `rst_null` falls, and the row stands in `signoff/pending`. The other eleven cases give 43.7 to 56.5 dB. Run again at ss_cold and ff_hot with reltol 1e-4 and the time points and the largest step halved to 5 and 25 ns, that case gives 31.7 dB, and the other six cases there move by less than 0.05 dB; tt was not run so. `benches/ota_null.sp` holds the summing nodes at `vcm` while `rst_null` is high, releases them and the auxiliary gates at 4 us, and prints the summing-node residue 100 us later (`residue_mv`). The project row ota_null_residue runs it on 40 mismatch samples against ±0.2 mV at 3 sigma. `benches/ota_hold.sp` releases the nulled OTA in the same way, moves its outputs to the 65 mV threshold with a step behind C1 at 10 us, and prints the drift of the summing-node difference from 20 us to 100 ms (`drift_uv`), which the project row ota_hold_drift holds within ±100 uV at every corner. It sets gmin to 1e-15 S, because the default of 1e-12 S leaks the floating auxiliary gates faster than their junctions do.
+Four benches run on the extracted netlist. `benches/ota_ac.sp` holds the DC point by feeding the outputs back to the inputs through 1 GH and drives the inputs through 1 GF. Each output drives Cf of `fe_caps` into the summing-node network (C1 and C2a of `fe_caps`, with the switch network's 94.9 fF still lumped) and the INC and DEC `fe_comparator` cells, and `fe_bias` feeds the OTA and both comparators from the one `ibias`. It prints `gain_db` at 1 Hz, the unity-gain frequency of the loop gain at the network node (`ugf_mhz`), its phase margin (`pm_deg`) and `tau_ns` = 1/(2 pi f_u). A transient through the comparators' reset phases then prints the supply currents of the four cells while the comparators wait (`ota_ua`, `comp_ua`, `bias_ua` with `ibias`, and their sum `cells_ua`). Two more copies of the OTA with both comparators start from `en` on a settled supply, once from ideal references (`start_ideal_db`) and once fed by their own `fe_bias` from the one 250 nA reference (`start_bias_db`). `en` rises at 1 us with the reset phases, which fall at the sequencer's times, each summing node sits at `vcm` through 5 kOhm, and from 20 us the inputs differ by +50, -50 and +50 uV for 60 us each. The gain is the output's swing against the input's, with the two positive levels averaged so that a steady drift cancels, and both are printed as `gain_db` too. The project row ota_start_gain holds the same two cases at both ends of the supply range in `benches/ota_start.sp`. The bench also prints each copy's supply current 38 us after the rise of `en` (`ota_start_ua`, `ota_start_b_ua`) and the output currents of the second `fe_bias` then, in percent from their values (`ib_ota_pct`, `ib_inc_pct`, `ib_dec_pct`). The rows ota_dc_gain, ota_loop_tau (250 ns) and cells_current (9.3 uA) read it. On the extracted cells (`signoff sim signoff/tracking_frontend.toml ota_ac` on the cells of commit COMMIT_A) the started copies give 55.0, 55.9 and 54.3 dB with ideal references and 55.2, 54.9 and 54.1 dB fed by `fe_bias` at tt, ss_cold and ff_hot. Run again with reltol 1e-4 and the largest steps of both transients halved to 25 and 100 ns, the started copies move by 0.82 dB at most (fed by `fe_bias` at ss_cold), `cells_ua` by less than 0.04 % and the AC figures at tt and ff_hot not at all. At ss_cold reltol 1e-4 was set for the transients only, because with it the AC run there finds no unity-gain frequency. The deck sets ngspice's KLU solver: with the default solver the ss_cold run of these cells passed the 30 minutes that `signoff` allows a run, while with KLU the AC figures and `cells_ua` at tt and ff_hot stay within 0.01 % and the started copies move by 0.32 dB at most (the copy with ideal references at tt). `benches/ota_start.sp` starts the two copies from `en` as the front end does before tracking: both comparators stay in their reset phases, each output carries 0.2 pF for Cf and the summing-node network, each summing node sits at 0.74 V through 10 kOhm until 6 us and is then held on 1 pF, and from 20 us a step behind 1 pF on each node gives the same +50, -50 and +50 uV. It prints both gains as `gain_db`, and the common mode that the auxiliary gates store, 0.5 us after the release (`aux_ideal_v`, `aux_bias_v`). A time point every 10 ns from 0.5 to 7.5 us resolves the start, and the largest step is 50 ns. The project row ota_start_gain (40 dB) runs it at 1.14 and 1.26 V at each corner. On the extracted cells (`signoff sim signoff/tracking_frontend.toml ota_start --at vdd=1.14,1.26` on the cells of commit COMMIT_A) the twelve cases give 51.1 to 57.4 dB, the least at ff_hot and 1.14 V, and the auxiliary gates are stored at 0.754 to 0.796 V. Run again with reltol 1e-4 and the time points and the largest step halved to 5 and 25 ns, at ss, 1.26 V, -40 C and at ff, 1.14 V, 85 C, the four gains move by 0.013 dB at most; the other four points were not run so. `benches/ota_null.sp` holds the summing nodes at `vcm` while `rst_null` is high, releases them and the auxiliary gates at 4 us, and prints the summing-node residue 100 us later (`residue_mv`). The project row ota_null_residue runs it on 40 mismatch samples against ±0.2 mV at 3 sigma. `benches/ota_hold.sp` releases the nulled OTA in the same way, moves its outputs to the 65 mV threshold with a step behind C1 at 10 us, and prints the drift of the summing-node difference from 20 us to 100 ms (`drift_uv`), which the project row ota_hold_drift holds within ±100 uV at every corner. It sets gmin to 1e-15 S, because the default of 1e-12 S leaks the floating auxiliary gates faster than their junctions do.
 
 ## 10. Router
 
