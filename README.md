@@ -157,7 +157,7 @@ The ports are listed in the following table. The output `outp` falls when `inp` 
 
 The parts are stacked on the cell's axis from the bottom edge: the inverter of `rst_null`, the NMOS and PMOS release gates, the PMOS cascodes, the NMOS cascodes, the common-mode pairs, the auxiliary pair, the input pair, the bias mirror, the loads and, at the top, the storage array. The outputs are therefore drawn a few um from their port pins. The release gates, their inverter and the storage array straddle the axis with mirrored rails, so that `rst_null` and `rstb` couple alike onto `auxp` and `auxn`. The load reference, the cascode bias diodes and the common-mode mirror stand on the left, and the enable logic on the right. Each matched group has its own guard ring, and the placement report of the cell lists every part. The router joins the parts. The drains of the input pair and the nodes between loads and PMOS cascodes are routed first as mirrored pairs, and so are the inputs from their port pins.
 
-Four benches run on the extracted netlist. `benches/ota_ac.sp` holds the DC point by feeding the outputs back to the inputs through 1 GH and drives the inputs through 1 GF. Each output drives Cf of `fe_caps` into the summing-node network (C1 and C2a of `fe_caps`, with the switch network's 94.9 fF still lumped) and the INC and DEC `fe_comparator` cells, and `fe_bias` feeds the OTA and both comparators from the one `ibias`. It prints `gain_db` at 1 Hz, the unity-gain frequency of the loop gain at the network node (`ugf_mhz`), its phase margin (`pm_deg`) and `tau_ns` = 1/(2 pi f_u). A transient through the comparators' reset phases then prints the supply currents of the four cells while the comparators wait (`ota_ua`, `comp_ua`, `bias_ua` with `ibias`, and their sum `cells_ua`). Two more copies of the OTA with both comparators start from `en` on a settled supply, once from ideal references (`start_ideal_db`) and once fed by their own `fe_bias` from the one 250 nA reference (`start_bias_db`). `en` rises at 1 us with the reset phases, which fall at the sequencer's times, each summing node sits at `vcm` through 5 kOhm, and from 20 us the inputs differ by +50, -50 and +50 uV for 60 us each. The gain is the output's swing against the input's, with the two positive levels averaged so that a steady drift cancels, and both are printed as `gain_db` too. The project row ota_start_gain holds the same two cases at both ends of the supply range in `benches/ota_start.sp`. The bench also prints each copy's supply current 38 us after the rise of `en` (`ota_start_ua`, `ota_start_b_ua`) and the output currents of the second `fe_bias` then, in percent from their values (`ib_ota_pct`, `ib_inc_pct`, `ib_dec_pct`). The rows ota_dc_gain, ota_loop_tau (250 ns) and cells_current (9.3 uA) read it. On the extracted cells (`signoff sim signoff/tracking_frontend.toml ota_ac` on the cells of commit COMMIT_A) the started copies give 55.0, 55.9 and 54.3 dB with ideal references and 55.2, 54.9 and 54.1 dB fed by `fe_bias` at tt, ss_cold and ff_hot. Run again with reltol 1e-4 and the largest steps of both transients halved to 25 and 100 ns, the started copies move by 0.82 dB at most (fed by `fe_bias` at ss_cold), `cells_ua` by less than 0.04 % and the AC figures at tt and ff_hot not at all. At ss_cold reltol 1e-4 was set for the transients only, because with it the AC run there finds no unity-gain frequency. The deck sets ngspice's KLU solver: with the default solver the ss_cold run of these cells passed the 30 minutes that `signoff` allows a run, while with KLU the AC figures and `cells_ua` at tt and ff_hot stay within 0.01 % and the started copies move by 0.32 dB at most (the copy with ideal references at tt). `benches/ota_start.sp` starts the two copies from `en` as the front end does before tracking: both comparators stay in their reset phases, each output carries 0.2 pF for Cf and the summing-node network, each summing node sits at 0.74 V through 10 kOhm until 6 us and is then held on 1 pF, and from 20 us a step behind 1 pF on each node gives the same +50, -50 and +50 uV. It prints both gains as `gain_db`, and the common mode that the auxiliary gates store, 0.5 us after the release (`aux_ideal_v`, `aux_bias_v`). A time point every 10 ns from 0.5 to 7.5 us resolves the start, and the largest step is 50 ns. The project row ota_start_gain (40 dB) runs it at 1.14 and 1.26 V at each corner. On the extracted cells (`signoff sim signoff/tracking_frontend.toml ota_start --at vdd=1.14,1.26` on the cells of commit COMMIT_A) the twelve cases give 51.1 to 57.4 dB, the least at ff_hot and 1.14 V, and the auxiliary gates are stored at 0.754 to 0.796 V. Run again with reltol 1e-4 and the time points and the largest step halved to 5 and 25 ns, at ss, 1.26 V, -40 C and at ff, 1.14 V, 85 C, the four gains move by 0.013 dB at most; the other four points were not run so. `benches/ota_null.sp` holds the summing nodes at `vcm` while `rst_null` is high, releases them and the auxiliary gates at 4 us, and prints the summing-node residue 100 us later (`residue_mv`). The project row ota_null_residue runs it on 40 mismatch samples against ±0.2 mV at 3 sigma. `benches/ota_hold.sp` releases the nulled OTA in the same way, moves its outputs to the 65 mV threshold with a step behind C1 at 10 us, and prints the drift of the summing-node difference from 20 us to 100 ms (`drift_uv`), which the project row ota_hold_drift holds within ±100 uV at every corner. It sets gmin to 1e-15 S, because the default of 1e-12 S leaks the floating auxiliary gates faster than their junctions do.
+Four benches run on the extracted netlist. `benches/ota_ac.sp` holds the DC point by feeding the outputs back to the inputs through 1 GH and drives the inputs through 1 GF. Each output drives Cf of `fe_caps` into the summing-node network (C1 and C2a of `fe_caps`, with the switch network's 94.9 fF still lumped) and the INC and DEC `fe_comparator` cells, and `fe_bias` feeds the OTA and both comparators from the one `ibias`. It prints `gain_db` at 1 Hz, the unity-gain frequency of the loop gain at the network node (`ugf_mhz`), its phase margin (`pm_deg`) and `tau_ns` = 1/(2 pi f_u). A transient through the comparators' reset phases then prints the supply currents of the four cells while the comparators wait (`ota_ua`, `comp_ua`, `bias_ua` with `ibias`, and their sum `cells_ua`). Two more copies of the OTA with both comparators start from `en` on a settled supply, once from ideal references (`start_ideal_db`) and once fed by their own `fe_bias` from the one 250 nA reference (`start_bias_db`). `en` rises at 1 us with the reset phases, which fall at the sequencer's times, each summing node sits at `vcm` through 5 kOhm, and from 20 us the inputs differ by +50, -50 and +50 uV for 60 us each. The gain is the output's swing against the input's, with the two positive levels averaged so that a steady drift cancels, and both are printed as `gain_db` too. The project row ota_start_gain holds the same two cases at both ends of the supply range in `benches/ota_start.sp`. The bench also prints each copy's supply current 38 us after the rise of `en` (`ota_start_ua`, `ota_start_b_ua`) and the output currents of the second `fe_bias` then, in percent from their values (`ib_ota_pct`, `ib_inc_pct`, `ib_dec_pct`). The rows ota_dc_gain, ota_loop_tau (250 ns) and cells_current (9.3 uA) read it. On the extracted cells (`signoff sim signoff/tracking_frontend.toml ota_ac` on the cells of commit 58c8153) the started copies give 55.0, 55.9 and 54.3 dB with ideal references and 55.2, 54.9 and 54.1 dB fed by `fe_bias` at tt, ss_cold and ff_hot. Run again with reltol 1e-4 and the largest steps of both transients halved to 25 and 100 ns, the started copies move by 0.82 dB at most (fed by `fe_bias` at ss_cold), `cells_ua` by less than 0.04 % and the AC figures at tt and ff_hot not at all. At ss_cold reltol 1e-4 was set for the transients only, because with it the AC run there finds no unity-gain frequency. The deck sets ngspice's KLU solver: with the default solver the ss_cold run of these cells passed the 30 minutes that `signoff` allows a run, while with KLU the AC figures and `cells_ua` at tt and ff_hot stay within 0.01 % and the started copies move by 0.32 dB at most (the copy with ideal references at tt). `benches/ota_start.sp` starts the two copies from `en` as the front end does before tracking: both comparators stay in their reset phases, each output carries 0.2 pF for Cf and the summing-node network, each summing node sits at 0.74 V through 10 kOhm until 6 us and is then held on 1 pF, and from 20 us a step behind 1 pF on each node gives the same +50, -50 and +50 uV. It prints both gains as `gain_db`, and the common mode that the auxiliary gates store, 0.5 us after the release (`aux_ideal_v`, `aux_bias_v`). A time point every 10 ns from 0.5 to 7.5 us resolves the start, and the largest step is 50 ns. The project row ota_start_gain (40 dB) runs it at 1.14 and 1.26 V at each corner. On the extracted cells (`signoff sim signoff/tracking_frontend.toml ota_start --at vdd=1.14,1.26` on the cells of commit 58c8153) the twelve cases give 51.1 to 57.4 dB, the least at ff_hot and 1.14 V, and the auxiliary gates are stored at 0.754 to 0.796 V. Run again with reltol 1e-4 and the time points and the largest step halved to 5 and 25 ns, at ss, 1.26 V, -40 C and at ff, 1.14 V, 85 C, the four gains move by 0.013 dB at most; the other four points were not run so. `benches/ota_null.sp` holds the summing nodes at `vcm` while `rst_null` is high, releases them and the auxiliary gates at 4 us, and prints the summing-node residue 100 us later (`residue_mv`). The project row ota_null_residue runs it on 40 mismatch samples against ±0.2 mV at 3 sigma. `benches/ota_hold.sp` releases the nulled OTA in the same way, moves its outputs to the 65 mV threshold with a step behind C1 at 10 us, and prints the drift of the summing-node difference from 20 us to 100 ms (`drift_uv`), which the project row ota_hold_drift holds within ±100 uV at every corner. It sets gmin to 1e-15 S, because the default of 1e-12 S leaks the floating auxiliary gates faster than their junctions do.
 
 ## 10. Router
 
